@@ -4,6 +4,7 @@ Luzrot top: whole macro with its sequencer, a shot and a second after the minimu
 .include $ROOT/spice/rtwo_ring.spice
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/spice/luzrot_seq_cosim.spice
+.include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
 * shot timing: en leaves 0.3 ns after a clk edge, as from a flop on clk
@@ -26,7 +27,8 @@ ren en_s en 50
 vrb rb_s 0 {range_b*vccd}
 rrb rb_s range_b 50
 
-xseq en clk rst_n range_b ready pwr_on kick arm range valid fault vccd 0 luzrot_seq_cosim
+xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid fault vccd 0 luzrot_seq_cosim
+xpad pwr_on_q kick_q arm_q range_q pwr_on kick arm range vccd 0 luzrot_seq_pads
 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog

@@ -27,71 +27,71 @@ C {lab_pin.sym} 20 120 2 0 {name=l_MN1_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 150 0 0 {name=l_MN1_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 180 2 0 {name=l_MN1_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 150 2 0 {name=l_MN1_B sig_type=std_logic lab=vssa}
-T {24/0.35: pair gives 6 mS at ss, 1.62 V} -40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MP2 L=0.35 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 30 2 0 {name=l_MP2_D sig_type=std_logic lab=ln}
-C {lab_pin.sym} 280 0 0 0 {name=l_MP2_G sig_type=std_logic lab=lp}
-C {lab_pin.sym} 320 -30 2 0 {name=l_MP2_S sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 320 0 2 0 {name=l_MP2_B sig_type=std_logic lab=vsw}
-T {mirror of MP1} 260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=MN2 L=0.35 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 120 2 0 {name=l_MN2_D sig_type=std_logic lab=ln}
-C {lab_pin.sym} 280 150 0 0 {name=l_MN2_G sig_type=std_logic lab=lp}
-C {lab_pin.sym} 320 180 2 0 {name=l_MN2_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 320 150 2 0 {name=l_MN2_B sig_type=std_logic lab=vssa}
-T {mirror of MN1} 260 200 0 0 0.2 0.2 {}
-T {Header and decap} 600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 0 0 0 {name=MH L=0.15 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 620 30 2 0 {name=l_MH_D sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 580 0 0 0 {name=l_MH_G sig_type=std_logic lab=pwr_b}
-C {lab_pin.sym} 620 -30 2 0 {name=l_MH_S sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 620 0 2 0 {name=l_MH_B sig_type=std_logic lab=vdda}
-T {300 um hvt: 16 ohm at ss_hot, low leakage off} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MC L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 120 2 0 {name=l_MC_D sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 580 150 0 0 {name=l_MC_G sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 620 180 2 0 {name=l_MC_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 620 150 2 0 {name=l_MC_B sig_type=std_logic lab=vssa}
-T {MOS decap, about 1 pF} 560 200 0 0 0.2 0.2 {}
-T {Kick and its dummy} 900 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MK L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 2 0 {name=l_MK_D sig_type=std_logic lab=lp}
-C {lab_pin.sym} 880 0 0 0 {name=l_MK_G sig_type=std_logic lab=kick}
-C {lab_pin.sym} 920 30 2 0 {name=l_MK_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 920 0 2 0 {name=l_MK_B sig_type=std_logic lab=vssa}
-T {6 um: about 3 mA into lp} 860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MKD L=0.15 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 120 2 0 {name=l_MKD_D sig_type=std_logic lab=ln}
-C {lab_pin.sym} 880 150 0 0 {name=l_MKD_G sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 920 180 2 0 {name=l_MKD_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 920 150 2 0 {name=l_MKD_B sig_type=std_logic lab=vssa}
-T {dummy: same load on ln} 860 200 0 0 0.2 0.2 {}
-T {Bank switch and bias} 1200 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 2 0 {name=l_MS_D sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1180 0 0 0 {name=l_MS_G sig_type=std_logic lab=bank_on}
-C {lab_pin.sym} 1220 30 2 0 {name=l_MS_S sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1220 0 2 0 {name=l_MS_B sig_type=std_logic lab=vssa}
-T {40 um: 30 ohm at ss_hot, about 0.5 mS a tap} 1160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 2 0 {name=l_MBP_D sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1480 0 0 0 {name=l_MBP_G sig_type=std_logic lab=bank_on}
-C {lab_pin.sym} 1520 30 2 0 {name=l_MBP_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1520 0 2 0 {name=l_MBP_B sig_type=std_logic lab=vssa}
-T {holds bp at vssa when on} 1460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 120 2 0 {name=l_MBN_D sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1480 150 0 0 {name=l_MBN_G sig_type=std_logic lab=bank_on}
-C {lab_pin.sym} 1520 180 2 0 {name=l_MBN_S sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1520 150 2 0 {name=l_MBN_B sig_type=std_logic lab=vssa}
-T {holds bn at vssa when on} 1460 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 300 0 0 {name=RBP L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l_RBP_p sig_type=std_logic lab=lp}
-C {lab_pin.sym} 1200 330 0 0 {name=l_RBP_m sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1180 300 0 0 {name=l_RBP_b sig_type=std_logic lab=vssa}
-T {50 k: bp at the line's DC level when off} 1160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 300 0 0 {name=RBN L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 270 0 0 {name=l_RBN_p sig_type=std_logic lab=ln}
-C {lab_pin.sym} 1500 330 0 0 {name=l_RBN_m sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1480 300 0 0 {name=l_RBN_b sig_type=std_logic lab=vssa}
-T {50 k: bn likewise} 1460 350 0 0 0.2 0.2 {}
+T {24/0.35: inverter gives 5.8 mS at ss_hot, 1.62 V} -40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=0.35 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 30 2 0 {name=l_MP2_D sig_type=std_logic lab=ln}
+C {lab_pin.sym} 480 0 0 0 {name=l_MP2_G sig_type=std_logic lab=lp}
+C {lab_pin.sym} 520 -30 2 0 {name=l_MP2_S sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 520 0 2 0 {name=l_MP2_B sig_type=std_logic lab=vsw}
+T {mirror of MP1} 460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 150 0 0 {name=MN2 L=0.35 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 120 2 0 {name=l_MN2_D sig_type=std_logic lab=ln}
+C {lab_pin.sym} 480 150 0 0 {name=l_MN2_G sig_type=std_logic lab=lp}
+C {lab_pin.sym} 520 180 2 0 {name=l_MN2_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 520 150 2 0 {name=l_MN2_B sig_type=std_logic lab=vssa}
+T {mirror of MN1} 460 200 0 0 0.2 0.2 {}
+T {Header and decap} 1000 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MH L=0.15 W=340 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1020 30 2 0 {name=l_MH_D sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 980 0 0 0 {name=l_MH_G sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 1020 -30 2 0 {name=l_MH_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1020 0 2 0 {name=l_MH_B sig_type=std_logic lab=vdda}
+T {340 um hvt: 14 ohm at ss_hot, low leakage off} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MC L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 120 2 0 {name=l_MC_D sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 980 150 0 0 {name=l_MC_G sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1020 180 2 0 {name=l_MC_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1020 150 2 0 {name=l_MC_B sig_type=std_logic lab=vssa}
+T {MOS decap, about 1 pF; the eight taps' ripple cancels on the rail} 960 200 0 0 0.2 0.2 {}
+T {Kick and its dummy} 1500 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MK L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 2 0 {name=l_MK_D sig_type=std_logic lab=lp}
+C {lab_pin.sym} 1480 0 0 0 {name=l_MK_G sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1520 30 2 0 {name=l_MK_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1520 0 2 0 {name=l_MK_B sig_type=std_logic lab=vssa}
+T {8 um in 2 fingers: about 4 mA into lp. 6 um in 2 fingers stops the ff model at 125 C} 1460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MKD L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 120 2 0 {name=l_MKD_D sig_type=std_logic lab=ln}
+C {lab_pin.sym} 1480 150 0 0 {name=l_MKD_G sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1520 180 2 0 {name=l_MKD_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1520 150 2 0 {name=l_MKD_B sig_type=std_logic lab=vssa}
+T {dummy: same load on ln} 1460 200 0 0 0.2 0.2 {}
+T {Bank switch and bias} 2000 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MS L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 2 0 {name=l_MS_D sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1980 0 0 0 {name=l_MS_G sig_type=std_logic lab=bank_on}
+C {lab_pin.sym} 2020 30 2 0 {name=l_MS_S sig_type=std_logic lab=bn}
+C {lab_pin.sym} 2020 0 2 0 {name=l_MS_B sig_type=std_logic lab=vssa}
+T {32 um: 38 ohm at ss_hot; bank off 28 fF with the strap} 1960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=MBP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 -30 2 0 {name=l_MBP_D sig_type=std_logic lab=bp}
+C {lab_pin.sym} 2480 0 0 0 {name=l_MBP_G sig_type=std_logic lab=bank_on}
+C {lab_pin.sym} 2520 30 2 0 {name=l_MBP_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2520 0 2 0 {name=l_MBP_B sig_type=std_logic lab=vssa}
+T {holds bp at vssa when on} 2460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 150 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 120 2 0 {name=l_MBN_D sig_type=std_logic lab=bn}
+C {lab_pin.sym} 2480 150 0 0 {name=l_MBN_G sig_type=std_logic lab=bank_on}
+C {lab_pin.sym} 2520 180 2 0 {name=l_MBN_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 2520 150 2 0 {name=l_MBN_B sig_type=std_logic lab=vssa}
+T {holds bn at vssa when on} 2460 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=RBP L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 270 0 0 {name=l_RBP_p sig_type=std_logic lab=lp}
+C {lab_pin.sym} 2000 330 0 0 {name=l_RBP_m sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1980 300 0 0 {name=l_RBP_b sig_type=std_logic lab=vssa}
+T {50 k: bp at the line's DC level when off} 1960 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2500 300 0 0 {name=RBN L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 270 0 0 {name=l_RBN_p sig_type=std_logic lab=ln}
+C {lab_pin.sym} 2500 330 0 0 {name=l_RBN_m sig_type=std_logic lab=bn}
+C {lab_pin.sym} 2480 300 0 0 {name=l_RBN_b sig_type=std_logic lab=vssa}
+T {50 k: bn likewise} 2460 350 0 0 0.2 0.2 {}

@@ -33,30 +33,26 @@ ckf5 k5 vssa 100f
 ckf6 k6 vssa 100f
 ckf7 k7 vssa 100f
 
-* header gate and bank lines round the ring (estimated)
-cw_pwr_b pwr_b vssa 300f
-cw_bank bank_on vssa 300f
-
 xring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
 + k0 k1 k2 k3 k4 k5 k6 k7 pwr_b bank_on vsw vdda vssa rtwo_ring
 
 * phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k
-xb0 lp0 ph0 sense0 ready vsw vdda vssa rtwo_buf
-xb1 lp1 ph1 sense1 ready vsw vdda vssa rtwo_buf
-xb2 lp2 ph2 sense2 ready vsw vdda vssa rtwo_buf
-xb3 lp3 ph3 sense3 ready vsw vdda vssa rtwo_buf
-xb4 lp4 ph4 sense4 ready vsw vdda vssa rtwo_buf
-xb5 lp5 ph5 sense5 ready vsw vdda vssa rtwo_buf
-xb6 lp6 ph6 sense6 ready vsw vdda vssa rtwo_buf
-xb7 lp7 ph7 sense7 ready vsw vdda vssa rtwo_buf
-xb8 ln0 ph8 sense8 ready vsw vdda vssa rtwo_buf
-xb9 ln1 ph9 sense9 ready vsw vdda vssa rtwo_buf
-xb10 ln2 ph10 sense10 ready vsw vdda vssa rtwo_buf
-xb11 ln3 ph11 sense11 ready vsw vdda vssa rtwo_buf
-xb12 ln4 ph12 sense12 ready vsw vdda vssa rtwo_buf
-xb13 ln5 ph13 sense13 ready vsw vdda vssa rtwo_buf
-xb14 ln6 ph14 sense14 ready vsw vdda vssa rtwo_buf
-xb15 ln7 ph15 sense15 ready vsw vdda vssa rtwo_buf
+xb0 lp0 ph0 sense0 ready_ring vsw vdda vssa rtwo_buf
+xb1 lp1 ph1 sense1 ready_ring vsw vdda vssa rtwo_buf
+xb2 lp2 ph2 sense2 ready_ring vsw vdda vssa rtwo_buf
+xb3 lp3 ph3 sense3 ready_ring vsw vdda vssa rtwo_buf
+xb4 lp4 ph4 sense4 ready_ring vsw vdda vssa rtwo_buf
+xb5 lp5 ph5 sense5 ready_ring vsw vdda vssa rtwo_buf
+xb6 lp6 ph6 sense6 ready_ring vsw vdda vssa rtwo_buf
+xb7 lp7 ph7 sense7 ready_ring vsw vdda vssa rtwo_buf
+xb8 ln0 ph8 sense8 ready_ring vsw vdda vssa rtwo_buf
+xb9 ln1 ph9 sense9 ready_ring vsw vdda vssa rtwo_buf
+xb10 ln2 ph10 sense10 ready_ring vsw vdda vssa rtwo_buf
+xb11 ln3 ph11 sense11 ready_ring vsw vdda vssa rtwo_buf
+xb12 ln4 ph12 sense12 ready_ring vsw vdda vssa rtwo_buf
+xb13 ln5 ph13 sense13 ready_ring vsw vdda vssa rtwo_buf
+xb14 ln6 ph14 sense14 ready_ring vsw vdda vssa rtwo_buf
+xb15 ln7 ph15 sense15 ready_ring vsw vdda vssa rtwo_buf
 
 * direction check lines from taps 0, 2 and 4 to the checker near the ring's centre,
 * drawn to one length (3.2 mm of met3, estimated)
@@ -75,6 +71,8 @@ xdet lp0 ln0 det ref vsw vssa rtwo_det
 xcmp det ref amp vsw vssa rtwo_cmp
 xdir dph0 dph2 dph4 amp arm pwr_on ready vsw vdda vssa rtwo_dir
 
-* ready line to the sixteen phase gates (estimated)
-cw_ready ready vssa 300f
+* ready line round the ring to the sixteen phase gates, 10 mm of met3 (estimated)
+cw_ready ready vssa 750f
+rw_ready ready ready_ring 300
+cw_ready_ring ready_ring vssa 750f
 .ends luzrot_analog

@@ -76,7 +76,10 @@ meas tran f1 when v(out)=$&vh fall=1
 let first_ps = 1e12*(f1 - r1)
 let first_ratio = (f1 - r1)/th
 let first_late_ps = 1e12*((r1 - floor(r1/per)*per) - dly)
-let early = r1 < t_r
+let early = 0
+if r1 < t_r
+  let early = 1
+end
 
 * supply current, sense toggling before release and held low after
 let w2 = t_r + 3*per
@@ -112,15 +115,24 @@ echo "sense_held_v = $&s_held"
 
 * ready sweep: 16 points across one phase step about the falling edge
 * that samples ready, then 16 phase steps across a period
-let th_nom = th
-let dly_nom = dly
-let worst_short = 1
-let worst_late = 0
-let fails = 0
+set per_s = $&per
+set vh_s = $&vh
+set th_s = $&th
+set dly_s = $&dly
+set tstop_s = $&tstop
+set worst_short_s = 1
+set worst_late_s = 0
+set fails_s = 0
 let step = per/16
-let centre = 0.5*per + dly_nom - 0.5*step
+let centre = 0.5*per + dly - 0.5*step
+set centre_s = $&centre
+set n_s = 0
 let n = 0
 while n < 32
+  let per = $per_s
+  let step = per/16
+  let centre = $centre_s
+  let n = $n_s
   if n < 16
     let off = centre + n*step/16
   else
@@ -130,8 +142,16 @@ while n < 32
   let tf_n = 10*per + off
   alterparam tr = $&tr_n
   alterparam tf = $&tf_n
+  set off_s = $&off
+  set tr_s = $&tr_n
   reset
-  tran 1p $&tstop
+  tran 1p $tstop_s
+  let per = $per_s
+  let th_nom = $th_s
+  let dly_nom = $dly_s
+  let tr_n = $tr_s
+  let worst_short = $worst_short_s
+  let worst_late = $worst_late_s
   let k = 1
   let more = 1
   let pulses = 0
@@ -139,14 +159,14 @@ while n < 32
   while more > 0
     let rk = -1
     let fk = -1
-    meas tran rk when v(out)=$&vh rise=$&k
-    meas tran fk when v(out)=$&vh fall=$&k
+    meas tran rk when v(out)=$vh_s rise=$&k
+    meas tran fk when v(out)=$vh_s fall=$&k
     if rk < 0
       let more = 0
     else
       let pulses = pulses + 1
       if fk < rk
-        let fk = tstop
+        let fk = $tstop_s
       end
       let ratio = (fk - rk)/th_nom
       let late = (rk - floor(rk/per)*per) - dly_nom
@@ -156,7 +176,13 @@ while n < 32
       if abs(late) > abs(worst_late)
         let worst_late = late
       end
-      if ratio < 0.9 | abs(late) > 3p | rk < tr_n
+      if ratio < 0.9
+        let bad = bad + 1
+      end
+      if abs(late) > 3p
+        let bad = bad + 1
+      end
+      if rk < tr_n
         let bad = bad + 1
       end
       let k = k + 1
@@ -165,14 +191,23 @@ while n < 32
       let more = 0
     end
   end
-  if bad > 0 | pulses < 4
-    let fails = fails + 1
+  if bad > 0
+    set fails_s = "$fails_s + 1"
   end
-  echo "sweep $&n ready_offset_ps = $&off pulses = $&pulses bad = $&bad"
-  let n = n + 1
+  if pulses < 4
+    set fails_s = "$fails_s + 1"
+  end
+  let fails_v = $fails_s
+  set fails_s = $&fails_v
+  set worst_short_s = $&worst_short
+  set worst_late_s = $&worst_late
+  let off_ps = 1e12*$off_s
+  echo "sweep $n_s ready_offset_ps = $&off_ps pulses = $&pulses bad = $&bad"
+  let n = $n_s + 1
+  set n_s = $&n
 end
-let worst_late_ps = 1e12*worst_late
-echo "sweep_failures = $&fails"
-echo "sweep_worst_pulse_ratio = $&worst_short"
+let worst_late_ps = 1e12*$worst_late_s
+echo "sweep_failures = $fails_s"
+echo "sweep_worst_pulse_ratio = $worst_short_s"
 echo "sweep_worst_late_ps = $&worst_late_ps"
 .endc

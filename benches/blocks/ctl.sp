@@ -26,12 +26,12 @@ xhdr vsw hg vhdr vhdr sky130_fd_pr__pfet_01v8_hvt W=280 L=0.15 nf=28 ad=20 as=20
 cvsw vsw 0 10p
 rvsw vsw 0 180
 
-* tap 0 line bias: the CCIP charge the line towards vsw/2
-rlp1 vsw lp0 400
-rlp2 lp0 0 400
+* tap 0 line bias: the CCIP charge each conductor towards vsw/2
+elp lp_src 0 vsw 0 0.5
+rlp lp_src lp0 50
 clp lp0 0 4.5p
-rln1 vsw ln0 400
-rln2 ln0 0 400
+eln ln_src 0 vsw 0 0.5
+rln ln_src ln0 50
 cln ln0 0 4.5p
 
 * bank switch gates: 8 x 40 fF and 0.3 pF of wire

@@ -56,8 +56,8 @@ cb7n ln7 0 15f
 .control
 set num_threads=1
 save v(lp0) v(ln0) v(lp1) v(ln1) v(lp2) v(ln2) v(lp3) v(ln3) v(lp4) v(ln4)
-+ v(lp5) v(ln5) v(lp6) v(ln6) v(lp7) v(ln7) v(vsw) v(vdda) i(vsup)
-tran 2p 22n 0 2p
++ v(lp5) v(ln5) v(lp6) v(ln6) v(lp7) v(ln7) v(vsw) v(vdda) v(k0) i(vsup)
+tran 2p 18n 0 2p
 let d0 = v(lp0) - v(ln0)
 let d1 = v(lp1) - v(ln1)
 let d2 = v(lp2) - v(ln2)
@@ -67,40 +67,47 @@ let d5 = v(lp5) - v(ln5)
 let d6 = v(lp6) - v(ln6)
 let d7 = v(lp7) - v(ln7)
 
-let tk = 1n
-let tset = 14n
-let tend = 22n
 let bad = 0
 
-* frequency over ten periods after settling
+* kick time from the first pulse at its gate
+let tk = -1
+meas tran tk when v(k0)=0.5 rise=1
+if tk < 0
+  let bad = 1
+end
+
+* frequency over eight periods after settling
 let ta = -1
 let tb = -1
-meas tran ta when d0=0 rise=1 td=14n
-meas tran tb when d0=0 rise=11 td=14n
+meas tran ta when d0=0 rise=1 td=10n
+meas tran tb when d0=0 rise=9 td=10n
 if ta < 0 | tb < 0
   let bad = 1
 end
-let period = (tb - ta) / 10
+let period = (tb - ta) / 8
 let freq_ghz = 1e-9 / period
 
 * steady swing, single ended and differential
 let vmax = -1
 let vmin = -1
 let dmax = -1
-meas tran vmax max v(lp0) from=17n to=22n
-meas tran vmin min v(lp0) from=17n to=22n
-meas tran dmax max d0 from=17n to=22n
+meas tran vmax max v(lp0) from=13n to=18n
+meas tran vmin min v(lp0) from=13n to=18n
+meas tran dmax max d0 from=13n to=18n
+if vmax < 0 | dmax < 0
+  let bad = 1
+end
 let swing_v = vmax - vmin
 let amp_diff_v = dmax
 
 * common mode at the kick
 let vcm_kick = -1
-meas tran vcm_kick find v(lp0) at=1n
+meas tran vcm_kick find v(lp0) at=$&tk
 
 * growth: kick to 80 % of the final differential peak
 let level = 0.8 * dmax
 let t80 = -1
-meas tran t80 when d0=$&level rise=1 td=1n
+meas tran t80 when d0=$&level rise=1 td=$&tk
 if t80 < 0
   let bad = 1
 end
@@ -145,18 +152,21 @@ if bad > 0
 end
 
 * ring supply from vdda and header drop
-let iavg = 0
-let vswavg = 0
-let vddavg = 0
-meas tran iavg avg i(vsup) from=17n to=22n
-meas tran vswavg avg v(vsw) from=17n to=22n
-meas tran vddavg avg v(vdda) from=17n to=22n
+let iavg = 1
+let vswavg = -1
+let vddavg = -1
+meas tran iavg avg i(vsup) from=13n to=18n
+meas tran vswavg avg v(vsw) from=13n to=18n
+meas tran vddavg avg v(vdda) from=13n to=18n
+if iavg > 0 | vswavg < 0 | vddavg < 0
+  let bad = 1
+  let in_order = 0
+end
 let i_ring_ma = -iavg * 1e3
 let p_ring_mw = -iavg * vddavg * 1e3
 let header_drop_mv = (vddavg - vswavg) * 1e3
 
 echo "phases: $&phase_deg"
-echo "period: $&period ta: $&ta"
 print freq_ghz swing_v amp_diff_v vcm_kick growth_ns in_order spacing_err_deg
 print i_ring_ma p_ring_mw header_drop_mv bad
 .endc

@@ -1,0 +1,1 @@
+"""Luzrot RTWO macro: measurement and model code."""
