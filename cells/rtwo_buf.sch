@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 190 0 0 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 160 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vssa}
 T {lvt at the ring pair ratio: trip 0.89 V, tracks the line common mode} 60 -60 0 0 0.2 0.2 {}
-T {L 0.5, W.L 0.35 and 0.7 um2: about 3.4 mV, 0.3 ps sigma, 10 fF input} 60 -40 0 0 0.2 0.2 {}
+T {L 0.5, W.L 0.35 and 0.7 um2: about 3.4 mV, 0.3 ps sigma, 6 fF input} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=vsw}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1320 130 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1320 190 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1280 160 0 0 {name=l39 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1320 160 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {TDC load 22 fF: about 30 ps edges} 1360 -60 0 0 0.2 0.2 {}
+T {TDC load 22 fF} 1360 -60 0 0 0.2 0.2 {}
 T {flop clock, stopped once ready, en1 and en2 agree} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MPA1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l41 sig_type=std_logic lab=a1}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1020 2050 0 0 {name=l189 sig_type=std_logic lab=fs1n}
 C {lab_pin.sym} 1020 2110 0 0 {name=l190 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 980 2080 0 0 {name=l191 sig_type=std_logic lab=en1}
 C {lab_pin.sym} 1020 2080 0 0 {name=l192 sig_type=std_logic lab=vssa}
-T {static, so the state holds while the clock is stopped} 0 2260 0 0 0.2 0.2 {}
+T {static, so the state holds while the clock is stopped} 0 2180 0 0 0.2 0.2 {}
 T {flop 2, master open while ck is high} 1400 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=MNTM2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1570 0 0 {name=l193 sig_type=std_logic lab=en1}
@@ -343,7 +343,7 @@ C {lab_pin.sym} 2420 2050 0 0 {name=l253 sig_type=std_logic lab=fs2n}
 C {lab_pin.sym} 2420 2110 0 0 {name=l254 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2380 2080 0 0 {name=l255 sig_type=std_logic lab=en2}
 C {lab_pin.sym} 2420 2080 0 0 {name=l256 sig_type=std_logic lab=vssa}
-T {wide slave pass and output: en2 settles 160 ps after n2 falls at tt} 1400 2260 0 0 0.2 0.2 {}
+T {wide slave pass and output: en2 settles 170 ps after n2 falls at tt} 1400 2180 0 0 0.2 0.2 {}
 T {sense copy, one small tap on n2 in every buffer} 0 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPS1 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l257 sig_type=std_logic lab=sa}
@@ -405,5 +405,5 @@ C {lab_pin.sym} 820 2530 0 0 {name=l301 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 820 2590 0 0 {name=l302 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 780 2560 0 0 {name=l303 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 820 2560 0 0 {name=l304 sig_type=std_logic lab=vssa}
-T {0.48 pF RC pi at 2.3 GHz: about 100 ohm up and down} 860 2340 0 0 0.2 0.2 {}
+T {0.48 pF RC pi up to 2.3 GHz: about 100 ohm up and down} 860 2340 0 0 0.2 0.2 {}
 T {taper of about 4, P at 2.5 N for a balanced duty} 460 2340 0 0 0.2 0.2 {}

@@ -26,15 +26,15 @@ xbank6 lp6 ln6 bp6 bn6 rtwo_bank
 xbank7 lp7 ln7 bp7 bn7 rtwo_bank
 
 * line
-xseg0 lp0 ln0 lp1 ln1 vssa rtwo_line
-xseg1 lp1 ln1 lp2 ln2 vssa rtwo_line
-xseg2 lp2 ln2 lp3 ln3 vssa rtwo_line
-xseg3 lp3 ln3 lp4 ln4 vssa rtwo_line
-xseg4 lp4 ln4 lp5 ln5 vssa rtwo_line
-xseg5 lp5 ln5 lp6 ln6 vssa rtwo_line
-xseg6 lp6 ln6 lp7 ln7 vssa rtwo_line
+xseg0 lp0 ln0 lp1 ln1 vssa rtwo_line tap=0
+xseg1 lp1 ln1 lp2 ln2 vssa rtwo_line tap=1
+xseg2 lp2 ln2 lp3 ln3 vssa rtwo_line tap=2
+xseg3 lp3 ln3 lp4 ln4 vssa rtwo_line tap=3
+xseg4 lp4 ln4 lp5 ln5 vssa rtwo_line tap=4
+xseg5 lp5 ln5 lp6 ln6 vssa rtwo_line tap=5
+xseg6 lp6 ln6 lp7 ln7 vssa rtwo_line tap=6
 * crossing: lp7 goes on as ln0, ln7 as lp0
-xseg7 lp7 ln7 ln0 lp0 vssa rtwo_line_x
+xseg7 lp7 ln7 ln0 lp0 vssa rtwo_line_x tap=7
 
 * Estimated wire loads. The bank bottom plates (met3, about 7 fF each) and
 * their strap to the switch are counted on bp and bn.

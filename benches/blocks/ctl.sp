@@ -24,7 +24,7 @@ cw2 hg 0 150f
 xhdr vsw hg vhdr vhdr sky130_fd_pr__pfet_01v8_hvt W=280 L=0.15 nf=28 ad=20 as=20 pd=300 ps=300
 * vsw rail: decap and the CCIP and buffer draw
 cvsw vsw 0 10p
-rvsw vsw 0 180
+rvsw vsw 0 600
 
 * tap 0 line bias: the CCIP charge each conductor towards vsw/2
 elp lp_src 0 vsw 0 0.5

@@ -1,0 +1,47 @@
+* rtwo_cmp block bench
+.param vref=0.55 tr=50p
+vssa vssa 0 0
+
+* hysteresis: det ramps slowly across ref, up then down
+vsw1 vsw1 0 {vdd}
+vr1 r1s 0 {vref}
+rr1 r1s ref1 1k
+vd1 d1s 0 pwl(0 {vref-0.1} 20n {vref+0.1} 40n {vref-0.1})
+rd1 d1s det1 1k
+xc1 det1 ref1 amp1 vsw1 vssa rtwo_cmp
+ca1 amp1 0 10f
+
+* delay: det steps 100 mV across ref and back, detector-like source impedance
+vsw2 vsw2 0 {vdd}
+vr2 r2s 0 {vref}
+rr2 r2s ref2 1k
+vd2 d2s 0 pwl(0 {vref-0.15} 5n {vref-0.15} {5n+tr} {vref+0.15} 15n {vref+0.15} {15n+tr} {vref-0.15})
+rd2 d2s det2 1k
+xc2 det2 ref2 amp2 vsw2 vssa rtwo_cmp
+ca2 amp2 0 10f
+
+.control
+set num_threads=1
+save det1 amp1 det2 amp2 vsw1 i(vsw2)
+tran 2p 40n
+let vdd = v(vsw1)[0]
+meas tran t_up when v(amp1)=vdd/2 rise=1
+meas tran t_dn when v(amp1)=vdd/2 fall=1
+meas tran v_up find v(det1) at=t_up
+meas tran v_dn find v(det1) at=t_dn
+meas tran t_d1 when v(det2)=0.55 rise=1
+meas tran t_a1 when v(amp2)=vdd/2 rise=1
+meas tran t_d2 when v(det2)=0.55 fall=1
+meas tran t_a2 when v(amp2)=vdd/2 fall=1
+meas tran i_lo avg i(vsw2) from=3n to=5n
+meas tran i_hi avg i(vsw2) from=12n to=15n
+let hyst_mv = (v_up - v_dn) * 1e3
+let trip_up_mv = (v_up - 0.55) * 1e3
+let trip_dn_mv = (v_dn - 0.55) * 1e3
+let delay_rise_ps = (t_a1 - t_d1) * 1e12
+let delay_fall_ps = (t_a2 - t_d2) * 1e12
+let i_lo_ua = -i_lo * 1e6
+let i_hi_ua = -i_hi * 1e6
+print hyst_mv trip_up_mv trip_dn_mv delay_rise_ps delay_fall_ps i_lo_ua i_hi_ua
+.endc
+.end
