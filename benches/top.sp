@@ -60,10 +60,6 @@ xt15 ph15 vtdc 0 tdc_load
 .meas tran t_en2_s when v(en)={0.5*vccd} rise=2
 .meas tran t_rdy2_s when v(ready)={0.5*vdd} rise=2
 
-* seed swing at tap 0 just after the kick train
-.meas tran t_kick_s when v(xmac.k7)={0.5*vdd} fall=1
-.meas tran seed_v max par('abs(v(xmac.lp0)-v(xmac.ln0))') from={t_en1} to=t_kick_s
-
 * supply power enabled, over the last 2 ns of the first shot
 .meas tran i_vdda avg i(vdda) from={t_en1+t_shot-2n} to={t_en1+t_shot}
 .meas tran i_vccd avg i(vccd) from={t_en1+t_shot-2n} to={t_en1+t_shot}
@@ -74,7 +70,7 @@ save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.k7) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
-linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en)
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en)
+linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
 .endc
 .end

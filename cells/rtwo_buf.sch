@@ -12,18 +12,18 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=vsw}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vssa}
 T {phase path} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.5 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.5 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MN1 L=0.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MN1 L=0.5 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l5 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 20 190 0 0 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 160 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 160 0 0 {name=l8 sig_type=std_logic lab=vssa}
 T {lvt at the ring pair ratio: trip 0.89 V, tracks the line common mode} 60 -60 0 0 0.2 0.2 {}
-T {L 0.5, W.L 0.35 and 0.7 um2: about 3.4 mV, 0.3 ps sigma, 6 fF input} 60 -40 0 0 0.2 0.2 {}
+T {L 0.5, W.L 0.7 and 1.4 um2, 12 fF input: twice the area plan, because} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 sig_type=std_logic lab=vsw}
@@ -35,6 +35,7 @@ C {lab_pin.sym} 420 190 0 0 {name=l14 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 380 160 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 160 0 0 {name=l16 sig_type=std_logic lab=vssa}
 T {sharpens n1, drives about 10 fF} 460 -60 0 0 0.2 0.2 {}
+T {the n1 slope sets the offset of the second stage in time (1.6 ps to 1.0 ps)} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPG1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l17 sig_type=std_logic lab=g}
 C {lab_pin.sym} 820 -30 0 0 {name=l18 sig_type=std_logic lab=vdda}

@@ -16,77 +16,79 @@ C {lab_pin.sym} 220 70 0 0 {name=l2 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vsw}
 T {diode, L = 1 for a stiff mirror} 160 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 100 0 0 {name=RB L=40.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 100 0 0 {name=RB L=50.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 70 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 460 130 0 0 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sig_type=std_logic lab=vssa}
 T {about 10 uA at tt} 420 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MPT L=1.0 W=12.0 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MPT L=1.0 W=16.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 130 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=vsw}
-T {tail: 3 x the reference} 680 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MP1 L=0.35 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail: NT x the reference} 680 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MP1 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l12 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1000 100 0 0 {name=l15 sig_type=std_logic lab=vsw}
 T {pair at the lvt minimum length} 940 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MP2 L=0.35 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MP2 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 130 0 0 {name=l16 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1260 100 0 0 {name=l19 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.18 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l20 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1520 130 0 0 {name=l21 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1520 100 0 0 {name=l23 sig_type=std_logic lab=vssa}
 T {diode} 1460 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MN4 L=0.18 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MN4 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 70 0 0 {name=l24 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1740 100 0 0 {name=l26 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 100 0 0 {name=l27 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.18 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.18 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 70 0 0 {name=l28 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2040 130 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2000 100 0 0 {name=l30 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2040 100 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {cross: W ratio to the diode sets the hysteresis} 1980 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.18 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.18 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l32 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 220 350 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 180 320 0 0 {name=l34 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 220 320 0 0 {name=l35 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=MN7 L=0.18 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l36 sig_type=std_logic lab=y}
-C {lab_pin.sym} 480 350 0 0 {name=l37 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 440 320 0 0 {name=l38 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 480 320 0 0 {name=l39 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN8 L=0.18 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 320 0 0 {name=MP7 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 350 0 0 {name=l36 sig_type=std_logic lab=o}
+C {lab_pin.sym} 480 290 0 0 {name=l37 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 440 320 0 0 {name=l38 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 480 320 0 0 {name=l39 sig_type=std_logic lab=vsw}
+T {weak P: trips low in the x2 swing, which rises fast} 420 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN7 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 290 0 0 {name=l40 sig_type=std_logic lab=o}
 C {lab_pin.sym} 740 350 0 0 {name=l41 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 320 0 0 {name=l42 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 740 320 0 0 {name=l43 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 980 320 0 0 {name=MP9 L=0.18 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1000 350 0 0 {name=l44 sig_type=std_logic lab=y}
+C {sky130_fd_pr/pfet_01v8.sym} 980 320 0 0 {name=MP8 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 350 0 0 {name=l44 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1000 290 0 0 {name=l45 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 960 320 0 0 {name=l46 sig_type=std_logic lab=y}
+C {lab_pin.sym} 960 320 0 0 {name=l46 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 320 0 0 {name=l47 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 320 0 0 {name=MP10 L=0.18 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1260 350 0 0 {name=l48 sig_type=std_logic lab=o}
-C {lab_pin.sym} 1260 290 0 0 {name=l49 sig_type=std_logic lab=vsw}
-C {lab_pin.sym} 1220 320 0 0 {name=l50 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1260 320 0 0 {name=l51 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MPA L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {dummy: equal load on x1} 940 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=MN8 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1260 290 0 0 {name=l48 sig_type=std_logic lab=od}
+C {lab_pin.sym} 1260 350 0 0 {name=l49 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1220 320 0 0 {name=l50 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 1260 320 0 0 {name=l51 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 320 0 0 {name=MPIA1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 350 0 0 {name=l52 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 1520 290 0 0 {name=l53 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1480 320 0 0 {name=l54 sig_type=std_logic lab=o}
 C {lab_pin.sym} 1520 320 0 0 {name=l55 sig_type=std_logic lab=vsw}
-T {output inverter into the direction check} 1460 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 320 0 0 {name=MNA L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output into the direction check} 1460 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 320 0 0 {name=MNIA1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 290 0 0 {name=l56 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 1780 350 0 0 {name=l57 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1740 320 0 0 {name=l58 sig_type=std_logic lab=o}
