@@ -1,11 +1,16 @@
-# Luzrot build
+# Luzrot build: netlists, sequencer views, then the top bench at tt in both ranges
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+SEQ := build/seq/luzrot_seq.vvp build/seq/luzrot_seq_gates.spice
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all build netlists seq top test pytest signoff clean
+all: build top
+
+build: netlists seq
 
 netlists: $(NETLISTS)
 
@@ -13,4 +18,30 @@ netlists: $(NETLISTS)
 build/cells/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
-	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+seq: $(SEQ)
+
+build/seq/luzrot_seq.vvp: rtl/luzrot_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s luzrot_seq -o $@ $< $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+build/seq/luzrot_seq_gates.spice: rtl/luzrot_seq.sv scripts/seq_gates.py
+	python3 scripts/seq_gates.py
+
+top: build
+	signoff sim signoff/luzrot.toml top --corner tt
+
+test: build pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

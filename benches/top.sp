@@ -51,14 +51,10 @@ xt13 ph13 vtdc 0 tdc_load
 xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
+.options xtrtol=7
 .tran 5p {t_en2+t_shot} 0 5p
 
-* wake-up
-.meas tran t_en1_s when v(en)={0.5*vccd} rise=1
-.meas tran t_rdy1_s when v(ready)={0.5*vdd} rise=1
-.meas tran t_ready_rise_ns param='(t_rdy1_s-t_en1_s)*1e9'
-.meas tran t_en2_s when v(en)={0.5*vccd} rise=2
-.meas tran t_rdy2_s when v(ready)={0.5*vdd} rise=2
+
 
 * supply power enabled, over the last 2 ns of the first shot
 .meas tran i_vdda avg i(vdda) from={t_en1+t_shot-2n} to={t_en1+t_shot}

@@ -10,23 +10,23 @@ C {ipin.sym} -200 140 0 0 {name=p2 lab=ref}
 C {opin.sym} -80 180 0 0 {name=p3 lab=amp}
 C {iopin.sym} -200 220 0 0 {name=p4 lab=vsw}
 C {iopin.sym} -200 260 0 0 {name=p5 lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPB L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 100 0 0 {name=MPB L=1.0 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 130 0 0 {name=l1 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 70 0 0 {name=l2 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vsw}
-T {diode, L = 1 for a stiff mirror} 160 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 100 0 0 {name=RB L=50.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {lvt diode: less of vsw lost to its Vsg at ss_cold} 160 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 100 0 0 {name=RB L=70.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 70 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 460 130 0 0 {name=l6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 100 0 0 {name=l7 sig_type=std_logic lab=vssa}
-T {about 10 uA at tt} 420 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 100 0 0 {name=MPT L=1.0 W=16.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {about 13 uA at tt} 420 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=MPT L=1.0 W=16.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 130 0 0 {name=l8 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=vsw}
-T {tail: NT x the reference} 680 145 0 0 0.2 0.2 {}
+T {tail: 4 x the reference} 680 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MP1 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l12 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 sig_type=std_logic lab=tail}
@@ -49,18 +49,18 @@ C {lab_pin.sym} 1780 70 0 0 {name=l24 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1740 100 0 0 {name=l26 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 100 0 0 {name=l27 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.18 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.18 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 70 0 0 {name=l28 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2040 130 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2000 100 0 0 {name=l30 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2040 100 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {cross: W ratio to the diode sets the hysteresis} 1980 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.18 W=1.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.18 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l32 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 220 350 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 180 320 0 0 {name=l34 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 220 320 0 0 {name=l35 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 460 320 0 0 {name=MP7 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 460 320 0 0 {name=MP7 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 350 0 0 {name=l36 sig_type=std_logic lab=o}
 C {lab_pin.sym} 480 290 0 0 {name=l37 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 440 320 0 0 {name=l38 sig_type=std_logic lab=x2}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 740 290 0 0 {name=l40 sig_type=std_logic lab=o}
 C {lab_pin.sym} 740 350 0 0 {name=l41 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 320 0 0 {name=l42 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 740 320 0 0 {name=l43 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 980 320 0 0 {name=MP8 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 320 0 0 {name=MP8 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 350 0 0 {name=l44 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1000 290 0 0 {name=l45 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 960 320 0 0 {name=l46 sig_type=std_logic lab=x1}

@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=RB L=60.0 model=res_high
 C {lab_pin.sym} 200 70 0 0 {name=l1 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 200 130 0 0 {name=l2 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=vssa}
-T {about 10 uA at tt, follows vsw} 160 145 0 0 0.2 0.2 {}
+T {about 15 uA at tt, follows vsw} 160 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MNB L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 70 0 0 {name=l4 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 130 0 0 {name=l5 sig_type=std_logic lab=vssa}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1520 100 0 0 {name=l23 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 100 0 0 {name=CH model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1760 70 0 0 {name=l24 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1760 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
-T {hold: ripple about 30 mV at 1.4 GHz, settles in under 1 ns} 1720 145 0 0 0.2 0.2 {}
+T {hold: ripple about 35 mV at 1.4 GHz, settles in about 1.2 ns} 1720 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=20.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 70 0 0 {name=l26 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 2020 130 0 0 {name=l27 sig_type=std_logic lab=vr}

@@ -2,11 +2,11 @@
 .param vref=0.55 tr=50p
 vssa vssa 0 0
 
-* hysteresis: det ramps slowly across ref, up then down
+* hysteresis: det ramps across ref at 2 mV/ns, up then down
 vsw1 vsw1 0 {vdd}
 vr1 r1s 0 {vref}
 rr1 r1s ref1 1k
-vd1 d1s 0 pwl(0 {vref-0.1} 20n {vref+0.1} 40n {vref-0.1})
+vd1 d1s 0 pwl(0 {vref-0.1} 100n {vref+0.1} 200n {vref-0.1})
 rd1 d1s det1 1k
 xc1 det1 ref1 amp1 vsw1 vssa rtwo_cmp
 ca1 amp1 0 10f
@@ -23,7 +23,7 @@ ca2 amp2 0 10f
 .control
 set num_threads=1
 save det1 amp1 det2 amp2 vsw1 i(vsw2)
-tran 2p 40n
+tran 5p 200n
 let vdd = v(vsw1)[0]
 meas tran t_up when v(amp1)=vdd/2 rise=1
 meas tran t_dn when v(amp1)=vdd/2 fall=1

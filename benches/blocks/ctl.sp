@@ -57,7 +57,7 @@ xw7 k7 g7 kwire
 
 .control
 set num_threads=1
-save xdut.lp_n vdda pwr_on pwr_b vsw lp0 ln0 bank_on g0 g1 g2 g3 g4 g5 g6 g7 xdut.good_n i(vdda)
+save xdut.lp_n xdut.lp_ok xdut.ln_ok xdut.good vdda pwr_on pwr_b vsw lp0 ln0 bank_on g0 g1 g2 g3 g4 g5 g6 g7 xdut.good_n i(vdda)
 tran 2p 22n
 let vdd = v(vdda)[0]
 let vh = vdd/2
@@ -73,6 +73,9 @@ meas tran vsw_at_good find v(vsw) at=t_good
 meas tran t_lp when v(lp0)=0.4*vdd rise=1
 meas tran t_ln when v(ln0)=0.4*vdd rise=1
 meas tran t_lpn when v(xdut.lp_n)=vh fall=1
+meas tran t_lpok when v(xdut.lp_ok)=vh rise=1
+meas tran t_lnok when v(xdut.ln_ok)=vh rise=1
+meas tran t_goodi when v(xdut.good)=vh rise=1
 meas tran lp_at_trip find v(lp0) at=t_lpn
 meas tran n_first integ v(g0) from=2n to=12n
 meas tran n_second integ v(g0) from=15n to=22n
@@ -90,6 +93,9 @@ while k < 8
   let k = k + 1
 end
 let first_ps = (r[0] - t_cond) * 1e12
+let t_flag = max(max(t_lpok, t_lnok), t_goodi)
+let first_flag_ps = (r[0] - t_flag) * 1e12
+let lp_trip_ratio = lp_at_trip / vdd
 let pwrb_delay_ps = (t_pwrb - t_pon) * 1e12
 let pwrb_fall_ps = (t_pwrb_lo - t_pwrb_hi) * 1e12
 let bank_delay_ps = (t_bank - t_pon) * 1e12
@@ -104,7 +110,7 @@ let order_ok = vecmin(sp) gt 0
 let energy_first_pjs = n_first * 1e12
 let pulses_late = n_late * 1e12
 let pulses_second = n_second * 1e12
-print pwrb_delay_ps pwrb_fall_ps bank_delay_ps good_ratio first_ps wmin_ps wmax_ps space_min_ps space_max_ps order_ok i_off_ua
+print pwrb_delay_ps pwrb_fall_ps bank_delay_ps good_ratio lp_trip_ratio first_ps first_flag_ps wmin_ps wmax_ps space_min_ps space_max_ps order_ok i_off_ua
 print w r
 print energy_first_pjs pulses_late pulses_second
 .endc

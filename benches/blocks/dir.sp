@@ -82,6 +82,11 @@ meas tran max_h690 max v(rh3) from=0 to=12n
 meas tran ph0_pp_2g pp v(bf0) from=3n to=5n
 meas tran ph0_pp_6g pp v(bh0) from=3n to=5n
 meas tran i_pre avg i(vdda) from=0.1n to=0.4n
+meas tran t_rdy125 when v(rf1)=vdd/2 rise=1
+meas tran t_rdy200 when v(rf2)=vdd/2 rise=1
+meas tran t_rdy230 when v(rf3)=vdd/2 rise=1
+meas tran ready_tr_b when v(rf2)=0.1*vdd rise=1
+meas tran ready_tr_e when v(rf2)=0.9*vdd rise=1
 let accept_f125 = ready_f125 gt vdd/2
 let accept_f200 = ready_f200 gt vdd/2
 let accept_f230 = ready_f230 gt vdd/2
@@ -91,6 +96,11 @@ let reject_b230 = max_b230 lt vdd/2
 let reject_h375 = max_h375 lt vdd/2
 let reject_h600 = max_h600 lt vdd/2
 let reject_h690 = max_h690 lt vdd/2
+let rdy125_ns = (t_rdy125 - t_amp) * 1e9
+let rdy200_ns = (t_rdy200 - t_amp) * 1e9
+let rdy230_ns = (t_rdy230 - t_amp) * 1e9
+let ready_rise_ps = (ready_tr_e - ready_tr_b) * 1e12
+print rdy125_ns rdy200_ns rdy230_ns ready_rise_ps
 print accept_f125 accept_f200 accept_f230 reject_b125 reject_b200 reject_b230 reject_h375 reject_h600 reject_h690 ph0_pp_2g ph0_pp_6g
 .endc
 .end
