@@ -21,8 +21,12 @@ ren en_s en 50
 vrb rb_s 0 {range_b*vccd}
 rrb rb_s range_b 50
 
-xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid fault vccd 0 luzrot_seq_gates
-xpad pwr_on_q kick_q arm_q range_q pwr_on kick arm range vccd 0 luzrot_seq_pads
+xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid_q fault_q vccd 0 luzrot_seq_gates
+xpad pwr_on_q kick_q arm_q range_q valid_q fault_q pwr_on kick arm range valid fault vccd 0 luzrot_seq_pads
+
+* macro pins to the chip: 20 fF each
+cvalid valid 0 20f
+cfault fault 0 20f
 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog

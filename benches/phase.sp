@@ -24,7 +24,7 @@ varm arm_s 0 {vccd}
 rarm arm_s arm_q 50
 vrange range_s 0 {range_b*vccd}
 rrange range_s range_q 50
-xpad pwr_on_q kick_q arm_q range_q pwr_on kick arm range vccd 0 luzrot_seq_pads
+xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 luzrot_seq_pads
 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
