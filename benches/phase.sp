@@ -1,6 +1,5 @@
 Luzrot phase spacing: analog macro from a travelling-wave start, at the TDC loads
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
-.param mc_mm_switch=1
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
 .include $ROOT/spice/luzrot_analog.spice

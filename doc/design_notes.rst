@@ -44,3 +44,95 @@ Line geometry
    The line was not revised. At tt range A sits at 1.963 GHz in the ring
    bench, and from 1.94 to 2.01 GHz at the corners run there with the kit's
    nominal passives.
+
+Control and detection
+---------------------
+
+Kick stagger across corners
+   A chain of inverters gave 61 ps a step at fanout one, and gate delay moves
+   by 1.8 times across the corners against a window of 30 to 45 ps. The
+   start edge now reaches tap i through i + 1 poly resistor units into one
+   MIM unit, which moves only with the poly (-6 to +9%). A strong buffer on
+   the start edge and trimmed resistor lengths took the steps from a bowed
+   41 to 33 ps down to 37.2 to 37.9 ps at tt (``benches/blocks/ctl.sp``).
+
+Always-on PMOS leakage
+   pfet_01v8 at L = 0.15 um leaks 150 nA/um at ff_hot. Every always-on PMOS
+   in rtwo_ctl and rtwo_dir is at L = 0.18 um (1.9 nA/um).
+
+Stacked PMOS bulks
+   The bulks of stacked PMOS were tied to their inner nodes, so the NOR
+   pulled up too weakly and no kick came out. Every PMOS bulk is on its rail.
+
+Comparator delay and bias
+   A current-mirror second stage gave 2 ns of delay; the output is now an
+   inverter on the fast load node. A standard PMOS bias diode lost current at
+   ss_cold and is now low-threshold. A fast test ramp had folded the delay
+   into the hysteresis reading, so ``benches/blocks/cmp.sp`` ramps at
+   2 mV/ns.
+
+Direction check reset
+   The reset cleared only the slave of each flop, so q went high on release.
+   The master is cleared too, and the sampling clock is delayed by two
+   inverters so that the data lands inside its window.
+
+Direction check in the macro: AC-coupled receivers
+   The first receivers were AC coupled (77 fF and about 45 kohm, a 3.5 ns
+   time constant), because a 4/2 um test driver delivered small triangles.
+   In the top bench at tt in range A the comparator raised amp about 1.2 ns
+   after the sense lines started to toggle, the receivers had not settled,
+   a wrong sample set the sticky flag and ready never rose. The real sense
+   drivers (40/14 um) give a full swing at the far end, so the receivers now
+   take the lines directly. With three real buffers driven by a forward
+   2 GHz set, forward is set 0.8 ns after amp; a backward set is rejected.
+
+Phase buffer
+------------
+
+First stage threshold
+   A standard-threshold first stage tripped at 0.72 V even at 2:1 sizing,
+   far below the line's common mode. A low-threshold pair at 1:2 trips at
+   0.89 V.
+
+Late release
+   With small flops and a small second inverter, the release enable came
+   210 ps after the phase fell, so the first pulse was 35 ps late and 0.86 of
+   its width. The clock pull-up, the second flop's pass gate and its output
+   stage were widened, and sense got its own enable inverter; the enable now
+   leads the phase's rise by 80 ps at tt in range A.
+
+Sense line swing
+   The first sense driver reached 39% of the swing at the far end with a
+   68% duty cycle. The chain is now tapered with P about 2.5 times N, and
+   reaches 78 to 97%.
+
+Flop clock power
+   The release flops clocked through the whole shot cost 60 uA per buffer.
+   Their clock now runs only while ready and the two flop outputs differ.
+
+Buffer mismatch over budget
+   With the planned first stage (W x L about 0.5 um2) the phase sigma was
+   1.57 ps, set by the second stage's offset over the first stage's slope.
+   Doubling the first stage's width brought it to about 1.02 ps (16 buffers,
+   tt_mm, seeds 1 and 2), still above the 0.65 ps budgeted. This is open.
+
+Sequencer and benches
+---------------------
+
+Unknown clock edges in co-simulation
+   An adc_bridge with separate low and high thresholds gave Icarus an x on
+   every clk edge, which the clock gate's model turned into an extra gated
+   edge. One threshold is used, and d_cosim's output delay is set to 10 ps
+   (its default adds 1 ns).
+
+Co-simulation file not found is only a warning
+   ngspice lowers the case of a path in sim_args. When Icarus cannot open the
+   compiled design, d_cosim prints a warning and the sequencer's outputs stay
+   low for the whole run, so a hand-run deck must link the file under a
+   lower-case name. The sign-off command links it for its own runs.
+
+Timestep too small at a clock edge
+   With KLU and the XSPICE tolerance raised to 7, the top bench stopped at
+   22 ns with "timestep too small" at a node that was not moving. Either
+   setting alone ran through. The top bench keeps KLU and ngspice's default
+   XSPICE tolerance.

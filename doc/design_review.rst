@@ -83,3 +83,46 @@ First review
      - the phase bench starts from a travelling-wave initial condition and
        measures three periods
      - measured run times in the design notes
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - the direction check compared taps 0 and 4, several millimetres
+       apart, with no wire delay planned, so a slow ph4 path could turn a
+       forward wave into a reject and a backward one into an accept
+     - high
+     - every phase buffer has a sense output with its own driver; the sense
+       outputs of phases 0, 2 and 4 reach rtwo_dir over three lines drawn to
+       one length (3.2 mm, modelled as RC pi sections in the analog macro)
+     - top bench at every corner (ready and t_ready_ns)
+   * - S2
+     - sixteen phase wires to one distant TDC would take about 35 mW
+     - high
+     - each phase pin is defined at its tap, with the TDC sampler within
+       about 0.1 mm; the port table gives the largest load (one dfxtp_1 clock
+       pin and 20 fF)
+     - README port table; the top and phase benches load each phase so
+   * - S3
+     - ready arrives at random with respect to each phase, so a plain gating
+       latch could clip or delay the first pulse
+     - medium
+     - each phase gate takes ready through two flops on its own phase's
+       falling edge, so it opens and closes only while the phase is low
+     - buffer bench sweeping ready across one phase step; the extractor's
+       runt check on the top bench
+   * - S4
+     - a backward third-harmonic start passes a check that looks at ph4 alone
+     - high
+     - rtwo_dir samples ph2 as well as ph4 on ph0's rising edge and rejects
+       either one high
+     - direction check bench (forward, backward and backward third harmonic)

@@ -10,10 +10,10 @@ rarm arm_s arm 500
 vamp amp_s 0 pwl(0 0 {tamp} 0 {tamp+tr} {vdd})
 ramp amp_s amp 2k
 
-* phase-buffer inverter (4/2 um on vsw) and the equal-length wire
+* sense driver of the phase buffer (40/14 um on vsw) and the equal-length wire
 .subckt phw a y vsw vssa
-xp y a vsw vsw sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xn y a vssa vssa sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp y a vsw vsw sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.3 ps=52.9
+xn y a vssa vssa sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
 c1 y 0 0.24p
 r1 y w 160
 c2 w 0 0.24p

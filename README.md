@@ -1,0 +1,94 @@
+# Luzrot
+
+Luzrot is a rotary traveling-wave oscillator (RTWO) hard macro on SKY130. It
+gives a LiDAR receiver's time-to-digital converter sixteen clock phases 22.5
+degrees apart, at 2.0 GHz in range A or 1.4 GHz in range B, and it is powered
+up for each laser shot, so it must report ready within 25 ns of enable.
+
+A differential line closed on itself through one Möbius crossing carries a
+wave that goes round twice per period. Eight cross-coupled inverter pairs
+(CCIP), one at each tap, cancel the line loss, as in *Topology,
+Discontinuities and Dimension Effects on CMOS Rotary Traveling Wave
+Oscillators* (Higuera Gonzalez et al.), section 2. Tap k gives ph[k] on the
+plus conductor and ph[k+8] on the minus conductor. Switched MIM banks at the
+taps select the range, an NMOS kick at each tap sets the direction of
+rotation, and a detector, a comparator and a direction check raise ready.
+
+```
+ en,clk,rst_n,range_b       vccd                      vdda (always on)                vsw (header-gated)
+ -----------------> [ luzrot_seq ] --pwr_on,kick,range--> [ rtwo_ctl ] --pwr_b, bank_on, k0..k7--> 8 x rtwo_tap + rtwo_bank
+                         ^   |                                                                        | lp/ln of each tap
+                         |   +--arm----------------------> [ rtwo_dir ] <-- sense of ph0, ph2, ph4 ---+--> 16 x rtwo_buf --> ph[15:0]
+                         +----------- ready ---------------------+   ^                                |        ^ ready opens
+                                                                     +-- amp <- rtwo_cmp <- rtwo_det <-+ tap 0 |  each gate
+ ring: tap0 -seg0- tap1 - ... - tap7 -seg7 (crossing)- tap0, each segment a four-section RLC line model
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists with junction
+areas, and the estimated wire loads of the SPICE levels), run by `signoff`.
+No layout exists yet, so nothing here is extracted, and there is no model yet.
+
+RESULTS_TABLE
+
+## Commands
+
+Two commands do all of the set-up and the work:
+
+| command | what it does |
+|---|---|
+| `make` | netlists every cell, builds the sequencer's simulation and gate views, and runs the top bench at tt in both ranges |
+| `make test` | the same build, the pytest cases, then `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs what the project uses and calls `make test`.
+
+The project needs the sign-off command `signoff`, installed on the machine.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until
+every row is met it ends `SIGNOFF OPEN`, with each open item listed in
+`signoff/pending`.
+
+The tools used are ngspice 45, xschem, Icarus Verilog, Yosys and Python 3 with
+numpy and scipy, on the SKY130 kit under `$PDK_ROOT`.
+
+## Ports
+
+| port | dir | domain | function |
+|---|---|---|---|
+| en | in | vccd | shot enable, synchronous to clk |
+| clk | in | vccd | 250 MHz reference |
+| rst_n | in | vccd | reset, active low |
+| range_b | in | vccd | 0 selects range A, 1 range B; latched at power-up |
+| ph[15:0] | out | vdda | phases; ph[k] lags ph[0] by k x 22.5 deg; low until released |
+| ready | out | vdda | oscillating, forward and armed; the phases are released with it |
+| valid | out | vccd | ready seen by the sequencer, two cycles later |
+| fault | out | vccd | no ready after one retry (held low in this release) |
+| vdda, vssa, vccd, vssd | supply | | 1.62 to 1.98 V |
+
+Each ph[k] leaves the macro at its own tap, so the TDC sampler that takes it
+must sit at that tap. The load on each phase pin is at most the clock pin of
+one sky130_fd_sc_hd__dfxtp_1 and 20 fF of wire, about 0.1 mm. The benches load
+every phase exactly so. A longer wire slows the buffer and adds its power
+(sixteen wires of 2.25 mm would take about 35 mW at 2 GHz).
+
+The minimum time en must stay low between shots is six clk cycles (24 ns):
+after en falls, arm drops on the next edge, pwr_on on the one after, and en is
+then ignored for four cycles.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics |
+| spice/ | the line model and the levels above the cells (ring, analog macro, sequencer views) |
+| rtl/ | the wake-up sequencer, SystemVerilog |
+| benches/ | top, phase and off benches, their post scripts, and block benches in benches/blocks/ |
+| luzrot/ | Python: the phase extractor |
+| scripts/ | the sequencer's gate netlist build |
+| tests/ | pytest cases; inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+
+## Open items
+
+PENDING_TEXT
