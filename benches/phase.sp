@@ -64,6 +64,13 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.lp7)={line_ic_vcm+line_ic_amp*cos(-7*0.392699082)} v(xmac.ln7)={line_ic_vcm-line_ic_amp*cos(-7*0.392699082)}
 .ic v(xmac.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xmac.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
 
+* detector near its settled level, and the direction flops cleared, as pwr_on low leaves them;
+* otherwise the comparator's start-up state can let the checker sample unsettled lines
+.ic v(xmac.det)=0.9 v(xmac.ref)=0.5
+.ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd} v(xmac.xdir.FB_m)=0 v(xmac.xdir.FB_mn)={vdd} v(xmac.xdir.FB_mf)=0
+.ic v(xmac.xdir.q1)=0 v(xmac.xdir.q1_n)={vdd} v(xmac.xdir.F1_sf)={vdd} v(xmac.xdir.F1_m)=0 v(xmac.xdir.F1_mn)={vdd} v(xmac.xdir.F1_mf)=0
+.ic v(xmac.xdir.q2)=0 v(xmac.xdir.q2_n)={vdd} v(xmac.xdir.F2_sf)={vdd} v(xmac.xdir.F2_m)=0 v(xmac.xdir.F2_mn)={vdd} v(xmac.xdir.F2_mf)=0
+
 .tran 2p {t_stop} 0 2p uic
 
 .control
