@@ -27,35 +27,35 @@ C {lab_pin.sym} 740 70 0 0 {name=l9 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=vsw}
 T {tail: 4 x the reference} 680 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MP1 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 100 0 0 {name=MP1 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1000 130 0 0 {name=l12 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 70 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1000 100 0 0 {name=l15 sig_type=std_logic lab=vsw}
 T {pair at the lvt minimum length} 940 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MP2 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=MP2 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1260 130 0 0 {name=l16 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1260 70 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 100 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1260 100 0 0 {name=l19 sig_type=std_logic lab=vsw}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MN3 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l20 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1520 130 0 0 {name=l21 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1480 100 0 0 {name=l22 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1520 100 0 0 {name=l23 sig_type=std_logic lab=vssa}
 T {diode} 1460 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MN4 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 100 0 0 {name=MN4 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 70 0 0 {name=l24 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1740 100 0 0 {name=l26 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1780 100 0 0 {name=l27 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=MN5 L=0.18 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2040 70 0 0 {name=l28 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2040 130 0 0 {name=l29 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 2000 100 0 0 {name=l30 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2040 100 0 0 {name=l31 sig_type=std_logic lab=vssa}
 T {cross: W ratio to the diode sets the hysteresis} 1980 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=MN6 L=0.18 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l32 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 220 350 0 0 {name=l33 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 180 320 0 0 {name=l34 sig_type=std_logic lab=x1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 480 290 0 0 {name=l37 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 440 320 0 0 {name=l38 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 480 320 0 0 {name=l39 sig_type=std_logic lab=vsw}
 T {weak P: trips low in the x2 swing, which rises fast} 420 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN7 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN7 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 290 0 0 {name=l40 sig_type=std_logic lab=o}
 C {lab_pin.sym} 740 350 0 0 {name=l41 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 320 0 0 {name=l42 sig_type=std_logic lab=x2}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1000 290 0 0 {name=l45 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 960 320 0 0 {name=l46 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1000 320 0 0 {name=l47 sig_type=std_logic lab=vsw}
 T {dummy: equal load on x1} 940 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=MN8 L=0.5 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 320 0 0 {name=MN8 L=0.18 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 290 0 0 {name=l48 sig_type=std_logic lab=od}
 C {lab_pin.sym} 1260 350 0 0 {name=l49 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1220 320 0 0 {name=l50 sig_type=std_logic lab=x1}
