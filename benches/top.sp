@@ -71,5 +71,6 @@ save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.k7) i(vdda) i(vccd)
 run
 linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
+quit
 .endc
 .end
