@@ -21,15 +21,15 @@ def read(path):
     return t, v[:PHASES], named
 
 
-def first_cross(t, wave, level, rising, after):
+def first_cross(t, wave, level, rising, after, before=np.inf):
     found = phase.crossings(t, wave, level, rising)
-    found = found[found > after]
+    found = found[(found > after) & (found < before)]
     return float(found[0]) if len(found) else None
 
 
 def shot(t, v, named, t_en, t_end, vdd):
     """Figures of one shot between its enable and the end of its window."""
-    t_rise = first_cross(t, named["ready"], 0.5 * vdd, True, t_en)
+    t_rise = first_cross(t, named["ready"], 0.5 * vdd, True, t_en, t_end)
     inside = (t >= t_en) & (t <= t_end)
     try:
         result = phase.measure(t[inside], v[:, inside], start=t_en)
@@ -65,7 +65,7 @@ def main():
         window = (t >= t_kick) & (t <= t_kick + SEED_WINDOW)
         seed = float(np.max(np.abs(named["lp0"][window] - named["ln0"][window])))
 
-    print(f"t_ready_rise_ns = {(rise1 - en_rise[0]) * 1e9 if rise1 else np.nan:.6g}")
+    print(f"t_ready_rise_ns = {(rise1 - en_rise[0]) * 1e9 if rise1 is not None else np.nan:.6g}")
     print(f"t_ready_ns = {ready1 * 1e9:.6g}")
     print(f"t_order_ns = {(first['t_order_ns'] - en_rise[0] * 1e9):.6g}")
     print(f"t_ready2_ns = {ready2 * 1e9:.6g}")

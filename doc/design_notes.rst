@@ -133,6 +133,71 @@ Co-simulation file not found is only a warning
 
 Timestep too small at a clock edge
    With KLU and the XSPICE tolerance raised to 7, the top bench stopped at
-   22 ns with "timestep too small" at a node that was not moving. Either
-   setting alone ran through. The top bench keeps KLU and ngspice's default
-   XSPICE tolerance.
+   22 ns (a clk edge) with "timestep too small" at an idle node of the kick
+   one-shot. With the default XSPICE tolerance it ran through at tt, but the
+   CI run at ff_hot in range B stopped the same way at 30 ns, at another
+   idle kick node (xctl.kp2). A run without KLU went through the same edge.
+   This is open: the kick one-shot's idle internal nodes need a defined
+   level, or the top bench drops KLU.
+
+Overwritten schematics
+   The schematics were first typed by small Python drafting scripts that
+   place devices and pin labels. A late run of two of those scripts with
+   their default arguments overwrote rtwo_ctl and rtwo_cmp with older sizes,
+   and the kick never fired in the top bench: the ring started by itself,
+   backward, and ready stayed low. Both cells were restored from the
+   revision their benches had passed. The drafting scripts are not kept; the
+   ``.sch`` files are the sources and are edited directly.
+
+Phase bench start
+   Started with ``uic``, the direction flops and the comparator wake in an
+   arbitrary state, and the checker sampled the sense lines before they had
+   settled, so ready never rose. The bench now starts with the detector near
+   its settled level and the flops cleared, as pwr_on low leaves them.
+
+Benches ran their analysis twice
+   A deck with a ``.tran`` line and a ``run`` in its control block runs the
+   analysis again in batch mode once the block ends. The second run of the
+   top bench failed to restart the co-simulation ("this VVP simulation has
+   already run"). The control blocks end with ``quit``.
+
+CCIP conductance
+----------------
+
+``benches/blocks/tap_gm.sp`` (one tap with the line's loss at a tap, odd-mode
+AC drive at the trip point) was run once, outside CI, at three corners with
+the kit's nominal passives. The plan needs at least 40 mS per conductor
+(eight inverters), 1.5 times the worst loss of range B.
+
+============ ============== =============== ===================== =========
+corner       gm per         per conductor   range B loss per      ratio
+             inverter       (x 8)           conductor
+============ ============== =============== ===================== =========
+tt           8.79 mS        70.3 mS         23.4 mS               3.00
+ss_cold      6.43 mS        51.5 mS         19.1 mS               2.67
+ss_hot       5.80 mS        46.4 mS         29.1 mS               1.59
+============ ============== =============== ===================== =========
+
+With the bank on, gm is 8.78, 6.39 and 5.79 mS. The bank gives 564 fF per
+conductor on and 25.6 to 27.1 fF off, a ratio of 20.7 to 22.0.
+
+Run times
+---------
+
+Measured on this machine, one thread a run, with other runs sharing the cores:
+
+================================= ==========================================
+run                               time
+================================= ==========================================
+``benches/blocks/ring.sp``        14 to 21 s
+``benches/blocks/tap_gm.sp``      7 s a corner and range
+``benches/blocks/buf.sp``         4.2 to 6.8 min a corner (with its sweep)
+``benches/blocks/dir.sp``         5 to 6 min
+top bench, one corner and range   about 25 to 29 min (92 ns, two shots)
+phase bench, one run              about 4 min
+off bench                         5.4 min
+================================= ==========================================
+
+The top bench is far over the 3 minutes planned. Most of its time goes into
+the sixteen buffers with their release flops and sense drivers (76 devices
+each) and the sixteen TDC flops, at a 5 ps step over 92 ns.

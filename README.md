@@ -32,6 +32,23 @@ No layout exists yet, so nothing here is extracted, and there is no model yet.
 
 RESULTS_TABLE
 
+## Blocks
+
+| cell | contents | ports |
+|---|---|---|
+| rtwo_tap | CCIP (low-threshold, L = 0.35 um), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap | lp ln bp bn kick pwr_b bank_on vsw vdda vssa |
+| rtwo_bank | two 15.8 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
+| rtwo_buf | first inverter (L = 0.5 um), inverter on vsw, release gate on vdda behind two flops clocked on its own phase's falling edge, sense driver for the direction check | in out sense ready vsw vdda vssa |
+| rtwo_det | peak detector on tap 0 and its zero-swing replica | inp inn det ref vsw vssa |
+| rtwo_cmp | hysteretic PMOS-input comparator | det ref amp vsw vssa |
+| rtwo_dir | samples ph2 and ph4 on ph0's rising edge; ready = amp, forward and arm | ph0 ph2 ph4 amp arm pwr_on ready vsw vdda vssa |
+| rtwo_ctl | header driver, vsw_good, bank driver, kick one-shot with an RC stagger | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on k0..k7 vdda vssa |
+
+Three port lists differ from the plan. rtwo_buf has a sense output in place
+of arm, because ready already carries arm. rtwo_dir takes ph2 as well, to
+reject a backward third harmonic. rtwo_ctl takes vsw, which vsw_good
+watches. The line (`spice/rtwo_line.spice`) is a model, not a cell.
+
 ## Commands
 
 Two commands do all of the set-up and the work:
