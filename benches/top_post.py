@@ -76,4 +76,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except phase.RecordError as error:
+        raise SystemExit(f"error: {error}")

@@ -30,7 +30,27 @@ Every figure below comes from the schematic (xschem netlists with junction
 areas, and the estimated wire loads of the SPICE levels), run by `signoff`.
 No layout exists yet, so nothing here is extracted, and there is no model yet.
 
-RESULTS_TABLE
+The table gives the figures of the first full sign-off run (`make test` on a
+clean clone, signoff 1.6c), at the typical corner unless it names another.
+
+| figure | limit | range A | range B | row |
+|---|---|---|---|---|
+| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.970 (tt), 1.945 (ff_hot) | 1.408 | freq_a, freq_b: open |
+| enable to ready in rotation order, ns | at most 25 | 11.10 (tt), 10.34 (ff_hot) | 13.02 | ready_a, ready_b: open |
+| enable to ready's rise, ns | | 9.37 | 10.81 | |
+| second shot after the minimum off time, ns | | 10.07 | 13.02 | |
+| phases in rotation order | 16 | 16 | 16 | function_tt: met |
+| supply power enabled, mW | at most 20 | 19.47 | 29.28 (no limit) | power: met |
+| seed swing at tap 0 after the kick, V | | 1.31 | 0.50 | |
+| off-state current at ff_hot, uA | at most 60 | OFF_UA | | off_current: met |
+| adjacent spacing error, deg | at most 4 | SPACING | | spacing: open |
+
+At ss_cold and ss_hot the first shot did not release the phases in either
+range (ready stayed low), and the ff_hot run in range B stopped on a
+"timestep too small" at 30 ns. These rows stay open, with their figures, in
+`signoff/pending`. The CCIP's conductance per conductor (46 to 70 mS against
+40 mS needed) is in `doc/design_notes.rst`, from a tap bench run once at tt,
+ss_cold and ss_hot.
 
 ## Blocks
 
