@@ -198,6 +198,8 @@ phase bench, one run              about 4 min
 off bench                         5.4 min
 ================================= ==========================================
 
-The top bench is far over the 3 minutes planned. Most of its time goes into
+The first full CI run (``bash .ci/run`` on a clean clone with an empty HOME)
+took 59 minutes on 8 cores, 3550 s of it in ``signoff run``, against the 30
+minutes aimed at. The top bench is far over the 3 minutes planned. Most of its time goes into
 the sixteen buffers with their release flops and sense drivers (76 devices
 each) and the sixteen TDC flops, at a 5 ps step over 92 ns.

@@ -31,7 +31,8 @@ areas, and the estimated wire loads of the SPICE levels), run by `signoff`.
 No layout exists yet, so nothing here is extracted, and there is no model yet.
 
 The table gives the figures of the first full sign-off run (`make test` on a
-clean clone, signoff 1.6c), at the typical corner unless it names another.
+clean clone, signoff 1.6c, 59 minutes on 8 cores), at the typical corner
+unless it names another.
 
 | figure | limit | range A | range B | row |
 |---|---|---|---|---|
@@ -42,8 +43,8 @@ clean clone, signoff 1.6c), at the typical corner unless it names another.
 | phases in rotation order | 16 | 16 | 16 | function_tt: met |
 | supply power enabled, mW | at most 20 | 19.47 | 29.28 (no limit) | power: met |
 | seed swing at tap 0 after the kick, V | | 1.31 | 0.50 | |
-| off-state current at ff_hot, uA | at most 60 | OFF_UA | | off_current: met |
-| adjacent spacing error, deg | at most 4 | SPACING | | spacing: open |
+| off-state current at ff_hot, uA | at most 60 | 28.5 | | off_current: met |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 3.81 (tt), 2.58 (ff_hot), 4.00 (ss_hot, 3 of 8 released) | 3.20 (tt), 2.28 (ff_hot), 5.95 (ss_cold), 6.12 (ss_hot) | spacing: open |
 
 At ss_cold and ss_hot the first shot did not release the phases in either
 range (ready stayed low), and the ff_hot run in range B stopped on a
@@ -128,4 +129,19 @@ then ignored for four cycles.
 
 ## Open items
 
-PENDING_TEXT
+Everything that is not met or not built stands in `signoff/pending`, which
+`signoff run` prints and CI shows. In short:
+
+- The slow corners do not start yet. At ss_cold and ss_hot the first shot did
+  not raise ready in either range, so freq_a, freq_b, ready_a, ready_b and
+  function_corners stay open with the figures met at tt and ff_hot.
+- The phase spacing with mismatch is open: the buffer's mismatch is about
+  1.0 ps sigma against 0.65 ps budgeted, and the phase bench does not release
+  the phases at ss_cold.
+- The kick one-shot fires later than planned (0.77 ns after its conditions at
+  tt), and an idle node of it can stop the top bench on a timestep failure.
+- Not built yet: the tap layout with its DRC, LVS and extraction, the Python
+  model, the sequencer's timeout, retry, fault, self-checking bench, reset
+  test and OpenROAD flow, the four planted faults, and the datasheet.
+- Each block's shortest bench has not been run yet at the crossings of the
+  ranges (slow and cold, fast and hot at low supply).
