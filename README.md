@@ -135,9 +135,10 @@ Everything that is not met or not built stands in `signoff/pending`, which
 - The slow corners do not start yet. At ss_cold and ss_hot the first shot did
   not raise ready in either range, so freq_a, freq_b, ready_a, ready_b and
   function_corners stay open with the figures met at tt and ff_hot.
-- The phase spacing with mismatch is open: the buffer's mismatch is about
-  1.0 ps sigma against 0.65 ps budgeted, and the phase bench does not release
-  the phases at ss_cold.
+- The phase spacing with mismatch is open: it is met at tt and ff_hot, but
+  reaches 6.1 deg at ss_hot in range B, and the phase bench does not release
+  the phases at ss_cold in range A. The buffer's mismatch is about 1.0 ps
+  sigma against 0.65 ps budgeted.
 - The kick one-shot fires later than planned (0.77 ns after its conditions at
   tt), and an idle node of it can stop the top bench on a timestep failure.
 - Not built yet: the tap layout with its DRC, LVS and extraction, the Python
