@@ -125,4 +125,7 @@ Second review
      - high
      - rtwo_dir samples ph2 as well as ph4 on ph0's rising edge and rejects
        either one high
-     - direction check bench (forward, backward and backward third harmonic)
+     - direction check bench (forward, backward and backward third harmonic,
+       run with the first, AC-coupled receivers); since the receivers take
+       the lines directly, only forward and backward fundamentals were run
+       again, and the third harmonic stands in ``signoff/pending``
