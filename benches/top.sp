@@ -1,4 +1,4 @@
-Luzrot top: whole macro with its sequencer, a shot and a second after the minimum off time
+Luzrot top: whole macro with its sequencer, one shot from the operating point with pwr_on low
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
@@ -7,9 +7,9 @@ Luzrot top: whole macro with its sequencer, a shot and a second after the minimu
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
-* shot timing: en leaves 0.3 ns after a clk edge, as from a flop on clk
-.param t_en1=10.3n t_shot=28n t_off=24n
-.param t_en2={t_en1+t_shot+t_off}
+* en leaves 0.3 ns after a clk edge, as from a flop on clk, so the sequencer
+* waits almost a whole cycle for it; the record runs 27 ns past en
+.param t_en=2.3n t_stop={t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
 vdda vdda 0 {vdd}
@@ -19,10 +19,9 @@ vtdc vtdc 0 {vdd}
 * stimuli through 50 ohm with 100 ps edges
 vclk clk_s 0 pulse(0 {vccd} 2n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 6n 0 6.1n {vccd})
+vrst rst_s 0 pwl(0 0 2n 0 2.1n {vccd})
 rrst rst_s rst_n 50
-ven en_s 0 pwl(0 0 {t_en1} 0 {t_en1+100p} {vccd} {t_en1+t_shot} {vccd} {t_en1+t_shot+100p} 0
-+ {t_en2} 0 {t_en2+100p} {vccd})
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd})
 ren en_s en 50
 vrb rb_s 0 {range_b*vccd}
 rrb rb_s range_b 50
@@ -55,22 +54,56 @@ xt13 ph13 vtdc 0 tdc_load
 xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
-.tran 5p {t_en2+t_shot} 0 5p
-
-
-
-* supply power enabled, over the last 2 ns of the first shot
-.meas tran i_vdda avg i(vdda) from={t_en1+t_shot-2n} to={t_en1+t_shot}
-.meas tran i_vccd avg i(vccd) from={t_en1+t_shot-2n} to={t_en1+t_shot}
-.meas tran power_mw param='-(i_vdda*vdd+i_vccd*vccd)*1e3'
+.tran 5p {t_stop} 0 5p
 
 .control
-save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.k7) i(vdda) i(vccd)
+save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(xmac.xcore.vsw) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
-linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.k7)
+let t_stop = time[length(time)-1]
+let vdd_a = v(vdda)[0]
+let vdd_c = v(vccd)[0]
+let vhalf = 0.5 * vdd_a
+let bad = 0
+
+* enable, first kick pulse and ready
+let t_en = -1
+let t_kick = -1
+let t_rdy = -1
+meas tran t_en when v(en)=vhalf rise=1
+meas tran t_kick when v(xmac.xcore.k0)=vhalf rise=1
+meas tran t_rdy when v(ready)=vhalf rise=1
+if t_en < 0 | t_kick < 0 | t_rdy < 0
+  echo "error: no enable, kick or ready in the record"
+  let bad = 1
+end
+
+* supply power enabled, over the last 2 ns; and from en to ready
+let t_a = t_stop - 2n
+meas tran i_vdda avg i(vdda) from=$&t_a to=$&t_stop
+meas tran i_vccd avg i(vccd) from=$&t_a to=$&t_stop
+let power_mw = -(i_vdda * vdd_a + i_vccd * vdd_c) * 1e3
+if bad = 0
+  meas tran w_vdda avg i(vdda) from=$&t_en to=$&t_rdy
+  meas tran w_vccd avg i(vccd) from=$&t_en to=$&t_rdy
+  let wake_mw = -(w_vdda * vdd_a + w_vccd * vdd_c) * 1e3
+
+  * header drop from 1 ns after the kick to ready
+  let t_b = t_kick + 1n
+  let drop = v(vdda) - v(xmac.xcore.vsw)
+  meas tran drop_avg avg drop from=$&t_b to=$&t_rdy
+  meas tran drop_max max drop from=$&t_b to=$&t_rdy
+  let header_drop_mv = drop_avg * 1e3
+  let header_drop_max_mv = drop_max * 1e3
+  print power_mw wake_mw header_drop_mv header_drop_max_mv
+end
+
+linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
+if bad > 0
+  quit 1
+end
 quit
 .endc
 .end

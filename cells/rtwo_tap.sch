@@ -10,6 +10,7 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=ln}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=bp}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=bn}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=kick}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=eq}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=pwr_b}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=bank_on}
 C {iopin.sym} -300 280 0 0 {name=p8 lab=vsw}
@@ -95,3 +96,28 @@ C {lab_pin.sym} 2500 270 0 0 {name=l_RBN_p sig_type=std_logic lab=ln}
 C {lab_pin.sym} 2500 330 0 0 {name=l_RBN_m sig_type=std_logic lab=bn}
 C {lab_pin.sym} 2480 300 0 0 {name=l_RBN_b sig_type=std_logic lab=vssa}
 T {50 k: bn likewise} 2460 350 0 0 0.2 0.2 {}
+T {Equaliser: holds lp = ln until the kick fires} 3000 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 0 0 0 {name=MEN L=0.35 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 -30 2 0 {name=l_MEN_D sig_type=std_logic lab=lp}
+C {lab_pin.sym} 2980 0 0 0 {name=l_MEN_G sig_type=std_logic lab=eq}
+C {lab_pin.sym} 3020 30 2 0 {name=l_MEN_S sig_type=std_logic lab=ln}
+C {lab_pin.sym} 3020 0 2 0 {name=l_MEN_B sig_type=std_logic lab=vssa}
+T {16/0.35 with MEP: outweighs the pair's negative conductance at ss_cold; 12 um let the ring start} 2960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 150 0 0 {name=MEP L=0.35 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3020 180 2 0 {name=l_MEP_D sig_type=std_logic lab=lp}
+C {lab_pin.sym} 2980 150 0 0 {name=l_MEP_G sig_type=std_logic lab=eqb}
+C {lab_pin.sym} 3020 120 2 0 {name=l_MEP_S sig_type=std_logic lab=ln}
+C {lab_pin.sym} 3020 150 2 0 {name=l_MEP_B sig_type=std_logic lab=vdda}
+T {twice MEN: the pair sits mid-rail, where both halves conduct alike} 2960 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPIE L=0.18 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 30 2 0 {name=l_MPIE_D sig_type=std_logic lab=eqb}
+C {lab_pin.sym} 3480 0 0 0 {name=l_MPIE_G sig_type=std_logic lab=eq}
+C {lab_pin.sym} 3520 -30 2 0 {name=l_MPIE_S sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 3520 0 2 0 {name=l_MPIE_B sig_type=std_logic lab=vdda}
+T {local inverter for MEP's gate; L = 0.18 keeps its leakage low while off} 3460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 150 0 0 {name=MNIE L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 120 2 0 {name=l_MNIE_D sig_type=std_logic lab=eqb}
+C {lab_pin.sym} 3480 150 0 0 {name=l_MNIE_G sig_type=std_logic lab=eq}
+C {lab_pin.sym} 3520 180 2 0 {name=l_MNIE_S sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 3520 150 2 0 {name=l_MNIE_B sig_type=std_logic lab=vssa}
+T {releases MEP within about 30 ps of eq} 3460 200 0 0 0.2 0.2 {}

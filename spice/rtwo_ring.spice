@@ -2,18 +2,19 @@
 
 * Needs rtwo_line, rtwo_line_x, rtwo_tap and rtwo_bank.
 * ph[k] = lpK and ph[k+8] = lnK. The forward wave runs from tap k to tap k+1.
+* eK holds tap K's lp and ln together until the kick.
 .subckt rtwo_ring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
-+ k0 k1 k2 k3 k4 k5 k6 k7 pwr_b bank_on vsw vdda vssa
++ k0 k1 k2 k3 k4 k5 k6 k7 e0 e1 e2 e3 e4 e5 e6 e7 pwr_b bank_on vsw vdda vssa
 
 * taps
-xtap0 lp0 ln0 bp0 bn0 k0 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap1 lp1 ln1 bp1 bn1 k1 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap2 lp2 ln2 bp2 bn2 k2 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap3 lp3 ln3 bp3 bn3 k3 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap4 lp4 ln4 bp4 bn4 k4 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap5 lp5 ln5 bp5 bn5 k5 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap6 lp6 ln6 bp6 bn6 k6 pwr_b bank_on vsw vdda vssa rtwo_tap
-xtap7 lp7 ln7 bp7 bn7 k7 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap0 lp0 ln0 bp0 bn0 k0 e0 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap1 lp1 ln1 bp1 bn1 k1 e1 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap2 lp2 ln2 bp2 bn2 k2 e2 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap3 lp3 ln3 bp3 bn3 k3 e3 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap4 lp4 ln4 bp4 bn4 k4 e4 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap5 lp5 ln5 bp5 bn5 k5 e5 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap6 lp6 ln6 bp6 bn6 k6 e6 pwr_b bank_on vsw vdda vssa rtwo_tap
+xtap7 lp7 ln7 bp7 bn7 k7 e7 pwr_b bank_on vsw vdda vssa rtwo_tap
 
 * banks
 xbank0 lp0 ln0 bp0 bn0 rtwo_bank
