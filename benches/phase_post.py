@@ -18,7 +18,7 @@ SETTLE = 1.5e-9
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd, level = phase.bench_supply()
     t, v = phase.read_wrdata(folder / "phases.txt", PHASES + 1)
     ready = v[PHASES]
     rises = phase.crossings(t, ready, 0.5 * vdd, True)
@@ -26,14 +26,18 @@ def main():
         raise SystemExit("error: ready never rose, so no phase was released")
 
     start = rises[0] + SETTLE
-    edges = phase.rising_edges(t, v[:PHASES], start=start)
+    edges = phase.rising_edges(t, v[:PHASES], level, phase.SWING_FRACTION * vdd, start)
     marks = phase.periods(edges, start)
     if len(marks) < WINDOW_PERIODS + 1:
         raise SystemExit(f"error: {len(marks) - 1} whole periods after release, need {WINDOW_PERIODS}")
     window = marks[-(WINDOW_PERIODS + 1)]
-    count, misplaced = phase.phases_in_order(edges, window)
-    if misplaced:
-        raise SystemExit(f"error: phases {misplaced} out of rotation order in the window")
+    half_period = 0.5 * float(np.median(np.diff(marks)))
+    runt_list = phase.runts(t, v[:PHASES], level, start, half_period)
+    t_order = phase.order_start(edges, start, runt_list)
+    if t_order is None or t_order > window:
+        _, misplaced = phase.phases_in_order(edges, window)
+        raise SystemExit(f"error: the rotation order does not hold over the last {WINDOW_PERIODS} periods"
+                         f" (out of place at the end: {misplaced}, runts: {len(runt_list)})")
     errors, worst = phase.spacing_errors(edges, window)
 
     print(f"spacing_err_deg = {abs(errors[worst]):.6g}")

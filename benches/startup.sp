@@ -93,7 +93,7 @@ let pk_hi = 10
 let pk_lo = -10
 meas tran pk_hi max v(d0) from=$&t_b to=$&t_kick
 meas tran pk_lo min v(d0) from=$&t_b to=$&t_kick
-let prekick_pct = 100 * max(pk_hi, -pk_lo) / fin_v
+let prekick_swing_pct = 100 * max(pk_hi, -pk_lo) / fin_v
 
 * frequency and direction over the last two periods: forward puts tap 2
 * 45 deg and tap 4 90 deg behind tap 0
@@ -134,7 +134,7 @@ if bad > 0
   echo "error: a start-up measure failed"
   quit 1
 end
-print direction prekick_pct freq_ghz t80_ns fin_v lag2 lag4
+print direction prekick_swing_pct freq_ghz t80_ns fin_v lag2 lag4
 quit
 .endc
 .end

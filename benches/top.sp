@@ -1,4 +1,4 @@
-Luzrot top: whole macro with its sequencer, one shot from the operating point with pwr_on low
+Luzrot top: whole macro with its sequencer, from the operating point with pwr_on low
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
@@ -8,8 +8,10 @@ Luzrot top: whole macro with its sequencer, one shot from the operating point wi
 .include $ROOT/benches/tdc_load.spice
 
 * en leaves 0.3 ns after a clk edge, as from a flop on clk, so the sequencer
-* waits almost a whole cycle for it; the record runs 27 ns past en
-.param t_en=2.3n t_stop={t_en+27n}
+* waits almost a whole cycle for it. With shots=2, en falls 20 ns after it rose
+* and comes back after exactly the minimum off time of six clk cycles.
+.param shots=1 t_en=2.3n t_off={t_en+20n} t_en2={t_off+24n}
+.param t_stop={shots > 1 ? t_en2+22n : t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
 vdda vdda 0 {vdd}
@@ -21,7 +23,8 @@ vclk clk_s 0 pulse(0 {vccd} 2n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 2n 0 2.1n {vccd})
 rrst rst_s rst_n 50
-ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd})
+ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd} {t_off} {vccd} {t_off+100p} {shots > 1 ? 0 : vccd}
++ {t_en2} {shots > 1 ? 0 : vccd} {t_en2+100p} {vccd})
 ren en_s en 50
 vrb rb_s 0 {range_b*vccd}
 rrb rb_s range_b 50

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up figures of the top bench from its phases.txt."""
+"""Wake-up figures of the top bench from its phases.txt (one shot, or a second after the minimum off time)."""
 
 import os
 import sys
@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from luzrot import phase  # noqa: E402
 
 PHASES = 16
-COLUMNS = ["ready", "en", "lp0", "ln0", "k7"]
-SEED_WINDOW = 0.2e-9
+COLUMNS = ["ready", "en", "lp0", "ln0", "k0"]
+PREKICK_WINDOW = 0.2e-9
+FINAL_WINDOW = 2e-9
 
 
 def read(path):
@@ -27,52 +28,87 @@ def first_cross(t, wave, level, rising, after, before=np.inf):
     return float(found[0]) if len(found) else None
 
 
-def shot(t, v, named, t_en, t_end, vdd):
-    """Figures of one shot between its enable and the end of its window."""
+def shot_windows(t, en, vdd):
+    """(enable, end) of each shot: one or two enables, each disable after its enable and before the next."""
+    rises = phase.crossings(t, en, 0.5 * vdd, True)
+    falls = phase.crossings(t, en, 0.5 * vdd, False)
+    ordered = len(falls) in (len(rises) - 1, len(rises)) and all(
+        rise < fall for rise, fall in zip(rises, falls)) and all(
+        fall < rise for fall, rise in zip(falls, rises[1:]))
+    if len(rises) not in (1, 2) or not ordered:
+        raise phase.RecordError(f"the record holds {len(rises)} enables and {len(falls)} disables,"
+                                " not one or two shots")
+    ends = list(falls) + [t[-1]] * (len(rises) - len(falls))
+    return [(float(rise), float(end)) for rise, end in zip(rises, ends)]
+
+
+def shot(t, v, named, level, vdd, t_en, t_end):
+    """Ready's rise, enable to ready in rotation order, and the extractor's figures of one shot."""
     t_rise = first_cross(t, named["ready"], 0.5 * vdd, True, t_en, t_end)
     inside = (t >= t_en) & (t <= t_end)
     try:
-        result = phase.measure(t[inside], v[:, inside], start=t_en)
+        result = phase.measure(t[inside], v[:, inside], level, vdd, start=t_en)
     except phase.RecordError as error:
-        print(f"note: shot at {t_en * 1e9:.2f} ns: {error}")
-        result = {"phases_in_order": 0, "t_order_ns": np.nan, "freq_ghz": np.nan, "runt_pulses": 0}
+        print(f"note: {error}", file=sys.stderr)
+        result = {"phases_in_order": 0, "t_order_ns": np.nan, "freq_ghz": np.nan, "runt_pulses": 0, "note": ""}
+    if result["note"]:
+        print(f"note: {result['note']}", file=sys.stderr)
     t_order = result["t_order_ns"] * 1e-9
-    if t_rise is None or not np.isfinite(t_order):
-        t_ready = np.nan
-    else:
-        t_ready = max(t_rise, t_order) - t_en
-    return t_rise, t_ready, result
+    t_ready = np.nan if t_rise is None or not np.isfinite(t_order) else max(t_rise, t_order) - t_en
+    return t_rise, t_order, t_ready, result
+
+
+def edges_before(t, v, level, begin, end):
+    """Rising edges through level on every phase between begin and end."""
+    return sum(int(np.count_nonzero((found > begin) & (found < end)))
+               for found in (phase.crossings(t, wave, level) for wave in v))
+
+
+def prekick_swing_pct(t, named, t_kick):
+    """Peak |lp0 - ln0| just before the first kick, in % of the final peak."""
+    differential = np.abs(named["lp0"] - named["ln0"])
+    before = (t >= t_kick - PREKICK_WINDOW) & (t <= t_kick)
+    final = t >= t[-1] - FINAL_WINDOW
+    if t_kick - PREKICK_WINDOW < t[0] or t[-1] - FINAL_WINDOW < t_kick:
+        raise phase.RecordError("the record does not cover the windows before the kick and at its end")
+    final_swing = float(np.max(differential[final]))
+    if final_swing <= 0.0:
+        raise phase.RecordError("no differential swing at tap 0 at the end of the record")
+    return 100.0 * float(np.max(differential[before])) / final_swing
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    vdd, level = phase.bench_supply()
     t, v, named = read(folder / "phases.txt")
+    shots = shot_windows(t, named["en"], vdd)
+    t_en, t_end = shots[0]
+    t_rise, t_order, t_ready, result = shot(t, v, named, level, vdd, t_en, t_end)
 
-    en_rise = phase.crossings(t, named["en"], 0.5 * vdd, True)
-    en_fall = phase.crossings(t, named["en"], 0.5 * vdd, False)
-    if len(en_rise) != 2 or len(en_fall) != 1:
-        raise SystemExit(f"error: the record holds {len(en_rise)} enables and {len(en_fall)} disables, not 2 and 1")
+    # a ready that never rose leaves every edge of the shot before it
+    early = edges_before(t, v, level, t_en, t_end if t_rise is None else t_rise)
 
-    rise1, ready1, first = shot(t, v, named, en_rise[0], en_fall[0], vdd)
-    rise2, ready2, second = shot(t, v, named, en_rise[1], t[-1], vdd)
-
-    # seed swing at tap 0 just after the last kick pulse
-    t_kick = first_cross(t, named["k7"], 0.5 * vdd, False, en_rise[0])
+    t_kick = first_cross(t, named["k0"], 0.5 * vdd, True, t_en)
     if t_kick is None:
-        seed = 0.0
+        print("note: k0 never rose after enable", file=sys.stderr)
+        prekick = np.nan
     else:
-        window = (t >= t_kick) & (t <= t_kick + SEED_WINDOW)
-        seed = float(np.max(np.abs(named["lp0"][window] - named["ln0"][window])))
+        prekick = prekick_swing_pct(t, named, t_kick)
 
-    print(f"t_ready_rise_ns = {(rise1 - en_rise[0]) * 1e9 if rise1 is not None else np.nan:.6g}")
-    print(f"t_ready_ns = {ready1 * 1e9:.6g}")
-    print(f"t_order_ns = {(first['t_order_ns'] - en_rise[0] * 1e9):.6g}")
-    print(f"t_ready2_ns = {ready2 * 1e9:.6g}")
-    print(f"freq_ghz = {first['freq_ghz']:.6g}")
-    print(f"phases_in_order = {min(first['phases_in_order'], second['phases_in_order'])}")
-    print(f"runt_pulses = {first['runt_pulses'] + second['runt_pulses']}")
-    print(f"seed_v = {seed:.6g}")
+    print(f"t_ready_rise_ns = {np.nan if t_rise is None else (t_rise - t_en) * 1e9:.6g}")
+    print(f"t_ready_ns = {t_ready * 1e9:.6g}")
+    print(f"t_order_ns = {(t_order - t_en) * 1e9:.6g}")
+    print(f"freq_ghz = {result['freq_ghz']:.6g}")
+    print(f"phases_in_order = {result['phases_in_order']}")
+    print(f"runt_pulses = {result['runt_pulses']}")
+    print(f"edges_before_ready = {early}")
+    print(f"prekick_swing_pct = {prekick:.6g}")
+
+    # second shot after the minimum off time
+    if len(shots) == 2:
+        _, _, t_ready2, second = shot(t, v, named, level, vdd, *shots[1])
+        print(f"t_ready2_ns = {t_ready2 * 1e9:.6g}")
+        print(f"phases_in_order2 = {second['phases_in_order']}")
 
 
 if __name__ == "__main__":

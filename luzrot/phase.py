@@ -1,16 +1,49 @@
 """Phase order, frequency, spacing and runts from ngspice wrdata records."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
 STEP_DEG = 22.5
 RUNT_FRACTION = 0.4
+SWING_FRACTION = 0.8
+
+# Trip point of the TDC input (CLK of sky130_fd_sc_hd__dfxtp_1) on the
+# corner's supply, from a DC sweep of the kit cell: corner -> (supply, trip), V
+TDC_TRIP = {
+    "tt": (1.80, 0.807),
+    "ss_cold": (1.62, 0.703),
+    "ss_hot": (1.62, 0.774),
+    "ff_hot": (1.98, 0.894),
+}
 
 
 class RecordError(ValueError):
     """A record that cannot be measured."""
+
+
+def tdc_level(corner, vdd):
+    """Crossing level of every phase: the TDC input's trip point."""
+    if corner not in TDC_TRIP:
+        raise RecordError(f"no TDC trip point for corner {corner!r}")
+    supply, trip = TDC_TRIP[corner]
+    if abs(vdd - supply) > 1e-3:
+        raise RecordError(f"corner {corner} is measured at {supply} V, not {vdd} V")
+    return trip
+
+
+def bench_supply(environ=os.environ):
+    """(vdd, TDC level) of the corner a post script runs at."""
+    try:
+        vdd = float(environ["SIGNOFF_VDD"])
+        corner = environ["SIGNOFF_CORNER"]
+    except KeyError as error:
+        raise RecordError(f"{error.args[0]} is not set") from None
+    except ValueError:
+        raise RecordError(f"SIGNOFF_VDD = {environ['SIGNOFF_VDD']!r} is not a number") from None
+    return vdd, tdc_level(corner, vdd)
 
 
 def read_wrdata(path, phases):
@@ -64,22 +97,30 @@ def crossings(t, v, level, rising=True):
     return t[index] + (level - v0) * (t[index + 1] - t[index]) / (v1 - v0)
 
 
-def levels(v, level=None):
-    """Crossing level of each phase: given, or the midpoint of its swing."""
-    if level is not None:
-        return np.full(len(v), float(level))
-    return 0.5 * (v.max(axis=1) + v.min(axis=1))
+def swings(t, v, begin=-np.inf, end=np.inf):
+    """Peak-to-peak swing of each phase between begin and end."""
+    inside = (t >= begin) & (t <= end)
+    if not np.any(inside):
+        return np.zeros(len(v))
+    return np.ptp(v[:, inside], axis=1)
 
 
-def rising_edges(t, v, level=None, start=0.0):
-    """Rising crossings of each phase at or after start; a flat phase fails."""
+def rising_edges(t, v, level, min_swing, start=0.0):
+    """Rising crossings of each phase through level at or after start.
+
+    A phase that swings less than min_swing after start fails, however
+    regular it is, and so does one that never rises through level.
+    """
     edges = []
-    for k, (wave, lvl) in enumerate(zip(v, levels(v, level))):
-        swing = np.ptp(wave[t >= start]) if np.any(t >= start) else 0.0
-        found = crossings(t, wave, lvl)
+    for k, (wave, swing) in enumerate(zip(v, swings(t, v, start))):
+        if swing < min_swing:
+            raise RecordError(
+                f"phase {k} is flat after t = {start * 1e9:.3f} ns: "
+                f"it swings {swing:.3g} V, under {min_swing:.3g} V")
+        found = crossings(t, wave, level)
         found = found[found >= start]
-        if swing <= 1e-3 * max(np.max(np.abs(wave)), 1e-3) or len(found) == 0:
-            raise RecordError(f"phase {k} is flat after t = {start * 1e9:.3f} ns")
+        if len(found) == 0:
+            raise RecordError(f"phase {k} never rises through {level:.3g} V after t = {start * 1e9:.3f} ns")
         edges.append(found)
     return edges
 
@@ -126,15 +167,17 @@ def out_of_place(row):
     return sorted(int(k) for position, k in enumerate(rank) if k != position)
 
 
-def runts(t, v, level=None, start=0.0, half_period=None):
+def runts(t, v, level, start=0.0, half_period=None):
     """Pulses after start whose high time is under 40% of the half period.
 
     Returns (phase, rise time, high time) for each.
     """
+    if half_period is None:
+        raise RecordError("runts need the half period")
     found = []
-    for k, (wave, lvl) in enumerate(zip(v, levels(v, level))):
-        rise = crossings(t, wave, lvl)
-        fall = crossings(t, wave, lvl, rising=False)
+    for k, wave in enumerate(v):
+        rise = crossings(t, wave, level)
+        fall = crossings(t, wave, level, rising=False)
         rise = rise[rise >= start]
         for r in rise:
             later = fall[fall > r]
@@ -143,12 +186,11 @@ def runts(t, v, level=None, start=0.0, half_period=None):
     return found
 
 
-def order_start(edges, start=0.0, runt_list=()):
-    """Time from which the rotation order holds to the end, or None.
+def ordered_run(edges, start=0.0, runt_list=()):
+    """Period marks of the run in which the rotation order holds, or None.
 
-    It is the start of the first period of the unbroken run of ordered
-    periods that reaches the record's last whole period, and never before
-    the end of a runt.
+    The run is the unbroken stretch of ordered periods that reaches the
+    record's last whole period, and starts after the end of every runt.
     """
     marks = periods(edges, start)
     table = period_edges(edges, marks)
@@ -158,15 +200,20 @@ def order_start(edges, start=0.0, runt_list=()):
     first = len(ok) - 1
     while first > 0 and ok[first - 1]:
         first -= 1
-    t_order = marks[first]
+    run = marks[first:]
     for _, rise, high in runt_list:
         end = rise + high
-        if end > t_order:
-            later = marks[marks >= end]
-            if len(later) < 2:
+        if end > run[0]:
+            run = run[run >= end]
+            if len(run) < 2:
                 return None
-            t_order = later[0]
-    return float(t_order)
+    return run
+
+
+def order_start(edges, start=0.0, runt_list=()):
+    """Time from which the rotation order holds to the end, or None."""
+    run = ordered_run(edges, start, runt_list)
+    return None if run is None else float(run[0])
 
 
 def phases_in_order(edges, start=0.0):
@@ -201,27 +248,55 @@ def spacing_errors(edges, start=0.0, stop=np.inf):
     return errors, worst
 
 
-def measure(t, v, start=0.0, level=None):
-    """Every figure of the command line, as a dict."""
-    edges = rising_edges(t, v, level, start)
-    f = frequency(edges, start)
-    runt_list = runts(t, v, level, start, 0.5 / f)
+def measure(t, v, level, vdd, start=0.0):
+    """Every figure of the command line, as a dict.
+
+    Every phase is read at one level. The order figures stand on their
+    own; frequency and spacing are taken over the ordered run only, and
+    are nan where it is missing or too short (the reason is in "note").
+    """
+    min_swing = SWING_FRACTION * vdd
+    edges = rising_edges(t, v, level, min_swing, start)
+    marks = periods(edges, start)
+    last = swings(t, v, marks[-2], marks[-1])
+    if np.any(last < min_swing):
+        k = int(np.argmin(last))
+        raise RecordError(f"phase {k} swings {last[k]:.3g} V in the last whole period, under {min_swing:.3g} V")
+
+    # a runt on phase 0 adds a mark, so the half period is the median one
+    half_period = 0.5 * float(np.median(np.diff(marks)))
+    runt_list = runts(t, v, level, start, half_period)
     count, misplaced = phases_in_order(edges, start)
-    t_order = order_start(edges, start, runt_list)
-    window = start if t_order is None else t_order
-    try:
-        errors, worst = spacing_errors(edges, window)
-    except RecordError:
-        errors, worst = spacing_errors(edges, start)
-    return {
-        "phases_in_order": len(v) if t_order is not None else count,
+    run = ordered_run(edges, start, runt_list)
+
+    result = {
+        "phases_in_order": count,
         "misplaced": misplaced,
-        "t_order_ns": np.nan if t_order is None else t_order * 1e9,
-        "freq_ghz": f * 1e-9,
-        "spacing_err_deg": float(abs(errors[worst])),
-        "spacing_worst_step": worst,
+        "t_order_ns": np.nan,
+        "freq_ghz": np.nan,
+        "spacing_err_deg": np.nan,
+        "spacing_worst_step": -1,
         "runt_pulses": len(runt_list),
+        "note": "the rotation order does not hold to the end of the record",
     }
+    if run is None:
+        return result
+
+    result.update({
+        "phases_in_order": len(edges),
+        "misplaced": [],
+        "t_order_ns": run[0] * 1e9,
+        "freq_ghz": (len(run) - 1) / (run[-1] - run[0]) * 1e-9,
+        "note": "",
+    })
+    try:
+        errors, worst = spacing_errors(edges, run[0])
+    except RecordError as error:
+        result["note"] = f"no spacing over the ordered run: {error}"
+        return result
+    result["spacing_err_deg"] = float(abs(errors[worst]))
+    result["spacing_worst_step"] = worst
+    return result
 
 
 def main(argv=None):
@@ -231,15 +306,21 @@ def main(argv=None):
     parser.add_argument("--phases", type=int, default=16)
     parser.add_argument("--from", dest="start", type=float, default=0.0,
                         help="window start, s")
-    parser.add_argument("--level", type=float, default=None,
-                        help="crossing level, V (default: midpoint of each swing)")
+    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
+    level = parser.add_mutually_exclusive_group(required=True)
+    level.add_argument("--level", type=float, help="crossing level, V")
+    level.add_argument("--corner", choices=sorted(TDC_TRIP),
+                       help="cross at the TDC input's trip point at this corner")
     args = parser.parse_args(argv)
     try:
+        crossing = args.level if args.corner is None else tdc_level(args.corner, args.vdd)
         t, v = read_wrdata(args.file, args.phases)
-        result = measure(t, v, args.start, args.level)
+        result = measure(t, v, crossing, args.vdd, args.start)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if result["note"]:
+        print(f"note: {result['note']}", file=sys.stderr)
     for name in ("phases_in_order", "t_order_ns", "freq_ghz", "spacing_err_deg",
                  "spacing_worst_step", "runt_pulses"):
         value = result[name]

@@ -1,6 +1,7 @@
 """Bench post scripts on synthetic records with known answers."""
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 FREQ = 2.0e9
 
@@ -29,8 +31,11 @@ def write(folder, t, columns):
     np.savetxt(folder / "phases.txt", rows, fmt="%.9e")
 
 
-def run(script, folder):
+def run(script, folder, corner="tt"):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    env.pop("SIGNOFF_CORNER", None)
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
     done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=env,
                           capture_output=True, text=True, cwd=ROOT)
     values = {}
@@ -72,29 +77,54 @@ def test_phase_post_missing_record_fails(tmp_path):
     assert "cannot read" in text
 
 
-def top_record(folder, ready_at, order_at):
-    """Two shots: en at 10 ns (off at 38 ns) and at 62 ns; the phases start at order_at of each."""
-    t = np.arange(0.0, 90e-9, 2e-12)
-    en = step(t, 10e-9) - step(t, 38e-9) + step(t, 62e-9)
-    ready = step(t, 10e-9 + ready_at) - step(t, 39e-9) + step(t, 62e-9 + ready_at)
+def top_record(folder, ready_at, order_at, shots=1):
+    """en at 10 ns, the phases from order_at after it; two shots add en at 62 ns (off at 38 ns), three another at 80 ns."""
+    t = np.arange(0.0, 90e-9 if shots > 1 else 36e-9, 2e-12)
+    en = step(t, 10e-9)
+    ready = step(t, 10e-9 + ready_at)
     delays = [k * 31.25e-12 for k in range(16)]
-    phases = [square(t, d, 10e-9 + order_at) * (t < 38.5e-9) + square(t, d, 62e-9 + order_at) for d in delays]
+    phases = [square(t, d, 10e-9 + order_at) for d in delays]
+    if shots == 3:
+        en = en - step(t, 38e-9) + step(t, 62e-9) - step(t, 70e-9) + step(t, 80e-9)
+    elif shots == 2:
+        en = en - step(t, 38e-9) + step(t, 62e-9)
+        ready = ready - step(t, 39e-9) + step(t, 62e-9 + ready_at)
+        phases = [square(t, d, 10e-9 + order_at) * (t < 38.5e-9) + square(t, d, 62e-9 + order_at) for d in delays]
     kick = step(t, 15e-9) - step(t, 15.2e-9)
     line = 0.9 + 0.5 * np.sin(2 * np.pi * FREQ * t) * (t > 15.2e-9)
     write(folder, t, phases + [ready, en, line, 1.8 - line, kick])
 
 
-def test_top_post_known_shots(tmp_path):
+def test_top_post_known_shot(tmp_path):
     top_record(tmp_path, ready_at=9e-9, order_at=11e-9)
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
     assert values["t_ready_rise_ns"] == pytest.approx(9.0, abs=0.01)
     # the order counts from the first whole period, so it lands within one period of 11 ns
     assert 11.0 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.02
-    assert 11.0 <= values["t_ready2_ns"] <= 11.0 + 0.5 + 0.02
     assert values["phases_in_order"] == 16
     assert values["freq_ghz"] == pytest.approx(2.0, rel=1e-3)
-    assert values["seed_v"] == pytest.approx(1.0, abs=0.05)
+    assert values["edges_before_ready"] == 0
+    # the line is still before the kick
+    assert values["prekick_swing_pct"] == pytest.approx(0.0, abs=0.01)
+    assert "t_ready2_ns" not in values
+
+
+def test_top_post_second_shot(tmp_path):
+    # second shot: ready 9 ns after the enable at 62 ns, the order from 11 ns after it
+    top_record(tmp_path, ready_at=9e-9, order_at=11e-9, shots=2)
+    code, values, text = run("top_post.py", tmp_path)
+    assert code == 0, text
+    assert 11.0 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.02
+    assert 11.0 <= values["t_ready2_ns"] <= 11.0 + 0.5 + 0.02
+    assert values["phases_in_order2"] == 16
+
+
+def test_top_post_three_enables_fail(tmp_path):
+    top_record(tmp_path, ready_at=9e-9, order_at=11e-9, shots=3)
+    code, _, text = run("top_post.py", tmp_path)
+    assert code != 0
+    assert "3 enables" in text
 
 
 def test_top_post_ready_before_order(tmp_path):
@@ -107,9 +137,83 @@ def test_top_post_ready_before_order(tmp_path):
 
 
 def test_top_post_one_enable_fails(tmp_path):
+    # one enable is the bench's shot now, but with no kick, no phases and no
+    # swing at tap 0 nothing can be measured
     t = np.arange(0.0, 20e-9, 5e-12)
     write(tmp_path, t, [np.zeros_like(t)] * 16 + [np.zeros_like(t), step(t, 10e-9), np.zeros_like(t),
                                                    np.zeros_like(t), np.zeros_like(t)])
+    code, values, text = run("top_post.py", tmp_path)
+    failed = code != 0 or any(not np.isfinite(values.get(name, np.nan)) or values[name] == 0
+                              for name in ("t_ready_ns", "phases_in_order", "prekick_swing_pct"))
+    assert failed, text
+    assert "flat" in text
+
+
+def test_top_post_no_enable_fails(tmp_path):
+    t = np.arange(0.0, 20e-9, 5e-12)
+    write(tmp_path, t, [np.zeros_like(t)] * 21)
     code, _, text = run("top_post.py", tmp_path)
     assert code != 0
-    assert "enables" in text
+    assert "0 enables" in text
+
+
+def copy_case(name, folder):
+    shutil.copy(CASES / name, folder / "phases.txt")
+
+
+def test_top_post_one_shot_case(tmp_path):
+    # en at 0.5 ns, ready at 2.8 ns, phases whole from 3.0 ns, kick at 1.5 ns
+    copy_case("top_known.txt", tmp_path)
+    code, values, text = run("top_post.py", tmp_path)
+    assert code == 0, text
+    assert values["t_ready_rise_ns"] == pytest.approx(2.3, abs=0.005)
+    # phase 0 rises through 0.807 V 2.1 ps before 3.1 ns
+    assert values["t_order_ns"] == pytest.approx(2.598, abs=0.005)
+    assert values["t_ready_ns"] == pytest.approx(2.598, abs=0.005)
+    assert values["freq_ghz"] == pytest.approx(2.0, rel=2e-3)
+    assert values["phases_in_order"] == 16
+    assert values["runt_pulses"] == 0
+    assert values["edges_before_ready"] == 0
+    # +0.08 V inside the window, 0.2 V before it and 1.0 V at the end
+    assert values["prekick_swing_pct"] == pytest.approx(8.0, abs=0.05)
+
+
+def test_top_post_edges_before_ready(tmp_path):
+    # phase 3 pulses twice and phase 12 once between en and ready, phase 5
+    # once before en; lp0 - ln0 is mirrored (-0.08 V then +0.03 V); en
+    # falls at 7.9 ns
+    copy_case("top_early.txt", tmp_path)
+    code, values, text = run("top_post.py", tmp_path)
+    assert code == 0, text
+    assert values["edges_before_ready"] == 3
+    assert values["prekick_swing_pct"] == pytest.approx(8.0, abs=0.05)
+    assert values["phases_in_order"] == 16
+    assert values["t_ready_ns"] == pytest.approx(2.598, abs=0.005)
+
+
+@pytest.mark.parametrize("corner, message", [(None, "SIGNOFF_CORNER is not set"),
+                                             ("ss_hot", "measured at 1.62 V"),
+                                             ("fs", "no TDC trip point")])
+def test_posts_need_their_corner(tmp_path, corner, message):
+    copy_case("top_known.txt", tmp_path)
+    for script in ("top_post.py", "phase_post.py"):
+        code, _, text = run(script, tmp_path, corner=corner)
+        assert code != 0
+        assert message in text
+
+
+def test_phase_post_order_over_the_whole_window(tmp_path):
+    # phase 5 is 160 ps late in the first of the last three periods and in
+    # its place in the last one
+    copy_case("post_phase_window.txt", tmp_path)
+    code, _, text = run("phase_post.py", tmp_path)
+    assert code != 0
+    assert "does not hold over the last 3 periods" in text
+
+
+def test_phase_post_short_swing_fails(tmp_path):
+    # phase 9 swings 0.6 V about the TDC level, regular and in its place
+    copy_case("post_phase_short.txt", tmp_path)
+    code, _, text = run("phase_post.py", tmp_path)
+    assert code != 0
+    assert "phase 9 is flat" in text
