@@ -2,6 +2,7 @@ Luzrot off state: en low with clk running, current from vdda and vccd
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
+.include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/build/seq/luzrot_seq_gates.spice
 .include $ROOT/spice/luzrot_seq_pads.spice

@@ -1,14 +1,15 @@
-Luzrot phase spacing: analog macro from a travelling-wave start, at the TDC loads
+Luzrot phase spacing: analog macro released on a travelling wave, at the TDC loads
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
+.include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
 * wave at its settled swing and speed; 0.39270 rad is one tap step (22.5 deg)
 .param line_ic_amp={range_b ? 0.75 : 0.9} line_ic_vcm=0.86 line_ic_z={range_b ? 39 : 56} line_ic_ph=0
-.param t_stop={range_b ? 12n : 10n}
+.param t_stop={range_b ? 6.5n : 5n}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -45,33 +46,62 @@ xt13 ph13 vtdc 0 tdc_load
 xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
-* taps, header rail and bank plates at the start of the wave
+* A forward ring in steady state, released. The line carries its travelling
+* wave, the header rail is up, and the bank plates follow the line when the
+* bank is off. Nothing below is a state the circuit would leave: the post
+* fails unless ready stays high and every phase keeps its edges.
 .ic v(xmac.vsw)={vdd}
 .ic v(xmac.lp0)={line_ic_vcm+line_ic_amp*cos(-0*0.392699082)} v(xmac.ln0)={line_ic_vcm-line_ic_amp*cos(-0*0.392699082)}
-.ic v(xmac.xring.bp0)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-0*0.392699082)} v(xmac.xring.bn0)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-0*0.392699082)}
-.ic v(xmac.lp1)={line_ic_vcm+line_ic_amp*cos(-1*0.392699082)} v(xmac.ln1)={line_ic_vcm-line_ic_amp*cos(-1*0.392699082)}
-.ic v(xmac.xring.bp1)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-1*0.392699082)} v(xmac.xring.bn1)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-1*0.392699082)}
-.ic v(xmac.lp2)={line_ic_vcm+line_ic_amp*cos(-2*0.392699082)} v(xmac.ln2)={line_ic_vcm-line_ic_amp*cos(-2*0.392699082)}
-.ic v(xmac.xring.bp2)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-2*0.392699082)} v(xmac.xring.bn2)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-2*0.392699082)}
-.ic v(xmac.lp3)={line_ic_vcm+line_ic_amp*cos(-3*0.392699082)} v(xmac.ln3)={line_ic_vcm-line_ic_amp*cos(-3*0.392699082)}
-.ic v(xmac.xring.bp3)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-3*0.392699082)} v(xmac.xring.bn3)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-3*0.392699082)}
-.ic v(xmac.lp4)={line_ic_vcm+line_ic_amp*cos(-4*0.392699082)} v(xmac.ln4)={line_ic_vcm-line_ic_amp*cos(-4*0.392699082)}
-.ic v(xmac.xring.bp4)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-4*0.392699082)} v(xmac.xring.bn4)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-4*0.392699082)}
-.ic v(xmac.lp5)={line_ic_vcm+line_ic_amp*cos(-5*0.392699082)} v(xmac.ln5)={line_ic_vcm-line_ic_amp*cos(-5*0.392699082)}
-.ic v(xmac.xring.bp5)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-5*0.392699082)} v(xmac.xring.bn5)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-5*0.392699082)}
-.ic v(xmac.lp6)={line_ic_vcm+line_ic_amp*cos(-6*0.392699082)} v(xmac.ln6)={line_ic_vcm-line_ic_amp*cos(-6*0.392699082)}
-.ic v(xmac.xring.bp6)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-6*0.392699082)} v(xmac.xring.bn6)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-6*0.392699082)}
-.ic v(xmac.lp7)={line_ic_vcm+line_ic_amp*cos(-7*0.392699082)} v(xmac.ln7)={line_ic_vcm-line_ic_amp*cos(-7*0.392699082)}
-.ic v(xmac.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xmac.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
+.ic v(xmac.xcore.xring.bp0)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-0*0.392699082)} v(xmac.xcore.xring.bn0)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-0*0.392699082)}
+.ic v(xmac.xcore.lp1)={line_ic_vcm+line_ic_amp*cos(-1*0.392699082)} v(xmac.xcore.ln1)={line_ic_vcm-line_ic_amp*cos(-1*0.392699082)}
+.ic v(xmac.xcore.xring.bp1)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-1*0.392699082)} v(xmac.xcore.xring.bn1)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-1*0.392699082)}
+.ic v(xmac.xcore.lp2)={line_ic_vcm+line_ic_amp*cos(-2*0.392699082)} v(xmac.xcore.ln2)={line_ic_vcm-line_ic_amp*cos(-2*0.392699082)}
+.ic v(xmac.xcore.xring.bp2)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-2*0.392699082)} v(xmac.xcore.xring.bn2)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-2*0.392699082)}
+.ic v(xmac.xcore.lp3)={line_ic_vcm+line_ic_amp*cos(-3*0.392699082)} v(xmac.xcore.ln3)={line_ic_vcm-line_ic_amp*cos(-3*0.392699082)}
+.ic v(xmac.xcore.xring.bp3)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-3*0.392699082)} v(xmac.xcore.xring.bn3)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-3*0.392699082)}
+.ic v(xmac.xcore.lp4)={line_ic_vcm+line_ic_amp*cos(-4*0.392699082)} v(xmac.xcore.ln4)={line_ic_vcm-line_ic_amp*cos(-4*0.392699082)}
+.ic v(xmac.xcore.xring.bp4)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-4*0.392699082)} v(xmac.xcore.xring.bn4)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-4*0.392699082)}
+.ic v(xmac.xcore.lp5)={line_ic_vcm+line_ic_amp*cos(-5*0.392699082)} v(xmac.xcore.ln5)={line_ic_vcm-line_ic_amp*cos(-5*0.392699082)}
+.ic v(xmac.xcore.xring.bp5)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-5*0.392699082)} v(xmac.xcore.xring.bn5)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-5*0.392699082)}
+.ic v(xmac.xcore.lp6)={line_ic_vcm+line_ic_amp*cos(-6*0.392699082)} v(xmac.xcore.ln6)={line_ic_vcm-line_ic_amp*cos(-6*0.392699082)}
+.ic v(xmac.xcore.xring.bp6)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-6*0.392699082)} v(xmac.xcore.xring.bn6)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-6*0.392699082)}
+.ic v(xmac.xcore.lp7)={line_ic_vcm+line_ic_amp*cos(-7*0.392699082)} v(xmac.xcore.ln7)={line_ic_vcm-line_ic_amp*cos(-7*0.392699082)}
+.ic v(xmac.xcore.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xmac.xcore.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
 
-* detector near its settled level, and the direction flops cleared, as pwr_on low leaves them;
-* otherwise the comparator's start-up state can let the checker sample unsettled lines
+* kick one-shot fired: the equaliser released, every kick line low, the
+* stagger settled with its start edge high
+.ic v(xmac.xcore.xctl.c0)={vdd} v(xmac.xcore.xctl.fire_n)=0 v(xmac.xcore.xctl.c0_n)=0 v(xmac.xcore.xctl.cs)={vdd}
+.ic v(xmac.xcore.xctl.eqd1)=0 v(xmac.xcore.xctl.eqd2)={vdd} v(xmac.xcore.eq)=0
+.ic v(xmac.xcore.e0)=0 v(xmac.xcore.e1)=0 v(xmac.xcore.e2)=0 v(xmac.xcore.e3)=0 v(xmac.xcore.e4)=0 v(xmac.xcore.e5)=0 v(xmac.xcore.e6)=0 v(xmac.xcore.e7)=0
+.ic v(xmac.xcore.xring.xtap0.eqb)={vdd} v(xmac.xcore.xring.xtap1.eqb)={vdd} v(xmac.xcore.xring.xtap2.eqb)={vdd} v(xmac.xcore.xring.xtap3.eqb)={vdd} v(xmac.xcore.xring.xtap4.eqb)={vdd} v(xmac.xcore.xring.xtap5.eqb)={vdd} v(xmac.xcore.xring.xtap6.eqb)={vdd} v(xmac.xcore.xring.xtap7.eqb)={vdd}
+.ic v(xmac.xcore.xctl.st0)={vdd} v(xmac.xcore.xctl.sa0)=0 v(xmac.xcore.xctl.xa0)={vdd} v(xmac.xcore.xctl.xb0)=0 v(xmac.xcore.xctl.xe0)={vdd}
+.ic v(xmac.xcore.xctl.kp0)=0 v(xmac.xcore.xctl.km0)={vdd} v(xmac.xcore.kc0)=0 v(xmac.xcore.k0)=0
+.ic v(xmac.xcore.xctl.st1)={vdd} v(xmac.xcore.xctl.sa1)=0 v(xmac.xcore.xctl.xa1)={vdd} v(xmac.xcore.xctl.xb1)=0 v(xmac.xcore.xctl.xe1)={vdd}
+.ic v(xmac.xcore.xctl.kp1)=0 v(xmac.xcore.xctl.km1)={vdd} v(xmac.xcore.kc1)=0 v(xmac.xcore.k1)=0
+.ic v(xmac.xcore.xctl.st2)={vdd} v(xmac.xcore.xctl.sa2)=0 v(xmac.xcore.xctl.xa2)={vdd} v(xmac.xcore.xctl.xb2)=0 v(xmac.xcore.xctl.xe2)={vdd}
+.ic v(xmac.xcore.xctl.kp2)=0 v(xmac.xcore.xctl.km2)={vdd} v(xmac.xcore.kc2)=0 v(xmac.xcore.k2)=0
+.ic v(xmac.xcore.xctl.st3)={vdd} v(xmac.xcore.xctl.sa3)=0 v(xmac.xcore.xctl.xa3)={vdd} v(xmac.xcore.xctl.xb3)=0 v(xmac.xcore.xctl.xe3)={vdd}
+.ic v(xmac.xcore.xctl.kp3)=0 v(xmac.xcore.xctl.km3)={vdd} v(xmac.xcore.kc3)=0 v(xmac.xcore.k3)=0
+.ic v(xmac.xcore.xctl.st4)={vdd} v(xmac.xcore.xctl.sa4)=0 v(xmac.xcore.xctl.xa4)={vdd} v(xmac.xcore.xctl.xb4)=0 v(xmac.xcore.xctl.xe4)={vdd}
+.ic v(xmac.xcore.xctl.kp4)=0 v(xmac.xcore.xctl.km4)={vdd} v(xmac.xcore.kc4)=0 v(xmac.xcore.k4)=0
+.ic v(xmac.xcore.xctl.st5)={vdd} v(xmac.xcore.xctl.sa5)=0 v(xmac.xcore.xctl.xa5)={vdd} v(xmac.xcore.xctl.xb5)=0 v(xmac.xcore.xctl.xe5)={vdd}
+.ic v(xmac.xcore.xctl.kp5)=0 v(xmac.xcore.xctl.km5)={vdd} v(xmac.xcore.kc5)=0 v(xmac.xcore.k5)=0
+.ic v(xmac.xcore.xctl.st6)={vdd} v(xmac.xcore.xctl.sa6)=0 v(xmac.xcore.xctl.xa6)={vdd} v(xmac.xcore.xctl.xb6)=0 v(xmac.xcore.xctl.xe6)={vdd}
+.ic v(xmac.xcore.xctl.kp6)=0 v(xmac.xcore.xctl.km6)={vdd} v(xmac.xcore.kc6)=0 v(xmac.xcore.k6)=0
+.ic v(xmac.xcore.xctl.st7)={vdd} v(xmac.xcore.xctl.sa7)=0 v(xmac.xcore.xctl.xa7)={vdd} v(xmac.xcore.xctl.xb7)=0 v(xmac.xcore.xctl.xe7)={vdd}
+.ic v(xmac.xcore.xctl.kp7)=0 v(xmac.xcore.xctl.km7)={vdd} v(xmac.xcore.kc7)=0 v(xmac.xcore.k7)=0
+
+* detector at its settled level, the direction check holding two forward
+* samples and no wrong one, ready high
 .ic v(xmac.det)=0.9 v(xmac.ref)=0.5
-.ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd} v(xmac.xdir.FB_m)=0 v(xmac.xdir.FB_mn)={vdd} v(xmac.xdir.FB_mf)=0
-.ic v(xmac.xdir.q1)=0 v(xmac.xdir.q1_n)={vdd} v(xmac.xdir.F1_sf)={vdd} v(xmac.xdir.F1_m)=0 v(xmac.xdir.F1_mn)={vdd} v(xmac.xdir.F1_mf)=0
-.ic v(xmac.xdir.q2)=0 v(xmac.xdir.q2_n)={vdd} v(xmac.xdir.F2_sf)={vdd} v(xmac.xdir.F2_m)=0 v(xmac.xdir.F2_mn)={vdd} v(xmac.xdir.F2_mf)=0
+.ic v(xmac.xdir.q1)={vdd} v(xmac.xdir.q1_n)=0 v(xmac.xdir.F1_sf)=0
+.ic v(xmac.xdir.q2)={vdd} v(xmac.xdir.q2_n)=0 v(xmac.xdir.F2_sf)=0
+.ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd}
+.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(xmac.ready)={vdd} v(xmac.ready_ring)={vdd}
 
-.tran 2p {t_stop} 0 2p uic
+* BUFFER_RELEASE
+
+.tran 5p {t_stop} 0 5p uic
 
 .control
 save v(ready) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)

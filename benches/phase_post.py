@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Adjacent spacing error of the phase bench over its last three periods."""
+"""Adjacent spacing error of the phase bench over its last three periods, released from the start."""
 
 import os
 import sys
@@ -12,7 +12,9 @@ from luzrot import phase  # noqa: E402
 
 PHASES = 16
 WINDOW_PERIODS = 3
-# the gates open two falling edges after ready; this leaves them a nanosecond more
+# the bench starts released: ready holds from its first 0.2 ns, and the line
+# settles from its initial wave for 1.5 ns before the window may begin
+READY_FROM = 0.2e-9
 SETTLE = 1.5e-9
 
 
@@ -21,11 +23,13 @@ def main():
     vdd, level = phase.bench_supply()
     t, v = phase.read_wrdata(folder / "phases.txt", PHASES + 1)
     ready = v[PHASES]
-    rises = phase.crossings(t, ready, 0.5 * vdd, True)
-    if not len(rises):
-        raise SystemExit("error: ready never rose, so no phase was released")
+    held = t >= READY_FROM
+    if t[-1] <= SETTLE or np.min(ready[held]) < 0.5 * vdd:
+        low = t[held][ready[held] < 0.5 * vdd]
+        when = f"at {low[0] * 1e9:.3f} ns" if len(low) else "before the record ends"
+        raise SystemExit(f"error: ready is not held high through the record (low {when})")
 
-    start = rises[0] + SETTLE
+    start = SETTLE
     edges = phase.rising_edges(t, v[:PHASES], level, phase.SWING_FRACTION * vdd, start)
     marks = phase.periods(edges, start)
     if len(marks) < WINDOW_PERIODS + 1:

@@ -2,6 +2,7 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 .param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
 .include $ROOT/spice/rtwo_line.spice
 .include $ROOT/spice/rtwo_ring.spice
+.include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/spice/luzrot_seq_cosim.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
@@ -57,10 +58,13 @@ xt13 ph13 vtdc 0 tdc_load
 xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
+* header drop
+bdrop hdrop 0 v=v(vdda)-v(xmac.xcore.vsw)
+
 .tran 5p {t_stop} 0 5p
 
 .control
-save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(xmac.xcore.vsw) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
@@ -94,9 +98,8 @@ if bad = 0
 
   * header drop from 1 ns after the kick to ready
   let t_b = t_kick + 1n
-  let drop = v(vdda) - v(xmac.xcore.vsw)
-  meas tran drop_avg avg drop from=$&t_b to=$&t_rdy
-  meas tran drop_max max drop from=$&t_b to=$&t_rdy
+  meas tran drop_avg avg v(hdrop) from=$&t_b to=$&t_rdy
+  meas tran drop_max max v(hdrop) from=$&t_b to=$&t_rdy
   let header_drop_mv = drop_avg * 1e3
   let header_drop_max_mv = drop_max * 1e3
   print power_mw wake_mw header_drop_mv header_drop_max_mv

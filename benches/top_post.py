@@ -64,6 +64,18 @@ def edges_before(t, v, level, begin, end):
                for found in (phase.crossings(t, wave, level) for wave in v))
 
 
+def release_delay(t, v, level, t_rise, t_end):
+    """Latest first rising edge of the sixteen phases after ready rose, from ready's rise."""
+    first = []
+    for wave in v:
+        found = phase.crossings(t, wave, level)
+        found = found[(found > t_rise) & (found < t_end)]
+        if not len(found):
+            return np.nan
+        first.append(found[0])
+    return max(first) - t_rise
+
+
 def prekick_swing_pct(t, named, t_kick):
     """Peak |lp0 - ln0| just before the first kick, in % of the final peak."""
     differential = np.abs(named["lp0"] - named["ln0"])
@@ -88,6 +100,8 @@ def main():
     # a ready that never rose leaves every edge of the shot before it
     early = edges_before(t, v, level, t_en, t_end if t_rise is None else t_rise)
 
+    release = np.nan if t_rise is None else release_delay(t, v, level, t_rise, t_end)
+
     t_kick = first_cross(t, named["k0"], 0.5 * vdd, True, t_en)
     if t_kick is None:
         print("note: k0 never rose after enable", file=sys.stderr)
@@ -102,6 +116,7 @@ def main():
     print(f"phases_in_order = {result['phases_in_order']}")
     print(f"runt_pulses = {result['runt_pulses']}")
     print(f"edges_before_ready = {early}")
+    print(f"release_ns = {release * 1e9:.6g}")
     print(f"prekick_swing_pct = {prekick:.6g}")
 
     # second shot after the minimum off time

@@ -1,5 +1,6 @@
 """Bench post scripts on synthetic records with known answers."""
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -46,11 +47,15 @@ def run(script, folder, corner="tt"):
     return done.returncode, values, done.stderr + done.stdout
 
 
-def phase_record(folder, shift_ps, ready_at=1e-9, stop=8e-9):
+def phase_record(folder, shift_ps, ready_at=0.0, stop=8e-9, ready_drop=None):
+    """The phase bench's record: released from the start unless ready comes later or drops."""
     t = np.arange(0.0, stop, 1e-12)
     release = ready_at + 1e-9
     delays = [k * 31.25e-12 + shift_ps.get(k, 0.0) * 1e-12 for k in range(16)]
-    write(folder, t, [square(t, d, release) for d in delays] + [step(t, ready_at)])
+    ready = step(t, ready_at)
+    if ready_drop is not None:
+        ready = ready - step(t, ready_drop[0]) + step(t, ready_drop[1])
+    write(folder, t, [square(t, d, release) for d in delays] + [ready])
 
 
 @pytest.mark.parametrize("moved", [3, 11])
@@ -68,7 +73,15 @@ def test_phase_post_without_ready_fails(tmp_path):
     phase_record(tmp_path, {}, ready_at=9e-9)
     code, _, text = run("phase_post.py", tmp_path)
     assert code != 0
-    assert "ready never rose" in text
+    assert "ready is not held high" in text
+
+
+def test_phase_post_ready_dropping_fails(tmp_path):
+    # ready low from 5.0 to 5.3 ns, inside the window; the phases run on
+    phase_record(tmp_path, {}, ready_drop=(5.0e-9, 5.3e-9))
+    code, _, text = run("phase_post.py", tmp_path)
+    assert code != 0
+    assert "low at 5.0" in text
 
 
 def test_phase_post_missing_record_fails(tmp_path):
@@ -105,6 +118,8 @@ def test_top_post_known_shot(tmp_path):
     assert values["phases_in_order"] == 16
     assert values["freq_ghz"] == pytest.approx(2.0, rel=1e-3)
     assert values["edges_before_ready"] == 0
+    # the phases start 2 ns after ready and each rises within the next period
+    assert 2.0 <= values["release_ns"] <= 2.5
     # the line is still before the kick
     assert values["prekick_swing_pct"] == pytest.approx(0.0, abs=0.01)
     assert "t_ready2_ns" not in values
@@ -217,3 +232,27 @@ def test_phase_post_short_swing_fails(tmp_path):
     code, _, text = run("phase_post.py", tmp_path)
     assert code != 0
     assert "phase 9 is flat" in text
+
+
+def load_top_post():
+    spec = importlib.util.spec_from_file_location("top_post", ROOT / "benches" / "top_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_release_delay_takes_the_latest_phase(reverse):
+    # ready at 1 ns; phase k first rises at 1.2 ns + k x 20 ps (or in reverse order)
+    post = load_top_post()
+    t = np.arange(0.0, 3e-9, 1e-12)
+    order = range(15, -1, -1) if reverse else range(16)
+    v = np.array([step(t, 1.2e-9 + k * 20e-12) for k in order])
+    assert post.release_delay(t, v, 0.807, 1e-9, t[-1]) == pytest.approx(0.5e-9, abs=2e-12)
+
+
+def test_release_delay_with_a_silent_phase_is_nan():
+    post = load_top_post()
+    t = np.arange(0.0, 3e-9, 1e-12)
+    v = np.array([step(t, 1.2e-9) for _ in range(15)] + [np.zeros_like(t)])
+    assert np.isnan(post.release_delay(t, v, 0.807, 1e-9, t[-1]))

@@ -11,7 +11,7 @@ rd1 d1s det1 1k
 xc1 det1 ref1 amp1 vsw1 vssa rtwo_cmp
 ca1 amp1 0 10f
 
-* delay: det steps 100 mV across ref and back, detector-like source impedance
+* delay: det steps 150 mV either side of ref and back, detector-like source impedance
 vsw2 vsw2 0 {vdd}
 vr2 r2s 0 {vref}
 rr2 r2s ref2 1k
@@ -22,26 +22,69 @@ ca2 amp2 0 10f
 
 .control
 set num_threads=1
-save det1 amp1 det2 amp2 vsw1 i(vsw2)
+save det1 ref1 amp1 det2 ref2 amp2 vsw1 i(vsw2)
 tran 5p 200n
 let vdd = v(vsw1)[0]
+
+* a failed measure keeps the value it had, so each starts from a sentinel
+let t_up = -1
+let t_dn = -1
+let v_up = -1
+let v_dn = -1
+let t_d1 = -1
+let t_a1 = -1
+let t_d2 = -1
+let t_a2 = -1
+let i_lo = 1
+let i_hi = 1
+let amp_lo = -1
+let amp_hi = -1
 meas tran t_up when v(amp1)=vdd/2 rise=1
 meas tran t_dn when v(amp1)=vdd/2 fall=1
 meas tran v_up find v(det1) at=t_up
 meas tran v_dn find v(det1) at=t_dn
-meas tran t_d1 when v(det2)=0.55 rise=1
+meas tran v_ref find v(ref1) at=t_up
+meas tran t_d1 when v(det2)=v(ref2) rise=1
 meas tran t_a1 when v(amp2)=vdd/2 rise=1
-meas tran t_d2 when v(det2)=0.55 fall=1
+meas tran t_d2 when v(det2)=v(ref2) fall=1
 meas tran t_a2 when v(amp2)=vdd/2 fall=1
 meas tran i_lo avg i(vsw2) from=3n to=5n
 meas tran i_hi avg i(vsw2) from=12n to=15n
+meas tran amp_lo avg v(amp2) from=3n to=5n
+meas tran amp_hi avg v(amp2) from=12n to=15n
+
+let fails = 0
+if t_up < 0 or t_dn < t_up or v_up < 0 or v_dn < 0
+  echo "error: no hysteresis loop (amp1 did not rise then fall)"
+  let fails = fails + 1
+end
+if t_d1 < 0 or t_a1 < t_d1 or t_d2 < 0 or t_a2 < t_d2
+  echo "error: amp2 did not follow the det2 steps"
+  let fails = fails + 1
+end
+if i_lo > 0 or i_hi > 0
+  echo "error: supply current not measured"
+  let fails = fails + 1
+end
+if amp_lo < 0 or amp_lo > 0.1 * vdd or amp_hi < 0.9 * vdd
+  echo "error: amp2 does not reach the rails"
+  let fails = fails + 1
+end
+if fails > 0
+  quit 1
+end
+
 let hyst_mv = (v_up - v_dn) * 1e3
-let trip_up_mv = (v_up - 0.55) * 1e3
-let trip_dn_mv = (v_dn - 0.55) * 1e3
+let trip_up_mv = (v_up - v_ref) * 1e3
+let trip_dn_mv = (v_dn - v_ref) * 1e3
 let delay_rise_ps = (t_a1 - t_d1) * 1e12
 let delay_fall_ps = (t_a2 - t_d2) * 1e12
 let i_lo_ua = -i_lo * 1e6
 let i_hi_ua = -i_hi * 1e6
-print hyst_mv trip_up_mv trip_dn_mv delay_rise_ps delay_fall_ps i_lo_ua i_hi_ua
+let i_ua = i_lo_ua
+if i_hi_ua > i_lo_ua
+  let i_ua = i_hi_ua
+end
+print hyst_mv trip_up_mv trip_dn_mv delay_rise_ps delay_fall_ps i_ua i_lo_ua i_hi_ua
 .endc
 .end

@@ -152,17 +152,17 @@ def main():
     top_case("top_early.txt", -1, [(3, 1.69375e-9), (3, 2.19375e-9), (12, 2.475e-9), (5, 0.25e-9)],
              en_fall=7.9e-9)
 
-    # phase bench: phase 5 is 160 ps late in one period of the last three, in order in the last
+    # phase bench, released from the start: phase 5 is 160 ps late in one period of the last three, in order in the last
     t = np.round(np.arange(0.0, 5.2e-9, 10e-12), 15)
     rises = edges([0.0] * PHASES)
     waves = [pulse_train(t, r) for r in rises]
     waves[5] = pulses(t, [rises[5] + n * PERIOD + (160e-12 if n == 7 else 0.0) for n in range(-1, 11)])
-    write("post_phase_window.txt", t, waves + [VDD * (t >= 0.5e-9)], fmt="%.5g")
+    write("post_phase_window.txt", t, waves + [VDD * (t >= 0.0)], fmt="%.5g")
 
     # phase bench: phase 9 swings 0.6 V about the crossing level
     waves = [pulse_train(t, r) for r in rises]
     waves[9] = 0.6 + waves[9] / 3
-    write("post_phase_short.txt", t, waves + [VDD * (t >= 0.5e-9)], fmt="%.5g")
+    write("post_phase_short.txt", t, waves + [VDD * (t >= 0.0)], fmt="%.5g")
 
     (HERE / "phase_garbled.txt").write_text("ph0 ph1\n1.0e-9 0.9 abc\nnot a record\n")
     lines = (HERE / "phase_known.txt").read_text().splitlines()
