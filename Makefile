@@ -7,10 +7,10 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 SEQ := build/seq/luzrot_seq.vvp build/seq/luzrot_seq_gates.spice
 
-.PHONY: all build netlists seq top test pytest signoff clean
+.PHONY: all build netlists seq layout top test pytest signoff clean
 all: build top
 
-build: netlists seq
+build: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,15 @@ build/seq/luzrot_seq.vvp: rtl/luzrot_seq.sv
 
 build/seq/luzrot_seq_gates.spice: rtl/luzrot_seq.sv scripts/seq_gates.py
 	python3 scripts/seq_gates.py
+
+# the tap's layout, drawn by Magic in batch from its Tcl script
+layout: build/layout/rtwo_tap.gds
+
+build/layout/rtwo_tap.gds: layout/rtwo_tap.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: not written"; exit 1; }
 
 top: build
 	signoff sim signoff/luzrot.toml top --corner tt
