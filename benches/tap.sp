@@ -3,7 +3,7 @@ Luzrot tap: odd-mode negative conductance at the trip point over the line loss p
 
 * Line loss per tap and conductor at 27 C: G = R*Ct/Lt over eight taps, with
 * R = 32 x 0.687 ohm x line_r, Ct = 4.46 pF (A) or 9.10 pF (B) x line_c and
-* Lt = 14 nH (architecture.md, Ring and line model; Frequency plan).
+* Lt = 14 nH (Luzrot architecture, "Ring and line model" and "Frequency plan").
 * R11 rises 3.0e-3/K, and G with it.
 .param ct_lap={(4.46p + range_b*4.64p)*line_c}
 .param g27={32*0.687*line_r*ct_lap/14n/8}

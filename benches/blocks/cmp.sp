@@ -31,6 +31,7 @@ let t_up = -1
 let t_dn = -1
 let v_up = -1
 let v_dn = -1
+let v_ref = -1
 let t_d1 = -1
 let t_a1 = -1
 let t_d2 = -1
@@ -54,7 +55,7 @@ meas tran amp_lo avg v(amp2) from=3n to=5n
 meas tran amp_hi avg v(amp2) from=12n to=15n
 
 let fails = 0
-if t_up < 0 or t_dn < t_up or v_up < 0 or v_dn < 0
+if t_up < 0 or t_dn < t_up or v_up < 0 or v_dn < 0 or v_ref < 0
   echo "error: no hysteresis loop (amp1 did not rise then fall)"
   let fails = fails + 1
 end
