@@ -1,8 +1,10 @@
 # Luzrot tap (rtwo_tap): drawn with the kit's device generators, wired by hand.
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rtwo_tap.tcl
 # Writes build/layout/rtwo_tap.gds (and the device cells as .mag beside it).
-# Units are um. The cell is mirrored about x = xc: lp on the left, ln on the right.
-# m2 runs across, m3 down; lp and ln leave on met4 at the top edge.
+# Units are um. lp on the left of the axis x = xc, ln on the right.
+# The devices on lp and ln sit in a tight block at the top, around two short
+# m3 spines; header, decap and bank switch lie below, tied only to the
+# supply rails at the sides. lp and ln leave on met4 at the top edge.
 
 set out build/layout
 file mkdir $out
@@ -54,11 +56,13 @@ proc v13 {x y {dir 1}} {
     v2 $x $y
 }
 
-# li guard ring to m2: mcon, m1 pad, via1
-proc ringtap {x y} {
+# li (S/D column or guard ring) to m2 at y: mcon, m1 stub, via1
+proc stub {x y} {
     sq mcon $x $y 0.17
+    R m1 [expr {$x - 0.16}] [expr {$y - 0.18}] [expr {$x + 0.16}] [expr {$y + 0.18}]
     v1 $x $y
 }
+proc ringtap {x y} {stub $x $y}
 
 # Draw one device with the kit generator into its own cell, and read its
 # geometry back from the saved cell: S/D column x, gate contact x on top
@@ -99,6 +103,8 @@ proc dev {name kind params x y} {
     return [put $name $x $y]
 }
 
+# columns from the diffusion contacts, so that a column without the
+# generator's metal strap still counts
 proc geom {file x y} {
     set f [open $file]
     set layer ""
@@ -115,7 +121,7 @@ proc geom {file x y} {
         set bx2 [expr {max($bx2, $c)}]; set by2 [expr {max($by2, $d)}]
         set xm [expr {($a + $c) / 2.0}]
         switch $layer {
-            viali {
+            ndiffc - pdiffc {
                 if {$b < 0 && $d > 0 && ($c - $a) < 0.2} {
                     lappend cols $xm; set cy [expr {($b + $d) / 2.0}]
                 }
@@ -183,8 +189,18 @@ proc gbar {g side x1 x2} {
     } else {
         set y2 [dict get $g gby]; set y1 [expr {$y2 - 0.36}]
     }
-    R m1 [expr {$x1 - 0.13}] $y1 [expr {$x2 + 0.13}] $y2
+    R m1 [expr {$x1 - 0.16}] $y1 [expr {$x2 + 0.16}] $y2
     return [expr {($y1 + $y2) / 2.0}]
+}
+
+# mcon on a gate contact drawn without its metal
+proc gcon {g side x} {
+    if {$side eq "top"} {
+        set y [expr {[dict get $g gty] + 0.115}]
+    } else {
+        set y [expr {[dict get $g gby] - 0.115}]
+    }
+    sq mcon $x $y 0.17
 }
 
 # m2 from x1 to x2 at y, h tall, with a via2 to m3 at x2
@@ -202,202 +218,247 @@ proc gx {g side i} {return [lindex [dict get $g [expr {$side eq "top" ? "gt" : "
 # ---------------------------------------------------------------- floorplan
 
 load rtwo_tap
-set xc 32.0
-# rows, bottom to top
-set yD 6.5;  set yH 19.5; set yS 30.5; set yK 38.0
-set yMN 45.0; set yMP 52.5; set yN 59.5; set yP 66.0
-set ytop 70.5
-# m3 trunks, left and right of the axis
-# (lp and ln nearest the core, which keeps their buses short)
-set xbp  6.0;  set xvssL  8.5; set xvswL 11.0; set xvddL 13.5; set xlp 19.0
-set xbn  58.0; set xvssR 55.5; set xvswR 53.0; set xvddR 50.5; set xln 45.0
-# core signals on m3, down to the bottom edge
-set xkick 28.6; set xbank 35.3; set xeqb 36.5; set xeq 37.5; set xpwr 41.5
-set xdum  35.4
+set xc 21.0
+# rows, bottom to top: bank switch, decap, header, equaliser and kick, CCIP
+set yS 3.5; set yC 12.25; set yH 24.25; set yE 34.8; set yN 41.6; set yP 47.55
+# lp and ln spines (m3), and the met4 pads 40 um apart, one per line
+set xlp [expr {$xc - 8.9}]; set xln [expr {$xc + 8.9}]
+set pitch 40.0
+# supply rails (m3), both sides; bias resistors between core and rails
+foreach {n d} {vss 15.5 vsw 17.3 vdd 19.1 r 13.5} {
+    set x${n}L [expr {$xc - $d}]; set x${n}R [expr {$xc + $d}]
+}
+# control trunks (m3) from the bottom edge
+set xkick [expr {$xc - 10.4}]; set xpwr [expr {$xc - 11.4}]
+set xdum  [expr {$xc + 10.4}]; set xeq  [expr {$xc + 12.0}]
+set xbank [expr {$xc + 3.4}]
+# bank buses inside the switch; the resistors' lower ends between them
+set ybp [expr {$yS - 0.2}]; set ybn [expr {$yS - 1.4}]
+set yR [expr {$yS - 0.8 + 23.5}]
+set ym4 [expr {$yR + 23.5}]
+# row buses of the equaliser and kick
+set ylpE [expr {$yE - 1.3}]; set ylnE [expr {$yE + 1.3}]
 
 # ---------------------------------------------------------------- devices
 
 # CCIP: both inverters in one strip each, fingers in pairs about a common
 # centre, ABBA ABBA ABBA. A drives lp (gate ln), B drives ln (gate lp).
+# Drains and gates carry no generator metal: each side of a strip holds one
+# net only, so lp and ln never run side by side.
 set pairsP {A B B A A B B A A B B A}
 set pairsN {A B B A A B B A}
-set ccp [dev rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt {w 3 l 0.35 nf 24} $xc $yP]
-set ccn [dev rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.35 nf 16} $xc $yN]
+set ccp [dev rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt {w 3 l 0.35 nf 24 viasrc 0 viadrn 50 viagate 0} $xc $yP]
+set ccn [dev rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.35 nf 16 viasrc 0 viadrn 50 viagate 0} $xc $yN]
 
-# equaliser and its inverter
-set mep  [dev rtwo_tap_mep  sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 nf 8 botc 0} $xc $yMP]
-set men  [dev rtwo_tap_men  sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.35 nf 4 botc 0} $xc $yMN]
-set mpie [dev rtwo_tap_mpie sky130_fd_pr__pfet_01v8 {w 4 l 0.18 nf 1 botc 0} 40.0 $yMP]
-set mnie [dev rtwo_tap_mnie sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 botc 0} 40.0 $yMN]
+# equaliser row: MK, MEN, MEP, MKD; kick and dummy mirrored about the axis
+set nomet {viasrc 0 viadrn 0 topc 0 botc 1}
+set men [dev rtwo_tap_men sky130_fd_pr__nfet_01v8_lvt [dict merge {w 4 l 0.35 nf 4} $nomet] [expr {$xc - 3.685}] $yE]
+set mep [dev rtwo_tap_mep sky130_fd_pr__pfet_01v8_lvt [dict merge {w 4 l 0.35 nf 8} $nomet] [expr {$xc + 2.325}] $yE]
+cell rtwo_tap_mk sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 2 viasrc 0}
+set mk  [put rtwo_tap_mk [expr {$xc - 7.6}] $yE]
+set mkd [put rtwo_tap_mk [expr {$xc + 7.6}] $yE 1]
 
-# kick on lp and its dummy on ln, mirrored about the axis
-cell rtwo_tap_mk sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 2}
-set mk  [put rtwo_tap_mk [expr {$xc - 5}] $yK]
-set mkd [put rtwo_tap_mk [expr {$xc + 5}] $yK 1]
-
-# bank switch and its bias devices; the bias devices' top gate contacts
-# line up with the switch's
-set ms [dev rtwo_tap_ms sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8} $xc $yS]
-set mb0 [cell rtwo_tap_mb sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
-set yB [expr {[dict get $ms gty] - [dict get $mb0 gty]}]
-set mbp [put rtwo_tap_mb [expr {$xc - 8}] $yB]
-set mbn [put rtwo_tap_mb [expr {$xc + 8}] $yB 1]
+# equaliser's inverter beside the header
+set mpie [dev rtwo_tap_mpie sky130_fd_pr__pfet_01v8 {w 4 l 0.18 nf 1 botc 0} [expr {$xc + 10.6}] [expr {$yH + 3.2}]]
+set mnie [dev rtwo_tap_mnie sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 botc 0} [expr {$xc + 10.6}] [expr {$yH - 3.5}]]
 
 # header and decap
 set mh [dev rtwo_tap_mh sky130_fd_pr__pfet_01v8_hvt {w 10 l 0.15 nf 34} $xc $yH]
-set mc [dev rtwo_tap_mc sky130_fd_pr__nfet_01v8 {w 8 l 4 nf 4 botc 0} $xc $yD]
+set mc [dev rtwo_tap_mc sky130_fd_pr__nfet_01v8 {w 8 l 4 nf 4 botc 0} $xc $yC]
 
-# bank bias resistors, one each side
-set yR 40.0
+# bank switch and its bias devices; the bias devices' top gate contacts
+# line up with the switch's
+# bp straps (even columns) on the upper part, bn straps on the lower part
+set ms [dev rtwo_tap_ms sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 8 viadrn -50 viasrc +50} $xc $yS]
+set mb0 [cell rtwo_tap_mb sky130_fd_pr__nfet_01v8 {w 1 l 0.15 nf 1 botc 0}]
+set yB [expr {[dict get $ms gty] - [dict get $mb0 gty]}]
+set mbp [put rtwo_tap_mb [expr {$xc - 5}] $yB]
+set mbn [put rtwo_tap_mb [expr {$xc + 5}] $yB 1]
+
+# bank bias resistors: upper end lp (ln), lower end bp (bn)
 cell rtwo_tap_rb sky130_fd_pr__res_high_po_0p35 {l 45}
-put rtwo_tap_rb 3.0 $yR
-put rtwo_tap_rb 61.0 $yR
+put rtwo_tap_rb $xrL $yR
+put rtwo_tap_rb $xrR $yR
 
 # ---------------------------------------------------------------- CCIP
 
-# columns: even vsw / vssa, odd the drain of one finger pair
-proc ccip {g pairs sup sdy} {
-    global xlp xln
+# One strip. Even columns the supply, odd the drain of one finger pair.
+# Side top holds net ttop (gates and drains), the bottom the other net;
+# each side is one m2 plate out to its spine.
+proc ccip {g pairs ttop sup} {
+    global xlp xln xvswL xvswR xvssL xvssR
+    set bare {}
+    set tbot [expr {$ttop eq "lp" ? "ln" : "lp"}]
+    set xs [dict create lp $xlp ln $xln]
+    set cy [dict get $g cy]
+    set yst [expr {$cy + 1.25}]; set ysb [expr {$cy - 1.25}]
+    set ext [dict create $ttop [list [dict get $xs $ttop]] $tbot [list [dict get $xs $tbot]]]
+    for {set k 0} {$k < [llength $pairs]} {incr k} {
+        set dnet [expr {[lindex $pairs $k] eq "A" ? "lp" : "ln"}]
+        set gnet [expr {$dnet eq "lp" ? "ln" : "lp"}]
+        set xm [col $g [expr {2 * $k + 1}]]
+        # drain stub on its net's side
+        set ys [expr {$dnet eq $ttop ? $yst : $ysb}]
+        stub $xm $ys
+        dict lappend ext $dnet $xm
+        # gate bar on the other side, over the pair's contacts and its drain
+        set side [expr {$gnet eq $ttop ? "top" : "bot"}]
+        set gxs [list $xm]
+        foreach f [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            set x [gx $g $side $f]
+            if {$x ne ""} {gcon $g $side $x; lappend gxs $x}
+        }
+        set gxs [lsort -real $gxs]
+        set yb [gbar $g $side [lindex $gxs 0] [lindex $gxs end]]
+        set other [expr {$side eq "top" ? "bot" : "top"}]
+        foreach f [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+            set x [gx $g $other $f]
+            if {$x ne ""} {lappend bare $other $x}
+        }
+        v1 $xm $yb
+        dict lappend ext $gnet {*}$gxs
+    }
+    # plates: top from the stubs to the gate bar's top, bottom likewise
+    set yt1 [expr {$yst - 0.18}]; set yt2 [expr {[dict get $g gty] + 0.36}]
+    set yb1 [expr {[dict get $g gby] - 0.36}]; set yb2 [expr {$ysb + 0.18}]
+    foreach {n y1 y2} [list $ttop $yt1 $yt2 $tbot $yb1 $yb2] {
+        set v [lsort -real [dict get $ext $n]]
+        R m2 [expr {[lindex $v 0] - 0.25}] $y1 [expr {[lindex $v end] + 0.25}] $y2
+        v2 [dict get $xs $n] [expr {($y1 + $y2) / 2.0}]
+    }
+    # supply bus across the middle, ring taps at both sides
     set nets {}
     for {set i 0} {$i < [llength [dict get $g cols]]} {incr i} {
-        if {$i % 2 == 0} {
-            lappend nets $sup
-        } else {
-            lappend nets [expr {[lindex $pairs [expr {$i / 2}]] eq "A" ? "lp" : "ln"}]
-        }
+        lappend nets [expr {$i % 2 ? "-" : $sup}]
     }
-    sd $g $nets [dict create lp $sdy $sup 0 ln [expr {-$sdy}]] 0.5 \
-        [dict create lp $xlp ln $xln]
-    # A gates (ln) on top, B gates (lp) underneath, one bar per pair
-    set yt 0; set yb 0; set at {}; set bt {}
-    for {set k 0} {$k < [llength $pairs]} {incr k} {
-        set f0 [expr {2 * $k}]; set f1 [expr {$f0 + 1}]
-        set xm [col $g [expr {$f0 + 1}]]
-        # the bar reaches the pair's drain column even if a finger is missing
-        set yt [gbar $g top [gx $g top $f0] [expr {max([gx $g top $f0], $xm)}]]
-        set yb [gbar $g bot [gx $g bot $f0] [expr {max([gx $g bot $f0], $xm)}]]
-        gbar $g top $xm [gx $g top $f1]
-        gbar $g bot $xm [gx $g bot $f1]
-        if {[lindex $pairs $k] eq "A"} {
-            v1 $xm $yt; lappend at $xm
+    if {$sup eq "vsw"} {set rails [list $xvswL $xvswR]} else {set rails [list $xvssL $xvssR]}
+    sd $g $nets [dict create $sup 0] 0.3 [dict create $sup $rails]
+    foreach x $rails {v2 $x $cy}
+    foreach r [dict get $g ring] {ringtap $r $cy}
+    return $bare
+}
+
+# Cut the unused gate contact heads of a strip back to the poly end cap:
+# each finger is contacted on its bar's side only.
+proc bare {name g heads} {
+    set x0 [dict get $g x]; set y0 [dict get $g y]
+    set yt [expr {[dict get $g gty] - $y0}]; set yb [expr {[dict get $g gby] - $y0}]
+    load $name
+    foreach {side x} $heads {
+        set x [expr {$x - $x0}]
+        # fingers 3 um wide about y = 0: keep 0.13 of poly past the diffusion
+        if {$side eq "top"} {
+            set y1 1.63; set y2 [expr {$yt + 0.3}]
         } else {
-            v1 $xm $yb; lappend bt $xm
+            set y1 [expr {$yb - 0.3}]; set y2 -1.63
         }
+        box values [expr {$x - 0.175}]um ${y1}um [expr {$x + 0.175}]um ${y2}um
+        erase poly; erase polycont; erase locali
     }
-    R m2 [expr {[lindex $at 0] - 0.2}] [expr {$yt - 0.18}] $xln [expr {$yt + 0.18}]
-    R m2 $xlp [expr {$yb - 0.18}] [expr {[lindex $bt end] + 0.2}] [expr {$yb + 0.18}]
-    v2 $xln $yt
-    v2 $xlp $yb
-    return [list $yt $yb]
+    save $name
+    load rtwo_tap
 }
 
-ccip $ccp $pairsP vsw 0.9
-ccip $ccn $pairsN vssa 0.9
-# lp, ln and supply buses of the strips to the trunks
-foreach g [list $ccp $ccn] {
-    v2 $xlp [by $g 0.9]
-    v2 $xln [by $g -0.9]
+# PMOS strip: ln on top (A gates, B drains); NMOS strip upside down, so
+# that the strips face each other with lp
+bare rtwo_tap_ccp $ccp [ccip $ccp $pairsP ln vsw]
+bare rtwo_tap_ccn $ccn [ccip $ccn $pairsN lp vssa]
+
+# ---------------------------------------------------------------- equaliser and kick
+
+# row buses: lp below the middle, ln above; stubs on the columns
+# MEN: even columns lp, odd ln; MEP the other way, so lp and ln see alike
+set xlpE {}; set xlnE {}
+set i 0
+foreach c [dict get $men cols] {
+    if {$i % 2} {stub $c $ylnE; lappend xlnE $c} else {stub $c $ylpE; lappend xlpE $c}
+    incr i
 }
-to3 [col $ccp 0] $xvswL [by $ccp 0]
-to3 [col $ccp end] $xvswR [by $ccp 0]
-to3 [col $ccn 0] $xvssL [by $ccn 0]
-to3 [col $ccn end] $xvssR [by $ccn 0]
-foreach g [list $ccp $ccn] {
-    foreach r [dict get $g ring] {ringtap $r [by $g 0]}
+set i 0
+foreach c [dict get $mep cols] {
+    if {$i % 2} {stub $c $ylpE; lappend xlpE $c} else {stub $c $ylnE; lappend xlnE $c}
+    incr i
 }
-
-# ---------------------------------------------------------------- equaliser
-
-# MEP: even columns ln, odd lp; MEN the other way, so lp and ln see alike
-set n {}
-foreach c [dict get $mep cols] {lappend n [expr {[llength $n] % 2 ? "lp" : "ln"}]}
-sd $mep $n {lp 1.4 ln -1.4} 0.4 [dict create lp $xlp ln $xln]
-v2 $xlp [by $mep 1.4]; v2 $xln [by $mep -1.4]
-set n {}
-foreach c [dict get $men cols] {lappend n [expr {[llength $n] % 2 ? "ln" : "lp"}]}
-sd $men $n {lp 1.4 ln -1.4} 0.4 [dict create lp $xlp ln $xln]
-v2 $xlp [by $men 1.4]; v2 $xln [by $men -1.4]
-
-# MEP gate eqb, MEN gate eq
-set y [gbar $mep top [gx $mep top 0] $xeqb]
-v13 $xeqb $y
-set yeqb_top $y
-set y [gbar $men top [gx $men top 0] $xeq]
-v13 $xeq $y
-# inverter: column 0 eqb, column 1 vdda / vssa
-sd $mpie {eqb vdda} {eqb 0.5 vdda -0.5} 0.4 [dict create eqb $xeqb vdda $xvddR]
-v2 $xeqb [by $mpie 0.5]; v2 $xvddR [by $mpie -0.5]
-sd $mnie {eqb vssa} {eqb 0.5 vssa -0.5} 0.4 [dict create eqb $xeqb vssa $xvssR]
-v2 $xeqb [by $mnie 0.5]; v2 $xvssR [by $mnie -0.5]
-set y [gbar $mpie top $xeq [gx $mpie top 0]]
-v13 $xeq $y -1
-set yeq_top $y
-set y [gbar $mnie top $xeq [gx $mnie top 0]]
-v13 $xeq $y -1
-R m3 [expr {$xeqb - 0.2}] [expr {$yMN + 0.3}] [expr {$xeqb + 0.2}] [expr {$yeqb_top + 0.2}]
-# guard rings: MEP and MPIE to vdda, MEN and MNIE to vssa
-ringtap [lindex [dict get $mep ring] 0] [by $mep 0]
-to3 [lindex [dict get $mep ring] 0] $xvddL [by $mep 0] 0.4
-ringtap [lindex [dict get $mpie ring] 1] [by $mpie -0.5]
-ringtap [lindex [dict get $men ring] 0] [by $men 0]
-to3 [lindex [dict get $men ring] 0] $xvssL [by $men 0] 0.4
-ringtap [lindex [dict get $mnie ring] 1] [by $mnie -0.5]
-
-# ---------------------------------------------------------------- kick and dummy
-
-# columns vssa, lp, vssa; gate contacts alternate: finger 0 below, 1 above
-sd $mk {vssa lp vssa} {lp 1.2 vssa -1.2} 0.4 [dict create lp $xlp vssa $xvssL]
-v2 $xlp [by $mk 1.2]; v2 $xvssL [by $mk -1.2]
-sd $mkd {vssa ln vssa} {ln 1.2 vssa -1.2} 0.4 [dict create ln $xln vssa [list $xvssR $xdum]]
-v2 $xln [by $mkd 1.2]; v2 $xvssR [by $mkd -1.2]
-set yt [gbar $mk top [gx $mk top 0] $xkick]
-set yb [gbar $mk bot [gx $mk bot 0] $xkick]
-v13 $xkick $yt
-v13 $xkick $yb
-set yt [gbar $mkd top $xdum [gx $mkd top 0]]
-set yb [gbar $mkd bot $xdum [gx $mkd bot 0]]
-v13 $xdum $yt -1
-v13 $xdum $yb -1
-R m3 [expr {$xdum - 0.2}] [expr {$yb - 0.2}] [expr {$xdum + 0.2}] [expr {$yt + 0.2}]
-v2 $xdum [by $mkd -1.2]
-ringtap [lindex [dict get $mk ring] 0] [by $mk -1.2]
-ringtap [lindex [dict get $mkd ring] 1] [by $mkd -1.2]
+# kick and dummy: middle column lp (ln), outer ones vssa
+stub [col $mk 1] $ylpE; lappend xlpE [col $mk 1] $xlp
+stub [col $mkd 1] $ylnE; lappend xlnE [col $mkd 1] $xln
+foreach {n xs y} [list lp $xlpE $ylpE ln $xlnE $ylnE] {
+    set xs [lsort -real $xs]
+    R m2 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.2}]
+}
+v2 $xlp $ylpE; v2 $xln $ylnE
+sd $mk {vssa - vssa} [dict create vssa 0] 0.4 [dict create vssa $xvssL]
+sd $mkd {vssa - vssa} [dict create vssa 0] 0.4 [dict create vssa [list $xdum $xvssR]]
+v2 $xvssL $yE; v2 $xvssR $yE; v2 $xdum $yE
+ringtap [lindex [dict get $mk ring] 0] $yE
+ringtap [lindex [dict get $mkd ring] 1] $yE
+# kick gate: finger 0 below, 1 above, to the kick trunk on the left
+set yt [gbar $mk top $xkick [gx $mk top 0]]
+set yb [gbar $mk bot $xkick [gx $mk bot 0]]
+v13 $xkick $yt -1
+v13 $xkick $yb -1
 set ykick_top $yt
+# dummy gate: both to vssa through a short m3 strap on the right
+set yt [gbar $mkd top [gx $mkd top 0] $xdum]
+set yb [gbar $mkd bot [gx $mkd bot 0] $xdum]
+v13 $xdum $yt
+v13 $xdum $yb
+R m3 [expr {$xdum - 0.2}] [expr {$yb - 0.2}] [expr {$xdum + 0.2}] [expr {$yt + 0.2}]
+# MEN's ring to MK's (vssa), MEP's ring to the header's (vdda), in li
+set y [expr {$yE + 0.3}]
+R li [lindex [dict get $mk ring] 1] [expr {$y - 0.15}] [lindex [dict get $men ring] 0] [expr {$y + 0.15}]
+set x [lindex [dict get $mep ring] 0]
+R li [expr {$x - 0.085}] [expr {[lindex [dict get $mh bb] 3] - 0.3}] [expr {$x + 0.085}] [expr {[lindex [dict get $mep bb] 1] + 0.3}]
 
-# ---------------------------------------------------------------- bank switch
+# MEN gate eq, MEP gate eqb: bars under the row
+set yeqb [gbar $mep bot [gx $mep bot 0] [gx $mep bot end]]
+set yeqn [gbar $men bot [gx $men bot 0] [gx $men bot end]]
+# eq: trunk up the right side, m3 across under the row, down onto MEN's bar
+set yeqx [expr {$yH + 7.25}]
+set x [gx $men bot end]
+v13 [expr {$x + 0.44}] $yeqn
+R m3 [expr {$x + 0.24}] [expr {$yeqx - 0.2}] [expr {$x + 0.64}] $yeqn
+R m3 [expr {$x + 0.24}] [expr {$yeqx - 0.2}] [expr {$xeq + 0.2}] [expr {$yeqx + 0.2}]
+set yeq_top [expr {$yeqx + 0.2}]
+# eqb: m3 up from the inverter, m2 across, up onto MEP's bar
+set yeqbx [expr {$yH + 6.55}]
+set xb [gx $mep bot end]
+set xi [col $mpie 0]
 
-# MS: even columns bp, odd bn; both buses under the bias devices' level
-set n {}
-foreach c [dict get $ms cols] {lappend n [expr {[llength $n] % 2 ? "bn" : "bp"}]}
-sd $ms $n {bp -0.4 bn -1.4} 0.4 [dict create bp $xbp bn $xbn]
-v2 $xbp [by $ms -0.4]; v2 $xbn [by $ms -1.4]
-# bank_on: one top bar over MBP, MS and MBN; the bottom bar to m3
-set yt [gbar $ms top [gx $mbp top 0] [gx $mbn top 0]]
-set yb [gbar $ms bot [gx $ms bot 0] $xbank]
-v13 $xbank $yt
-v13 $xbank $yb
-set ybank_top $yt
-# bias devices: the column nearer the axis is vssa
-sd $mbp {bp vssa} {bp 0.22 vssa -0.22} 0.26 [dict create bp $xbp vssa $xvssL]
-v2 $xbp [by $mbp 0.22]; v2 $xvssL [by $mbp -0.22]
-sd $mbn {vssa bn} {bn 0.22 vssa -0.22} 0.26 [dict create bn $xbn vssa $xvssR]
-v2 $xbn [by $mbn 0.22]; v2 $xvssR [by $mbn -0.22]
-ringtap [lindex [dict get $mbp ring] 0] [by $mbp -0.22]
-ringtap [lindex [dict get $mbn ring] 1] [by $mbn -0.22]
-ringtap [lindex [dict get $ms ring] 0] [by $ms 0.6]
-to3 [lindex [dict get $ms ring] 0] $xvssL [by $ms 0.6] 0.4
+# inverter: column 0 eqb, column 1 vdda / vssa
+sd $mpie {eqb vdda} {eqb 0.5 vdda -0.5} 0.4 \
+    [dict create eqb $xi vdda [list $xvddR [lindex [dict get $mh ring] 1]]]
+v2 $xvddR [by $mpie -0.5]
+sd $mnie {eqb vssa} {eqb 0.5 vssa -0.5} 0.4 [dict create eqb $xi vssa $xvssR]
+v2 $xvssR [by $mnie -0.5]
+v2 $xi [by $mpie 0.5]; v2 $xi [by $mnie 0.5]
+R m3 [expr {$xi - 0.2}] [expr {[by $mnie 0.5] - 0.2}] [expr {$xi + 0.2}] [expr {$yeqbx + 0.2}]
+to3 $xb $xi $yeqbx 0.4
+R m2 [expr {$xb - 0.2}] [expr {$yeqbx - 0.2}] [expr {$xb + 0.2}] $yeqb
+v1 $xb $yeqb
+set y [gbar $mpie top [gx $mpie top 0] $xeq]
+v13 $xeq $y
+set y [gbar $mnie top [gx $mnie top 0] $xeq]
+v13 $xeq $y
+ringtap [lindex [dict get $mpie ring] 1] [by $mpie -0.5]
+ringtap [lindex [dict get $mnie ring] 1] [by $mnie -0.5]
+# MPIE's well joins the header's (both vdda)
+lassign [dict get $mpie bb] x1 y1 x2 y2
+R nwell [lindex [dict get $mh bb] 2] $y1 [expr {$x1 + 0.5}] $y2
 
 # ---------------------------------------------------------------- header and decap
 
 set n {}
 foreach c [dict get $mh cols] {lappend n [expr {[llength $n] % 2 ? "vsw" : "vdda"}]}
-sd $mh $n {vdda 2.5 vsw -2.5} 1.0 [dict create vdda [list $xvddL $xvddR] vsw [list $xvswL $xvswR]]
-foreach x [list $xvddL $xvddR] {v2 $x [by $mh 2.5]}
-foreach x [list $xvswL $xvswR] {v2 $x [by $mh -2.5]}
-set yt [gbar $mh top [gx $mh top 0] $xpwr]
-set yb [gbar $mh bot [gx $mh bot 0] $xpwr]
-v13 $xpwr $yt
-v13 $xpwr $yb
+# right of the header lies the equaliser's inverter: buses to the left rails
+sd $mh $n {vdda 2.5 vsw -2.5} 1.0 [dict create vdda [list $xvddL [lindex [dict get $mh ring] 1]] vsw $xvswL]
+v2 $xvddL [by $mh 2.5]
+v2 $xvswL [by $mh -2.5]
+set yt [gbar $mh top $xpwr [gx $mh top end]]
+set yb [gbar $mh bot $xpwr [gx $mh bot end]]
+v13 $xpwr $yt -1
+v13 $xpwr $yb -1
+set ypwr_top $yt
 foreach r [dict get $mh ring] {ringtap $r [by $mh 2.5]}
 
 set n {}
@@ -408,40 +469,64 @@ foreach r [dict get $mc ring] {ringtap $r [by $mc 0]}
 # decap gate to vsw on both sides
 set yt [gbar $mc top [gx $mc top 0] [gx $mc top end]]
 R m1 [expr {$xvswL - 0.5}] [expr {$yt - 0.18}] [expr {$xvswR + 0.5}] [expr {$yt + 0.18}]
-v13 $xvswL $yt
+v13 $xvswL $yt -1
 v13 $xvswR $yt
 
-# ---------------------------------------------------------------- resistors
+# ---------------------------------------------------------------- bank switch
 
-# XRBP: top end lp, bottom end bp; XRBN mirrored
-foreach {xr xa xb} [list 3.0 $xlp $xbp 61.0 $xln $xbn] {
-    set yt [expr {$yR + 23.5}]; set yb [expr {$yR - 23.5}]
-    v1 $xr $yt; v1 $xr $yb
-    to3 $xr $xa $yt 0.3
-    to3 $xr $xb $yb 0.3
+# MS: even columns bp, odd bn; bp bus on to RBP's lower end, bn to RBN's
+set n {}
+foreach c [dict get $ms cols] {lappend n [expr {[llength $n] % 2 ? "bn" : "bp"}]}
+sd $ms $n [dict create bp [expr {$ybp - $yS}] bn [expr {$ybn - $yS}]] 0.4 \
+    [dict create bp $xrL bn $xrR]
+v1 $xrL $ybp; v1 $xrR $ybn
+# bank_on: one top bar over MBP, MS and MBN; the bottom bar to the trunk
+set yt [gbar $ms top [gx $mbp top 0] [gx $mbn top 0]]
+set yb [gbar $ms bot [gx $ms bot 0] $xbank]
+v13 $xbank $yt
+v13 $xbank $yb
+set ybank_top $yt
+# bias devices: the column nearer the axis vssa, its bus on to the switch's
+# ring and the rail; the outer column to bp (bn) through a short m3 link
+set xbl [expr {[lindex [dict get $mbp bb] 0] - 0.3}]
+set xbr [expr {[lindex [dict get $mbn bb] 2] + 0.3}]
+sd $mbp {bp vssa} {bp 0.22 vssa -0.22} 0.26 \
+    [dict create bp $xbl vssa [list $xvssL [lindex [dict get $ms ring] 0]]]
+sd $mbn {vssa bn} {bn 0.22 vssa -0.22} 0.26 \
+    [dict create bn $xbr vssa [list $xvssR [lindex [dict get $ms ring] 1]]]
+foreach {x g} [list $xbl $mbp $xbr $mbn] yl [list $ybp $ybn] {
+    v2 $x [by $g 0.22]; v2 $x $yl
+    R m3 [expr {$x - 0.2}] $yl [expr {$x + 0.2}] [by $g 0.22]
 }
+v2 $xvssL [by $mbp -0.22]; v2 $xvssR [by $mbn -0.22]
+ringtap [lindex [dict get $ms ring] 0] [by $mbp -0.22]
+ringtap [lindex [dict get $ms ring] 1] [by $mbn -0.22]
+ringtap [lindex [dict get $mbp ring] 0] [by $mbp -0.22]
+ringtap [lindex [dict get $mbn ring] 1] [by $mbn -0.22]
 
-# ---------------------------------------------------------------- trunks and ports
+# ---------------------------------------------------------------- spines, rails and ports
 
 proc trunk {x y1 y2 w} {R m3 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
-trunk $xlp [expr {$yK + 0.5}] $ytop 1.0
-trunk $xln [expr {$yK + 0.5}] $ytop 1.0
-trunk $xbp 0 [expr {$yB + 0.5}] 0.8
-trunk $xbn 0 [expr {$yB + 0.5}] 0.8
+# lp and ln: spine from the row buses up to met4, the resistors' upper ends
+# on the way, and a small pad at the top edge over each line
+set ytop [lindex [dict get $ccp bb] 3]
+set ytop [expr {max($ytop, $yR + 25.41)}]
+trunk $xlp [expr {$ylpE - 0.2}] [expr {$ym4 + 0.2}] 0.5
+trunk $xln [expr {$ylnE - 0.2}] [expr {$ym4 + 0.2}] 0.5
+foreach {x xr xp} [list $xlp $xrL [expr {$xc - $pitch / 2}] $xln $xrR [expr {$xc + $pitch / 2}]] {
+    v3 $x $ym4
+    v1 $xr $ym4; v2 $xr $ym4; v3 $xr $ym4
+    sq m3 $xr $ym4 0.6
+    R m4 $x [expr {$ym4 - 0.3}] $xp [expr {$ym4 + 0.3}]
+    R m4 [expr {$xp - 1.0}] [expr {$ym4 - 0.3}] [expr {$xp + 1.0}] $ytop
+}
 foreach x [list $xvssL $xvssR] {trunk $x 0 [expr {$yN + 0.5}] 1.2}
 foreach x [list $xvswL $xvswR] {trunk $x 0 [expr {$yP + 0.5}] 1.2}
-foreach x [list $xvddL $xvddR] {trunk $x 0 [expr {$yMP + 0.5}] 1.2}
+foreach x [list $xvddL $xvddR] {trunk $x 0 [expr {[by $mpie -0.5] + 0.5}] 1.2}
 trunk $xkick 0 [expr {$ykick_top + 0.2}] 0.4
 trunk $xbank 0 [expr {$ybank_top + 0.2}] 0.4
-trunk $xeq 0 [expr {$yeq_top + 0.2}] 0.4
-trunk $xpwr 0 [expr {$yH + 6.0}] 0.4
-# lp and ln to met4 at the top edge, 56 um apart (16 um lines, 40 um gap)
-foreach {x xp} [list $xlp [expr {$xc - 28}] $xln [expr {$xc + 28}]] {
-    foreach yy {69.4 70.1} {v3 $x $yy}
-    R m4 [expr {min($x, $xp)}] 69.0 [expr {max($x, $xp)}] $ytop
-    R m4 [expr {$xp - 2.0}] 68.5 [expr {$xp + 2.0}] $ytop
-    R m4 [expr {$x - 0.5}] 69.0 [expr {$x + 0.5}] $ytop
-}
+trunk $xeq 0 $yeq_top 0.4
+trunk $xpwr 0 [expr {$ypwr_top + 0.2}] 0.4
 
 # ports in the schematic's order, on metal in the top cell
 proc pin {name layer x1 y1 x2 y2 idx} {
@@ -449,10 +534,12 @@ proc pin {name layer x1 y1 x2 y2 idx} {
     label $name c $layer
     port make $idx
 }
-pin lp m4 2.0 68.5 6.0 $ytop 1
-pin ln m4 58.0 68.5 62.0 $ytop 2
-pin bp m3 [expr {$xbp - 0.4}] 0 [expr {$xbp + 0.4}] 1.0 3
-pin bn m3 [expr {$xbn - 0.4}] 0 [expr {$xbn + 0.4}] 1.0 4
+set xp [expr {$xc - $pitch / 2}]
+pin lp m4 [expr {$xp - 1.0}] [expr {$ytop - 1.0}] [expr {$xp + 1.0}] $ytop 1
+set xp [expr {$xc + $pitch / 2}]
+pin ln m4 [expr {$xp - 1.0}] [expr {$ytop - 1.0}] [expr {$xp + 1.0}] $ytop 2
+pin bp m2 [expr {$xrL - 0.2}] [expr {$ybp - 0.2}] [expr {$xrL + 0.2}] [expr {$ybp + 0.2}] 3
+pin bn m2 [expr {$xrR - 0.2}] [expr {$ybn - 0.2}] [expr {$xrR + 0.2}] [expr {$ybn + 0.2}] 4
 pin kick m3 [expr {$xkick - 0.2}] 0 [expr {$xkick + 0.2}] 1.0 5
 pin eq m3 [expr {$xeq - 0.2}] 0 [expr {$xeq + 0.2}] 1.0 6
 pin pwr_b m3 [expr {$xpwr - 0.2}] 0 [expr {$xpwr + 0.2}] 1.0 7
