@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 SEQ := build/seq/luzrot_seq.vvp build/seq/luzrot_seq_gates.spice
 
-.PHONY: all build netlists seq layout top test pytest signoff clean
+.PHONY: all build netlists seq layout top test pytest signoff crossings clean
 all: build top
 
 build: netlists seq layout
@@ -51,6 +51,10 @@ signoff: build
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
+
+# each block's shortest bench at the crossings, outside CI
+crossings: build
+	python3 scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -71,7 +71,7 @@ xt15 ph15 vtdc 0 tdc_load
 * kick one-shot fired: the equaliser released, every kick line low, the
 * stagger settled with its start edge high
 .ic v(xmac.xcore.xctl.c0)={vdd} v(xmac.xcore.xctl.fire_n)=0 v(xmac.xcore.xctl.c0_n)=0 v(xmac.xcore.xctl.cs)={vdd}
-.ic v(xmac.xcore.xctl.eqd1)=0 v(xmac.xcore.xctl.eqd2)={vdd} v(xmac.xcore.eq)=0
+.ic v(xmac.xcore.xctl.eqd1)={vdd} v(xmac.xcore.eq)=0
 .ic v(xmac.xcore.e0)=0 v(xmac.xcore.e1)=0 v(xmac.xcore.e2)=0 v(xmac.xcore.e3)=0 v(xmac.xcore.e4)=0 v(xmac.xcore.e5)=0 v(xmac.xcore.e6)=0 v(xmac.xcore.e7)=0
 .ic v(xmac.xcore.xring.xtap0.eqb)={vdd} v(xmac.xcore.xring.xtap1.eqb)={vdd} v(xmac.xcore.xring.xtap2.eqb)={vdd} v(xmac.xcore.xring.xtap3.eqb)={vdd} v(xmac.xcore.xring.xtap4.eqb)={vdd} v(xmac.xcore.xring.xtap5.eqb)={vdd} v(xmac.xcore.xring.xtap6.eqb)={vdd} v(xmac.xcore.xring.xtap7.eqb)={vdd}
 .ic v(xmac.xcore.xctl.st0)={vdd} v(xmac.xcore.xctl.sa0)=0 v(xmac.xcore.xctl.xa0)={vdd} v(xmac.xcore.xctl.xb0)=0 v(xmac.xcore.xctl.xe0)={vdd}
@@ -97,9 +97,58 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xdir.q1)={vdd} v(xmac.xdir.q1_n)=0 v(xmac.xdir.F1_sf)=0
 .ic v(xmac.xdir.q2)={vdd} v(xmac.xdir.q2_n)=0 v(xmac.xdir.F2_sf)=0
 .ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd}
-.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(xmac.ready)={vdd} v(xmac.ready_ring)={vdd}
+.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(ready)={vdd} v(xmac.ready_ring)={vdd}
 
-* BUFFER_RELEASE
+* every phase gate open: both release flops set with ready high, their clock
+* stopped, the reset released
+.ic v(xmac.xcore.xb0.en1)={vdd} v(xmac.xcore.xb0.en2)={vdd} v(xmac.xcore.xb0.en2d)={vdd} v(xmac.xcore.xb0.s1)=0 v(xmac.xcore.xb0.s2)=0 v(xmac.xcore.xb0.en2b)=0
+.ic v(xmac.xcore.xb0.m1)={vdd} v(xmac.xcore.xb0.mb1)=0 v(xmac.xcore.xb0.m2)={vdd} v(xmac.xcore.xb0.mb2)=0 v(xmac.xcore.xb0.rst)=0 v(xmac.xcore.xb0.rst_b)={vdd}
+.ic v(xmac.xcore.xb0.any)={vdd} v(xmac.xcore.xb0.any_b)=0 v(xmac.xcore.xb0.diff)=0 v(xmac.xcore.xb0.ckb)={vdd} v(xmac.xcore.xb0.ck)=0
+.ic v(xmac.xcore.xb1.en1)={vdd} v(xmac.xcore.xb1.en2)={vdd} v(xmac.xcore.xb1.en2d)={vdd} v(xmac.xcore.xb1.s1)=0 v(xmac.xcore.xb1.s2)=0 v(xmac.xcore.xb1.en2b)=0
+.ic v(xmac.xcore.xb1.m1)={vdd} v(xmac.xcore.xb1.mb1)=0 v(xmac.xcore.xb1.m2)={vdd} v(xmac.xcore.xb1.mb2)=0 v(xmac.xcore.xb1.rst)=0 v(xmac.xcore.xb1.rst_b)={vdd}
+.ic v(xmac.xcore.xb1.any)={vdd} v(xmac.xcore.xb1.any_b)=0 v(xmac.xcore.xb1.diff)=0 v(xmac.xcore.xb1.ckb)={vdd} v(xmac.xcore.xb1.ck)=0
+.ic v(xmac.xcore.xb2.en1)={vdd} v(xmac.xcore.xb2.en2)={vdd} v(xmac.xcore.xb2.en2d)={vdd} v(xmac.xcore.xb2.s1)=0 v(xmac.xcore.xb2.s2)=0 v(xmac.xcore.xb2.en2b)=0
+.ic v(xmac.xcore.xb2.m1)={vdd} v(xmac.xcore.xb2.mb1)=0 v(xmac.xcore.xb2.m2)={vdd} v(xmac.xcore.xb2.mb2)=0 v(xmac.xcore.xb2.rst)=0 v(xmac.xcore.xb2.rst_b)={vdd}
+.ic v(xmac.xcore.xb2.any)={vdd} v(xmac.xcore.xb2.any_b)=0 v(xmac.xcore.xb2.diff)=0 v(xmac.xcore.xb2.ckb)={vdd} v(xmac.xcore.xb2.ck)=0
+.ic v(xmac.xcore.xb3.en1)={vdd} v(xmac.xcore.xb3.en2)={vdd} v(xmac.xcore.xb3.en2d)={vdd} v(xmac.xcore.xb3.s1)=0 v(xmac.xcore.xb3.s2)=0 v(xmac.xcore.xb3.en2b)=0
+.ic v(xmac.xcore.xb3.m1)={vdd} v(xmac.xcore.xb3.mb1)=0 v(xmac.xcore.xb3.m2)={vdd} v(xmac.xcore.xb3.mb2)=0 v(xmac.xcore.xb3.rst)=0 v(xmac.xcore.xb3.rst_b)={vdd}
+.ic v(xmac.xcore.xb3.any)={vdd} v(xmac.xcore.xb3.any_b)=0 v(xmac.xcore.xb3.diff)=0 v(xmac.xcore.xb3.ckb)={vdd} v(xmac.xcore.xb3.ck)=0
+.ic v(xmac.xcore.xb4.en1)={vdd} v(xmac.xcore.xb4.en2)={vdd} v(xmac.xcore.xb4.en2d)={vdd} v(xmac.xcore.xb4.s1)=0 v(xmac.xcore.xb4.s2)=0 v(xmac.xcore.xb4.en2b)=0
+.ic v(xmac.xcore.xb4.m1)={vdd} v(xmac.xcore.xb4.mb1)=0 v(xmac.xcore.xb4.m2)={vdd} v(xmac.xcore.xb4.mb2)=0 v(xmac.xcore.xb4.rst)=0 v(xmac.xcore.xb4.rst_b)={vdd}
+.ic v(xmac.xcore.xb4.any)={vdd} v(xmac.xcore.xb4.any_b)=0 v(xmac.xcore.xb4.diff)=0 v(xmac.xcore.xb4.ckb)={vdd} v(xmac.xcore.xb4.ck)=0
+.ic v(xmac.xcore.xb5.en1)={vdd} v(xmac.xcore.xb5.en2)={vdd} v(xmac.xcore.xb5.en2d)={vdd} v(xmac.xcore.xb5.s1)=0 v(xmac.xcore.xb5.s2)=0 v(xmac.xcore.xb5.en2b)=0
+.ic v(xmac.xcore.xb5.m1)={vdd} v(xmac.xcore.xb5.mb1)=0 v(xmac.xcore.xb5.m2)={vdd} v(xmac.xcore.xb5.mb2)=0 v(xmac.xcore.xb5.rst)=0 v(xmac.xcore.xb5.rst_b)={vdd}
+.ic v(xmac.xcore.xb5.any)={vdd} v(xmac.xcore.xb5.any_b)=0 v(xmac.xcore.xb5.diff)=0 v(xmac.xcore.xb5.ckb)={vdd} v(xmac.xcore.xb5.ck)=0
+.ic v(xmac.xcore.xb6.en1)={vdd} v(xmac.xcore.xb6.en2)={vdd} v(xmac.xcore.xb6.en2d)={vdd} v(xmac.xcore.xb6.s1)=0 v(xmac.xcore.xb6.s2)=0 v(xmac.xcore.xb6.en2b)=0
+.ic v(xmac.xcore.xb6.m1)={vdd} v(xmac.xcore.xb6.mb1)=0 v(xmac.xcore.xb6.m2)={vdd} v(xmac.xcore.xb6.mb2)=0 v(xmac.xcore.xb6.rst)=0 v(xmac.xcore.xb6.rst_b)={vdd}
+.ic v(xmac.xcore.xb6.any)={vdd} v(xmac.xcore.xb6.any_b)=0 v(xmac.xcore.xb6.diff)=0 v(xmac.xcore.xb6.ckb)={vdd} v(xmac.xcore.xb6.ck)=0
+.ic v(xmac.xcore.xb7.en1)={vdd} v(xmac.xcore.xb7.en2)={vdd} v(xmac.xcore.xb7.en2d)={vdd} v(xmac.xcore.xb7.s1)=0 v(xmac.xcore.xb7.s2)=0 v(xmac.xcore.xb7.en2b)=0
+.ic v(xmac.xcore.xb7.m1)={vdd} v(xmac.xcore.xb7.mb1)=0 v(xmac.xcore.xb7.m2)={vdd} v(xmac.xcore.xb7.mb2)=0 v(xmac.xcore.xb7.rst)=0 v(xmac.xcore.xb7.rst_b)={vdd}
+.ic v(xmac.xcore.xb7.any)={vdd} v(xmac.xcore.xb7.any_b)=0 v(xmac.xcore.xb7.diff)=0 v(xmac.xcore.xb7.ckb)={vdd} v(xmac.xcore.xb7.ck)=0
+.ic v(xmac.xcore.xb8.en1)={vdd} v(xmac.xcore.xb8.en2)={vdd} v(xmac.xcore.xb8.en2d)={vdd} v(xmac.xcore.xb8.s1)=0 v(xmac.xcore.xb8.s2)=0 v(xmac.xcore.xb8.en2b)=0
+.ic v(xmac.xcore.xb8.m1)={vdd} v(xmac.xcore.xb8.mb1)=0 v(xmac.xcore.xb8.m2)={vdd} v(xmac.xcore.xb8.mb2)=0 v(xmac.xcore.xb8.rst)=0 v(xmac.xcore.xb8.rst_b)={vdd}
+.ic v(xmac.xcore.xb8.any)={vdd} v(xmac.xcore.xb8.any_b)=0 v(xmac.xcore.xb8.diff)=0 v(xmac.xcore.xb8.ckb)={vdd} v(xmac.xcore.xb8.ck)=0
+.ic v(xmac.xcore.xb9.en1)={vdd} v(xmac.xcore.xb9.en2)={vdd} v(xmac.xcore.xb9.en2d)={vdd} v(xmac.xcore.xb9.s1)=0 v(xmac.xcore.xb9.s2)=0 v(xmac.xcore.xb9.en2b)=0
+.ic v(xmac.xcore.xb9.m1)={vdd} v(xmac.xcore.xb9.mb1)=0 v(xmac.xcore.xb9.m2)={vdd} v(xmac.xcore.xb9.mb2)=0 v(xmac.xcore.xb9.rst)=0 v(xmac.xcore.xb9.rst_b)={vdd}
+.ic v(xmac.xcore.xb9.any)={vdd} v(xmac.xcore.xb9.any_b)=0 v(xmac.xcore.xb9.diff)=0 v(xmac.xcore.xb9.ckb)={vdd} v(xmac.xcore.xb9.ck)=0
+.ic v(xmac.xcore.xb10.en1)={vdd} v(xmac.xcore.xb10.en2)={vdd} v(xmac.xcore.xb10.en2d)={vdd} v(xmac.xcore.xb10.s1)=0 v(xmac.xcore.xb10.s2)=0 v(xmac.xcore.xb10.en2b)=0
+.ic v(xmac.xcore.xb10.m1)={vdd} v(xmac.xcore.xb10.mb1)=0 v(xmac.xcore.xb10.m2)={vdd} v(xmac.xcore.xb10.mb2)=0 v(xmac.xcore.xb10.rst)=0 v(xmac.xcore.xb10.rst_b)={vdd}
+.ic v(xmac.xcore.xb10.any)={vdd} v(xmac.xcore.xb10.any_b)=0 v(xmac.xcore.xb10.diff)=0 v(xmac.xcore.xb10.ckb)={vdd} v(xmac.xcore.xb10.ck)=0
+.ic v(xmac.xcore.xb11.en1)={vdd} v(xmac.xcore.xb11.en2)={vdd} v(xmac.xcore.xb11.en2d)={vdd} v(xmac.xcore.xb11.s1)=0 v(xmac.xcore.xb11.s2)=0 v(xmac.xcore.xb11.en2b)=0
+.ic v(xmac.xcore.xb11.m1)={vdd} v(xmac.xcore.xb11.mb1)=0 v(xmac.xcore.xb11.m2)={vdd} v(xmac.xcore.xb11.mb2)=0 v(xmac.xcore.xb11.rst)=0 v(xmac.xcore.xb11.rst_b)={vdd}
+.ic v(xmac.xcore.xb11.any)={vdd} v(xmac.xcore.xb11.any_b)=0 v(xmac.xcore.xb11.diff)=0 v(xmac.xcore.xb11.ckb)={vdd} v(xmac.xcore.xb11.ck)=0
+.ic v(xmac.xcore.xb12.en1)={vdd} v(xmac.xcore.xb12.en2)={vdd} v(xmac.xcore.xb12.en2d)={vdd} v(xmac.xcore.xb12.s1)=0 v(xmac.xcore.xb12.s2)=0 v(xmac.xcore.xb12.en2b)=0
+.ic v(xmac.xcore.xb12.m1)={vdd} v(xmac.xcore.xb12.mb1)=0 v(xmac.xcore.xb12.m2)={vdd} v(xmac.xcore.xb12.mb2)=0 v(xmac.xcore.xb12.rst)=0 v(xmac.xcore.xb12.rst_b)={vdd}
+.ic v(xmac.xcore.xb12.any)={vdd} v(xmac.xcore.xb12.any_b)=0 v(xmac.xcore.xb12.diff)=0 v(xmac.xcore.xb12.ckb)={vdd} v(xmac.xcore.xb12.ck)=0
+.ic v(xmac.xcore.xb13.en1)={vdd} v(xmac.xcore.xb13.en2)={vdd} v(xmac.xcore.xb13.en2d)={vdd} v(xmac.xcore.xb13.s1)=0 v(xmac.xcore.xb13.s2)=0 v(xmac.xcore.xb13.en2b)=0
+.ic v(xmac.xcore.xb13.m1)={vdd} v(xmac.xcore.xb13.mb1)=0 v(xmac.xcore.xb13.m2)={vdd} v(xmac.xcore.xb13.mb2)=0 v(xmac.xcore.xb13.rst)=0 v(xmac.xcore.xb13.rst_b)={vdd}
+.ic v(xmac.xcore.xb13.any)={vdd} v(xmac.xcore.xb13.any_b)=0 v(xmac.xcore.xb13.diff)=0 v(xmac.xcore.xb13.ckb)={vdd} v(xmac.xcore.xb13.ck)=0
+.ic v(xmac.xcore.xb14.en1)={vdd} v(xmac.xcore.xb14.en2)={vdd} v(xmac.xcore.xb14.en2d)={vdd} v(xmac.xcore.xb14.s1)=0 v(xmac.xcore.xb14.s2)=0 v(xmac.xcore.xb14.en2b)=0
+.ic v(xmac.xcore.xb14.m1)={vdd} v(xmac.xcore.xb14.mb1)=0 v(xmac.xcore.xb14.m2)={vdd} v(xmac.xcore.xb14.mb2)=0 v(xmac.xcore.xb14.rst)=0 v(xmac.xcore.xb14.rst_b)={vdd}
+.ic v(xmac.xcore.xb14.any)={vdd} v(xmac.xcore.xb14.any_b)=0 v(xmac.xcore.xb14.diff)=0 v(xmac.xcore.xb14.ckb)={vdd} v(xmac.xcore.xb14.ck)=0
+.ic v(xmac.xcore.xb15.en1)={vdd} v(xmac.xcore.xb15.en2)={vdd} v(xmac.xcore.xb15.en2d)={vdd} v(xmac.xcore.xb15.s1)=0 v(xmac.xcore.xb15.s2)=0 v(xmac.xcore.xb15.en2b)=0
+.ic v(xmac.xcore.xb15.m1)={vdd} v(xmac.xcore.xb15.mb1)=0 v(xmac.xcore.xb15.m2)={vdd} v(xmac.xcore.xb15.mb2)=0 v(xmac.xcore.xb15.rst)=0 v(xmac.xcore.xb15.rst_b)={vdd}
+.ic v(xmac.xcore.xb15.any)={vdd} v(xmac.xcore.xb15.any_b)=0 v(xmac.xcore.xb15.diff)=0 v(xmac.xcore.xb15.ckb)={vdd} v(xmac.xcore.xb15.ck)=0
 
 .tran 5p {t_stop} 0 5p uic
 

@@ -59,7 +59,7 @@ xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
 * header drop
-bdrop hdrop 0 v=v(vdda)-v(xmac.xcore.vsw)
+bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 
 .tran 5p {t_stop} 0 5p
 

@@ -56,21 +56,22 @@ ceq eq vssa 800f
 xring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
 + k0 k1 k2 k3 k4 k5 k6 k7 e0 e1 e2 e3 e4 e5 e6 e7 pwr_b bank_on vsw vdda vssa rtwo_ring
 
-* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k
-xb0 lp0 ph0 sense0 ready_ring vsw vdda vssa rtwo_buf
-xb1 lp1 ph1 sense1 ready_ring vsw vdda vssa rtwo_buf
-xb2 lp2 ph2 sense2 ready_ring vsw vdda vssa rtwo_buf
-xb3 lp3 ph3 sense3 ready_ring vsw vdda vssa rtwo_buf
-xb4 lp4 ph4 sense4 ready_ring vsw vdda vssa rtwo_buf
-xb5 lp5 ph5 sense5 ready_ring vsw vdda vssa rtwo_buf
-xb6 lp6 ph6 sense6 ready_ring vsw vdda vssa rtwo_buf
-xb7 lp7 ph7 sense7 ready_ring vsw vdda vssa rtwo_buf
-xb8 ln0 ph8 sense8 ready_ring vsw vdda vssa rtwo_buf
-xb9 ln1 ph9 sense9 ready_ring vsw vdda vssa rtwo_buf
-xb10 ln2 ph10 sense10 ready_ring vsw vdda vssa rtwo_buf
-xb11 ln3 ph11 sense11 ready_ring vsw vdda vssa rtwo_buf
-xb12 ln4 ph12 sense12 ready_ring vsw vdda vssa rtwo_buf
-xb13 ln5 ph13 sense13 ready_ring vsw vdda vssa rtwo_buf
-xb14 ln6 ph14 sense14 ready_ring vsw vdda vssa rtwo_buf
-xb15 ln7 ph15 sense15 ready_ring vsw vdda vssa rtwo_buf
+* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k; only ph0, ph2
+* and ph4 drive a sense line to the direction check
+xb0 lp0 ph0 sense0 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
+xb1 lp1 ph1 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb2 lp2 ph2 sense2 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
+xb3 lp3 ph3 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb4 lp4 ph4 sense4 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
+xb5 lp5 ph5 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb6 lp6 ph6 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb7 lp7 ph7 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb8 ln0 ph8 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb9 ln1 ph9 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb10 ln2 ph10 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb11 ln3 ph11 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb12 ln4 ph12 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb13 ln5 ph13 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb14 ln6 ph14 ready_ring pwr_on vsw vdda vssa rtwo_buf
+xb15 ln7 ph15 ready_ring pwr_on vsw vdda vssa rtwo_buf
 .ends luzrot_core

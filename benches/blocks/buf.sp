@@ -1,5 +1,5 @@
 * rtwo_buf bench: release, sense copy and the ready sweep
-* the header gives the kit corner, rtwo_buf, and .param vdd fin (.temp as needed)
+* the header gives the kit corner, rtwo_buf_sense, and .param vdd fin (.temp as needed)
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=gear
@@ -7,9 +7,10 @@
 .param per={1/fin} amp={0.85*vdd/1.8} vcm={vdd/2}
 .param tr={4.25*per} tf={12.25*per} tstop={15.5*per}
 
-* supplies; the TDC flop has its own
+* supplies, pwr_on and the vsw ramp (flops cleared until then); the TDC flop has its own
 vvdda vdda 0 {vdd}
-vvsw vsw 0 {vdd-0.02}
+vpwr pwr_on 0 pwl(0 0 {0.5*per} 0 {0.5*per+50p} {vdd})
+vvsw vsw 0 pwl(0 0 {0.5*per+0.2n} 0 {0.5*per+0.4n} {vdd-0.02})
 vvtdc vtdc 0 {vdd}
 
 * ring conductor at tap impedance
@@ -21,7 +22,7 @@ vcin in_s in 0
 vrdy rsrc 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tf} {vdd} {tf+50p} 0)
 rrdy rsrc ready 300
 
-x1 in out sense ready vsw vdda 0 rtwo_buf
+x1 in out sense ready pwr_on vsw vdda 0 rtwo_buf_sense
 
 * TDC input: CLK of a flop and 20 fF of wire
 cwire out 0 20f
@@ -39,11 +40,9 @@ bsin isin 0 v={i(vcin)*sin(2*pi*fin*time)}
 
 .csparam per={per} vdd={vdd} amp={amp} tstop={tstop}
 
-.ic v(x1.en1)=0 v(x1.en2)=0 v(x1.m1)=0 v(x1.m2)=0
-
 .control
 set num_threads=1
-save in out sense sense_far ready icos isin vvsw#branch vvdda#branch
+save in out sense sense_far ready icos isin vvsw#branch vvdda#branch vpwr#branch
 tran 0.5p $&tstop
 
 let vh = vdd/2

@@ -1,5 +1,5 @@
-* rtwo_buf off state: vsw collapsed, ready low, vdda on
-* the header gives the kit corner, rtwo_buf, and .param vdd (.temp as needed)
+* rtwo_buf off state: pwr_on low, vsw collapsed, ready low, vdda on
+* the header gives the kit corner, rtwo_buf_sense, and .param vdd (.temp as needed)
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=gear
@@ -12,8 +12,9 @@ rvsw vsw 0 10meg
 cvsw vsw 0 1p
 rin in 0 40
 rrdy ready 0 300
+rpwr pwr_on 0 300
 
-x1 in out sense ready vsw vdda 0 rtwo_buf
+x1 in out sense ready pwr_on vsw vdda 0 rtwo_buf_sense
 cwire out 0 20f
 xtdc out 0 0 0 vtdc vtdc q_tdc sky130_fd_sc_hd__dfxtp_1
 cs1 sense 0 0.24p
@@ -21,7 +22,7 @@ rs sense sense_far 160
 cs2 sense_far 0 0.24p
 crx sense_far 0 5f
 
-.ic v(vsw)=0 v(x1.en1)=0 v(x1.en2)=0 v(x1.m1)=0 v(x1.m2)=0
+.ic v(vsw)=0
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ rkick kick_src kick 500
 vrange range_src 0 {vdd}
 rrange range_src range_b 500
 
-xdut pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on k0 k1 k2 k3 k4 k5 k6 k7 vdda vssa rtwo_ctl
+xdut pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0 k1 k2 k3 k4 k5 k6 k7 vdda vssa rtwo_ctl
 
 * header gates: 0.3 pF of wire and 8 segments of about 60 fF, one lumped hvt header
 cw1 pwr_b 0 150f
@@ -46,6 +46,22 @@ r1 a g 200
 c2 g 0 0.1p
 cg g 0 10f
 .ends
+* equaliser lines: eight like the kick wires, each into a tap's NMOS and inverter gates
+.subckt ewire a g
+c1 a 0 0.1p
+r1 a g 200
+c2 g 0 0.1p
+cg g 0 70f
+.ends
+xe0 eq e0 ewire
+xe1 eq e1 ewire
+xe2 eq e2 ewire
+xe3 eq e3 ewire
+xe4 eq e4 ewire
+xe5 eq e5 ewire
+xe6 eq e6 ewire
+xe7 eq e7 ewire
+
 xw0 k0 g0 kwire
 xw1 k1 g1 kwire
 xw2 k2 g2 kwire
@@ -57,7 +73,7 @@ xw7 k7 g7 kwire
 
 .control
 set num_threads=1
-save xdut.lp_n xdut.lp_ok xdut.ln_ok xdut.good vdda pwr_on pwr_b vsw lp0 ln0 bank_on g0 g1 g2 g3 g4 g5 g6 g7 xdut.good_n i(vdda)
+save e0 e7 xdut.lp_n xdut.lp_ok xdut.ln_ok xdut.good vdda pwr_on pwr_b vsw lp0 ln0 bank_on g0 g1 g2 g3 g4 g5 g6 g7 xdut.good_n i(vdda)
 tran 2p 22n
 let vdd = v(vdda)[0]
 let vh = vdd/2
@@ -93,6 +109,10 @@ while k < 8
   let k = k + 1
 end
 let first_ps = (r[0] - t_cond) * 1e12
+* equaliser released at the far end of its lines before the first kick pulse
+meas tran t_eq0 when v(e0)=vh fall=1
+meas tran t_eq7 when v(e7)=vh fall=1
+let eq_lead_ps = (r[0] - max(t_eq0, t_eq7)) * 1e12
 let t_flag = max(max(t_lpok, t_lnok), t_goodi)
 let first_flag_ps = (r[0] - t_flag) * 1e12
 let lp_trip_ratio = lp_at_trip / vdd
@@ -110,7 +130,7 @@ let order_ok = vecmin(sp) gt 0
 let energy_first_pjs = n_first * 1e12
 let pulses_late = n_late * 1e12
 let pulses_second = n_second * 1e12
-print pwrb_delay_ps pwrb_fall_ps bank_delay_ps good_ratio lp_trip_ratio first_ps first_flag_ps wmin_ps wmax_ps space_min_ps space_max_ps order_ok i_off_ua
+print eq_lead_ps pwrb_delay_ps pwrb_fall_ps bank_delay_ps good_ratio lp_trip_ratio first_ps first_flag_ps wmin_ps wmax_ps space_min_ps space_max_ps order_ok i_off_ua
 print w r
 print energy_first_pjs pulses_late pulses_second
 .endc
