@@ -29,14 +29,21 @@ build/seq/luzrot_seq.vvp: rtl/luzrot_seq.sv
 build/seq/luzrot_seq_gates.spice: rtl/luzrot_seq.sv scripts/seq_gates.py
 	python3 scripts/seq_gates.py
 
-# the tap's layout, drawn by Magic in batch from its Tcl script
-layout: build/layout/rtwo_tap.gds
+# the tap's layout, drawn by Magic in batch from its Tcl script, and its
+# extracted netlist with the fingers of each device merged for the macro's benches
+layout: build/layout/rtwo_tap.gds build/extracted/rtwo_tap_merged.spice
 
 build/layout/rtwo_tap.gds: layout/rtwo_tap.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@: not written"; exit 1; }
+
+build/extracted/rtwo_tap.spice: build/layout/rtwo_tap.gds build/cells/rtwo_tap.spice signoff/rtwo_tap.toml
+	signoff extract signoff/rtwo_tap.toml rtwo_tap
+
+build/extracted/rtwo_tap_merged.spice: build/extracted/rtwo_tap.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
 
 top: build
 	signoff sim signoff/luzrot.toml top --corner tt
