@@ -58,6 +58,10 @@ xt13 ph13 vtdc 0 tdc_load
 xt14 ph14 vtdc 0 tdc_load
 xt15 ph15 vtdc 0 tdc_load
 
+* Trapezoidal integration stopped on "timestep too small" at a clk edge, on
+* whichever fast node was switching then, with and without KLU; gear runs through.
+.option method=gear
+
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 
@@ -105,9 +109,13 @@ if bad = 0
   print power_mw wake_mw header_drop_mv header_drop_max_mv
 end
 
+* the flags live in the transient's plot, which linearize leaves
+if bad > 0
+  set failed
+end
 linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
-if bad > 0
+if $?failed
   quit 1
 end
 quit
