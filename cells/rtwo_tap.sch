@@ -17,25 +17,25 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=vsw}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vssa}
 T {CCIP} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=33 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l_MP1_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 0 0 0 {name=l_MP1_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 -30 2 0 {name=l_MP1_S sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 20 0 2 0 {name=l_MP1_B sig_type=std_logic lab=vsw}
-T {36/0.35: p/n 1.5 puts the trip point mid-rail} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN1 L=0.35 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {33/0.35 in 12 fingers: p/n 1.5 puts the trip point mid-rail; 36 took the macro over 20 mW} -40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN1 L=0.35 W=22 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 120 2 0 {name=l_MN1_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 150 0 0 {name=l_MN1_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 180 2 0 {name=l_MN1_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 150 2 0 {name=l_MN1_B sig_type=std_logic lab=vssa}
-T {24/0.35: inverter gives 5.8 mS at ss_hot, 1.62 V} -40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=0.35 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {22/0.35: keeps the tap's margin over the line loss at least 1.5 at ss_hot in range B} -40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=0.35 W=33 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 30 2 0 {name=l_MP2_D sig_type=std_logic lab=ln}
 C {lab_pin.sym} 480 0 0 0 {name=l_MP2_G sig_type=std_logic lab=lp}
 C {lab_pin.sym} 520 -30 2 0 {name=l_MP2_S sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 520 0 2 0 {name=l_MP2_B sig_type=std_logic lab=vsw}
 T {mirror of MP1} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 150 0 0 {name=MN2 L=0.35 W=24 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 150 0 0 {name=MN2 L=0.35 W=22 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 120 2 0 {name=l_MN2_D sig_type=std_logic lab=ln}
 C {lab_pin.sym} 480 150 0 0 {name=l_MN2_G sig_type=std_logic lab=lp}
 C {lab_pin.sym} 520 180 2 0 {name=l_MN2_S sig_type=std_logic lab=vssa}

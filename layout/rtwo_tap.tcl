@@ -245,10 +245,11 @@ set ylpE [expr {$yE - 1.3}]; set ylnE [expr {$yE + 1.3}]
 # centre, ABBA ABBA ABBA. A drives lp (gate ln), B drives ln (gate lp).
 # Drains and gates carry no generator metal: each side of a strip holds one
 # net only, so lp and ln never run side by side.
+set wccip 2.75
 set pairsP {A B B A A B B A A B B A}
 set pairsN {A B B A A B B A}
-set ccp [dev rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt {w 3 l 0.35 nf 24 viasrc 0 viadrn 50 viagate 0} $xc $yP]
-set ccn [dev rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt {w 3 l 0.35 nf 16 viasrc 0 viadrn 50 viagate 0} $xc $yN]
+set ccp [dev rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt [list w $wccip l 0.35 nf 24 viasrc 0 viadrn 50 viagate 0] $xc $yP]
+set ccn [dev rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt [list w $wccip l 0.35 nf 16 viasrc 0 viadrn 50 viagate 0] $xc $yN]
 
 # equaliser row: MK, MEN, MEP, MKD; kick and dummy mirrored about the axis
 set nomet {viasrc 0 viadrn 0 topc 0 botc 1}
@@ -286,12 +287,12 @@ put rtwo_tap_rb $xrR $yR
 # Side top holds net ttop (gates and drains), the bottom the other net;
 # each side is one m2 plate out to its spine.
 proc ccip {g pairs ttop sup} {
-    global xlp xln xvswL xvswR xvssL xvssR
+    global xlp xln xvswL xvswR xvssL xvssR wccip
     set bare {}
     set tbot [expr {$ttop eq "lp" ? "ln" : "lp"}]
     set xs [dict create lp $xlp ln $xln]
     set cy [dict get $g cy]
-    set yst [expr {$cy + 1.25}]; set ysb [expr {$cy - 1.25}]
+    set yst [expr {$cy + $wccip / 2.0 - 0.25}]; set ysb [expr {$cy - $wccip / 2.0 + 0.25}]
     set ext [dict create $ttop [list [dict get $xs $ttop]] $tbot [list [dict get $xs $tbot]]]
     for {set k 0} {$k < [llength $pairs]} {incr k} {
         set dnet [expr {[lindex $pairs $k] eq "A" ? "lp" : "ln"}]
@@ -341,16 +342,18 @@ proc ccip {g pairs ttop sup} {
 # Cut the unused gate contact heads of a strip back to the poly end cap:
 # each finger is contacted on its bar's side only.
 proc bare {name g heads} {
+    global wccip
     set x0 [dict get $g x]; set y0 [dict get $g y]
     set yt [expr {[dict get $g gty] - $y0}]; set yb [expr {[dict get $g gby] - $y0}]
     load $name
     foreach {side x} $heads {
         set x [expr {$x - $x0}]
-        # fingers 3 um wide about y = 0: keep 0.13 of poly past the diffusion
+        # fingers wccip wide about y = 0: keep 0.13 of poly past the diffusion
+        set yc [expr {$wccip / 2.0 + 0.13}]
         if {$side eq "top"} {
-            set y1 1.63; set y2 [expr {$yt + 0.3}]
+            set y1 $yc; set y2 [expr {$yt + 0.3}]
         } else {
-            set y1 [expr {$yb - 0.3}]; set y2 -1.63
+            set y1 [expr {$yb - 0.3}]; set y2 [expr {-$yc}]
         }
         box values [expr {$x - 0.175}]um ${y1}um [expr {$x + 0.175}]um ${y2}um
         erase poly; erase polycont; erase locali
