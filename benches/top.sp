@@ -9,10 +9,10 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 .include $ROOT/benches/tdc_load.spice
 
 * en leaves 0.3 ns after a clk edge, as from a flop on clk, so the sequencer
-* waits almost a whole cycle for it. With shots=2, en falls 20 ns after it rose
+* waits almost a whole cycle for it. With shots=2, en falls 18 ns after it rose
 * and comes back after exactly the minimum off time of six clk cycles.
-.param shots=1 t_en=2.3n t_off={t_en+20n} t_en2={t_off+24n}
-.param t_stop={shots > 1 ? t_en2+22n : t_en+27n}
+.param shots=1 t_en=2.3n t_off={t_en+18n} t_en2={t_off+24n}
+.param t_stop={shots > 1 ? t_en2+21n : t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
 vdda vdda 0 {vdd}

@@ -203,3 +203,163 @@ took 59 minutes on 8 cores, 3550 s of it in ``signoff run``, against the 30
 minutes aimed at. The top bench is far over the 3 minutes planned. Most of its time goes into
 the sixteen buffers with their release flops and sense drivers (76 devices
 each) and the sixteen TDC flops, at a 5 ps step over 92 ns.
+
+Second release
+==============
+
+The figures below come from ``signoff sim`` runs of this release, one
+thread a run, with the extracted tap where a bench says so ("extracted"
+means the Magic layout of rtwo_tap with its wiring capacitance, every other
+cell from its schematic).
+
+Start-up
+--------
+
+Self-start before the kick at every slow corner
+   The first release's ring started by itself once the line's common mode
+   reached the CCIP trip point, and the kick came 0.77 ns (tt) to 1.19 ns
+   (ss_cold) after its conditions, too late to decide the direction. Rather
+   than race the kick against the growth, every tap now has an equaliser, a
+   low-threshold transmission gate across lp and ln, held on from power-up
+   until the kick one-shot fires. With lp and ln tied at every tap the
+   differential mode cannot grow, whatever the corner, and the kick train
+   starts from a still line. In a ring bench with the kick 4 ns after power-up
+   (scratch deck, schematic tap), a 10/20 um gate let the ring grow to 4.3% of
+   its swing and start backward at ss_cold in range A; 13/26 um held it to
+   0.45%, and 16/32 um to 0.04% or less at every corner and at the three
+   crossings. The tap uses 16/32 um. It costs about 30 fF on each conductor
+   of a tap, about 2% of the frequency.
+
+Equaliser release against the first kick
+   Driven from c0 through three inverters, the equaliser's far end fell
+   through half the supply only 13 ps before the first kick pulse at tt
+   (``benches/blocks/ctl.sp``, eq_lead_ps). Its driver now starts from c0_n,
+   a stage earlier: 18 ps at tt and 92 ps at ss_cold. The start-up bench
+   shows the kick deciding the direction at every corner either way, because
+   the kick pulse lasts 150 to 200 ps.
+
+First shot at ss_hot in range B of the first release
+   Before any change, the first release's top bench was run again at ss_hot
+   in range B to 36 ns with the direction check's nodes saved (schematic).
+   The kick came at 17.56 ns and the line's swing passed 0.1 V only after it,
+   and the ring ran forward. But while vsw came up (16 to 17 ns) the
+   comparator's output glitched to 0.94 V, the direction flops, whose reset
+   acted only at power-down, clocked, and the sticky wrong-direction flag
+   set at 16 ns and held ready low for the whole shot, while the release
+   flops, which woke set, let ph0 pulse at 20 ns. The fixes are the reset from
+   arm (the flops and the flag held clear until arm rises, one cycle after the
+   kick), the release flops' clear, and a comparator that wakes cleanly.
+
+Start-up bench
+   ``benches/startup.sp`` (ring, taps, banks, rtwo_ctl with its kick and
+   equaliser lines, the sixteen buffers with ready held low, the detector,
+   pwr_on and kick through the pad buffers) reads forward at every corner in
+   both ranges, with the swing before the kick 0.02 to 0.44% of the final
+   swing, on the schematic tap. It runs in 80 to 95 s at tt.
+
+Idle nodes of the kick one-shot
+   In each pulse generator the node between the two series PMOS (kt) had no
+   driven level while idle, and in the one-shot's latch the node between its
+   two series NMOS (s2) floated once the one-shot had fired. The gates of the
+   series PMOS were swapped, so that kt sits at vdda before the pulse, and
+   small devices hold kt low and s2 high after it. The top bench at tt in
+   range B still stopped on "timestep too small" at a clk edge at 22 ns, now
+   at the equaliser driver's output (with KLU) or the comparator's bias
+   capacitor (without), both driven nodes. It ran through with gear
+   integration, which the top bench uses.
+
+Phase buffers and direction check
+---------------------------------
+
+Phases released before ready
+   The release flops had no clear and woke in any state. Both flops are now
+   cleared asynchronously from the vdda side while pwr_on is low, and the
+   clear holds until vsw is up (rst = NAND(pwr_on, vsw) on vdda). The top
+   bench counts phase edges between en and ready (edges_before_ready): 0 at
+   tt in both ranges.
+
+Sense drivers in sixteen buffers
+   Only ph0, ph2 and ph4 are read by the direction check, so only their
+   buffers (rtwo_buf_sense) keep the tapered sense chain; the other thirteen
+   (rtwo_buf) keep its first gate on n2 as a matched load.
+
+Direction check sampling too late in range A
+   With the new buffers the direction check never confirmed a forward wave
+   at tt in range A: its master latch saw "good" rise only 70 ps before the
+   sampling clock and reached 1.1 V, so the flop resolved low on every edge.
+   The window in which ph2 and ph4 are both low is 135 deg, 190 ps at
+   2 GHz, and the rising path through two series-NMOS NAND gates took 190 ps.
+   The series NMOS and the master's pass gates are now twice as wide; the
+   check then confirms forward within two ph0 edges of amp.
+
+Buffer mismatch at the slow corners
+   The mismatch was traced stage by stage (a 10 mV source at each gate,
+   scaled by the kit's threshold spread): MP2, MPO, MN1 and MNG1 dominate,
+   and at ss the PMOS-driven edges dominate because |Vtp| is close to 1 V at
+   1.62 V. With a standard-threshold first-stage NMOS and wider later stages
+   the sigma of one phase (16 buffers, one seed, ``benches/blocks/buf_mm.sp``)
+   is 0.53 ps at tt and 0.37 ps at ff_hot in range A, but 1.23 ps at ss_cold
+   and 0.93 ps at ss_hot, against 0.65 ps budgeted. This stays open; the
+   spacing row judges the whole phase path.
+
+Comparator
+----------
+
+Hysteresis collapse at ff_hot
+   The first comparator's cross-coupled load never flipped fully under the
+   larger bias current at ff_hot (16.8 mV), and any cross-coupled load left
+   the low node near 0 V after a 150 mV step, 0.8 to 1.5 ns of delay. The new
+   comparator has diode loads and takes its hysteresis from a small current
+   that the output steers into one side. Its bias current is a gate-source
+   voltage over a resistor instead of the supply over a resistor, which moved
+   2.1 times from ss_cold to ff_hot; it now moves 1.11 times. Across the four
+   corners and three crossings the hysteresis is 35.4 to 54.7 mV, the delay
+   at most 600 ps and the current at most 89.9 uA (``benches/blocks/cmp.sp``).
+
+Slow wake-up of the comparator
+   The first comparator took 2.2 to 4.9 ns to decide after vsw rose, which no
+   bench checked; the first new bias needed about 50 ns, because its diode
+   node charged through the reference resistor. A small MIM capacitor from
+   vsw to that node and a MOS capacitor on the mirror's gate bring it to 239
+   to 396 ps; the bench now checks it (wake_ps).
+
+Scratch runs without the sign-off start-up file
+   Runs of the comparator without sign-off's ``.spiceinit`` gave about 15%
+   less current and slower edges than ``signoff sim``. Figures are taken from
+   ``signoff sim`` only.
+
+Layout of the tap
+-----------------
+
+Wiring capacitance of the first layout
+   The first drawing of rtwo_tap (60 x 70.5 um, devices in a column with
+   m3 lines the whole height) added 53 fF of wiring to lp and to ln, 18 fF of
+   it between them, and the macro's range A fell from 1.936 GHz on the
+   schematic tap to 1.781 GHz at tt, under the specification's 1.8 GHz. The
+   redrawn cell (42 x 51.6 um) puts the devices on lp and ln in one block
+   round two short spines: 25.5 fF on lp and ln, 6.5 fF between them, and
+   1.854 GHz at tt.
+
+DRC of the generators' output
+   Unused gate-contact patches of the generators failed m1 and li minimum
+   area, a fixed gate-contact offset did not hold for every device, and Magic
+   read back cells left by an earlier run, which in the fault copy shorted lp,
+   ln and vsw. The script now reads each device's geometry back from its
+   cell, trims unused contacts, and deletes its own cells before it draws.
+
+Power over 20 mW with the extracted tap
+   With the extracted tap and the new buffers the macro took 21.17 mW at tt
+   in range A (top bench, last 2 ns), against the specification's 20 mW. The
+   lower frequency raises the tank's loss (it goes as 1/f^2 at a fixed line),
+   and the buffers had grown for mismatch. The CCIP went from 36/24 to
+   33/22 um (fingers 2.75 um wide): the ring alone takes 13.45 mW instead of
+   14.2, range A rises to 1.89 GHz, and the tap's margin over the line loss
+   is 1.55 at ss_hot in range B, its worst case, against 1.5.
+
+Extracted netlist run time
+   Magic writes each finger as a device, about 110 in a tap. With KLU the
+   phase bench in range A on that netlist did not reach 1 ns in 11 minutes;
+   without KLU it took 44 s a nanosecond, against 16 s on the schematic. The
+   macro's benches now simulate the same extraction with the fingers of each
+   device merged (``scripts/merge_fingers.py``: widths, junction areas and
+   perimeters add, every wiring capacitor is kept): 15 s a nanosecond.

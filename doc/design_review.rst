@@ -65,7 +65,8 @@ First review
      - high
      - the one-shot waits for vsw_good and for lp0 and ln0 above about 40%
        of vdda
-     - top bench prints the seed swing after the kick (seed_v)
+     - top and start-up benches print the swing before the kick
+       (prekick_swing_pct, rows top_prekick and startup_prekick)
    * - R8
      - releasing the gates asynchronously cut runt pulses
      - medium
@@ -76,7 +77,8 @@ First review
      - a quick re-enable missed its deadline
      - low
      - the datasheet states the minimum off time
-     - top bench second shot (t_ready2_ns)
+     - a second shot after exactly the minimum off time (reshot bench, row
+       reshot_b, range B at tt and ss_cold)
    * - R10
      - the CI time was underestimated
      - medium
@@ -125,7 +127,102 @@ Second review
      - high
      - rtwo_dir samples ph2 as well as ph4 on ph0's rising edge and rejects
        either one high
-     - direction check bench (forward, backward and backward third harmonic,
-       run with the first, AC-coupled receivers); since the receivers take
-       the lines directly, only forward and backward fundamentals were run
-       again, and the third harmonic stands in ``signoff/pending``
+     - direction bench with the current receivers: backward third
+       harmonics at 4.2 and 6.0 GHz hold ready low, forward sets at 1.4 and
+       2.0 GHz raise it (rows dir_third_harmonic and dir_forward, every
+       corner)
+
+Review of the first release
+---------------------------
+
+The first release was read as at a design review, from its netlists, benches
+and the waveforms of a sign-off run. Each finding and what covers it now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - the ring started by itself before the kick at the slow corners and
+       could run backward
+     - high
+     - an equaliser (a low-threshold transmission gate across lp and ln in
+       every tap) holds the differential mode at zero from power-up until
+       the kick one-shot fires, so the kick sets the direction by
+       construction
+     - start-up bench at every corner in both ranges (rows startup_forward,
+       startup_prekick, startup_freq_a, startup_freq_b) and at the crossings
+       (``make crossings``)
+   * - T2
+     - the release flops had no clear, so phases pulsed before ready
+     - high
+     - asynchronous clear of both release flops while pwr_on is low (or
+       vsw is down), from the vdda side
+     - top bench, row edges_before_ready, every corner
+   * - T3
+     - rtwo_dir was not reset at wake-up; the phase bench hid it with .ic
+       lines
+     - high
+     - every flop and the wrong-direction flag clear while arm is low
+     - the first shot of the top bench at every corner; the phase bench
+       starts released and fails unless ready holds high through its record
+   * - T4
+     - the seed figure was taken after the kick and could not see a late one
+     - medium
+     - the swing just before the first kick pulse, as a share of the final
+       swing
+     - rows top_prekick and startup_prekick
+   * - T5
+     - sense drivers toggled in all sixteen buffers until release
+     - medium
+     - the sense chain only in the buffers of ph0, ph2 and ph4
+       (rtwo_buf_sense); the others carry its first gate as a matched load
+     - row wake_power (en to ready, tt, range A); the header drop during the
+       wake-up is printed by the top bench (header_drop_mv)
+   * - T6
+     - the two bank units were unequal (15.8 and 18 um)
+     - medium
+     - two 16.9 um units, range B re-centred
+     - phase bench without mismatch at each corner (systematic spacing, in
+       the design notes)
+   * - T7
+     - CI took 42 to 59 minutes, about 300 core-minutes
+     - high
+     - one shot a top run, the second shot in a bench of its own, the phase
+       bench released from the start over 5 to 6.5 ns, a 5 ps step, merged
+       fingers in the extracted tap
+     - run times in the design notes
+   * - T8
+     - the ff_hot range B run stopped on a timestep failure at an idle node
+       of the kick one-shot
+     - medium
+     - defined levels on the one-shot's idle internal nodes (kt, s2); the
+       top bench integrates with gear, because the failure then moved among
+       driven nodes at a clk edge
+     - top bench at every corner in both ranges
+   * - T9
+     - the comparator's hysteresis fell to 19 mV at ff_hot
+     - medium
+     - a new comparator: bias from a gate-source voltage over a resistor,
+       diode loads, hysteresis from an output-steered current
+     - comparator bench at every corner (rows cmp_hysteresis,
+       cmp_delay_rise, cmp_delay_fall, cmp_current, cmp_wake) and at the
+       crossings
+   * - T10
+     - a reset in mid-shot skipped the hold-off
+     - medium
+     - not built yet
+     - *pending*: the sequencer's bench and reset test, third release
+   * - T11
+     - the phase extractor measured each phase at its own midpoint and took
+       ripple for a phase
+     - high
+     - one crossing level, the TDC input's trip point at the corner; an
+       absolute swing bound; the frequency over the ordered run only; the
+       order decided apart from the spacing window
+     - pytest cases in tests/test_phase.py and tests/test_posts.py

@@ -5,7 +5,10 @@
 .option method=gear
 
 * line swing: 0.9 V in range A, 0.75 V in range B, scaled down with vdd, never up
-.param fin={range_b ? 1.4e9 : 2.0e9} a0={range_b ? 0.75 : 0.9}
+* mismatch at 2.0 GHz in range A (near the top of the range, where a ps is most degrees);
+* power then again at the ring's own tt frequency (1.855 GHz; range B runs once at 1.4 GHz)
+.param f_mm={range_b ? 1.4e9 : 2.0e9} f_pw={range_b ? 1.4e9 : 1.855e9} pw=0
+.param fin={pw ? f_pw : f_mm} a0={range_b ? 0.75 : 0.9}
 .param per={1/fin} amp={min(a0, a0*vdd/1.8)} vcm={vdd/2}
 .param t_on={0.1*per} t_rdy={2.25*per} t_m0={8*per} tstop={10.2*per}
 
@@ -69,11 +72,12 @@ x16 in o16 ready pwr_on vsw vdda 0 rtwo_buf
 cw16 o16 0 20f
 xt16 o16 0 0 0 vtdc vtdc q16 sky130_fd_sc_hd__dfxtp_1
 
-.csparam per={per} vdd={vdd} t_m0={t_m0} tstop={tstop}
+.csparam per={per} vdd={vdd} t_m0={t_m0} tstop={tstop} rb={range_b}
+.csparam per_pw={1/f_pw} vsw_v={vdd-0.02}
 
 .control
 set num_threads=1
-save o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16
+save o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16 vvsw#branch vvdda#branch
 tran 1p $&tstop
 let vh = vdd/2
 let t = vector(16)
@@ -105,6 +109,35 @@ while k < 16
   echo "mm_edge_ps $&k = $&tk"
   let k = k + 1
 end
+
+* supply power of the sixteen buffers (the TDC flops' own supply left out),
+* four whole periods from the sixth, all released, at the ring's tt frequency
+if rb = 0
+  alterparam pw = 1
+  reset
+  let tstop_pw = 10.2*per_pw
+  tran 1p $&tstop_pw
+end
+let w0 = 6*per_pw
+let w1 = 10*per_pw
+let i_vsw = 1
+let i_vdda = 1
+meas tran i_vsw avg vvsw#branch from=$&w0 to=$&w1
+meas tran i_vdda avg vvdda#branch from=$&w0 to=$&w1
+if i_vsw > 0 or i_vdda > 0
+  echo "power measure failed"
+  quit 1
+end
+let p_vsw_mw = -1e3*vsw_v*i_vsw
+let p_vdda_mw = -1e3*vdd*i_vdda
+let power_16_mw = p_vsw_mw + p_vdda_mw
+let power_buf_uw = 1e3*power_16_mw/16
+let f_pw_ghz = 1e-9/per_pw
+echo "pw_freq_ghz = $&f_pw_ghz"
+echo "pw_vsw_mw = $&p_vsw_mw"
+echo "pw_vdda_mw = $&p_vdda_mw"
+echo "power_16_mw = $&power_16_mw"
+echo "power_buf_uw = $&power_buf_uw"
 quit
 .endc
 .end
