@@ -22,13 +22,13 @@ C {lab_pin.sym} 480 130 0 0 {name=l5 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 440 100 0 0 {name=l6 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 480 100 0 0 {name=l7 sig_type=std_logic lab=vssa}
 T {L = 1 for a stiff sink} 420 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MNSD L=1.0 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=MNSD L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 70 0 0 {name=l8 sig_type=std_logic lab=det}
 C {lab_pin.sym} 740 130 0 0 {name=l9 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 700 100 0 0 {name=l10 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 740 100 0 0 {name=l11 sig_type=std_logic lab=vssa}
-T {detector sink: 2 x the diode} 680 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=MNSR L=1.0 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {detector sink: 1 x the diode, about 15 uA: ripple falls with it, and the macro's power is tight} 680 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=MNSR L=1.0 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l12 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 1000 130 0 0 {name=l13 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 960 100 0 0 {name=l14 sig_type=std_logic lab=nb}

@@ -302,6 +302,23 @@ Buffer mismatch at the slow corners
    and 0.93 ps at ss_hot, against 0.65 ps budgeted. This stays open; the
    spacing row judges the whole phase path.
 
+Buffer power against its mismatch
+   The sixteen buffers took 6.34 mW at tt in range A (``buf_mm.sp``, power
+   measure over five periods after release, 1.855 GHz), against 5.88 mW for
+   the first release's cell. Per buffer, 75 uW go to the first stage (almost
+   all of it charging n1, little crowbar), 98 uW to the second and 223 uW to
+   the vdda stages, 131 uW of which is the fixed TDC load. The devices on the
+   timed edge (MP2, MPO, MNG1) cannot shrink, because each one's own output
+   edge dominates its offset's effect, so its share of the sigma grows as
+   W^-1.5 when it shrinks, and the sigma at tt already pools to 0.62 ps over
+   four seeds against 0.65 ps. Smaller devices off the timed edge (MN2 1.0,
+   MPG1 1.2, MNO 1.2, MPO 3.4 um, MNG2 6.0 um out of the timed path) save
+   0.45 mW for 0.67 ps pooled. The systematic spacing error is 0.58 deg at tt
+   in range A (phase bench without mismatch) against the 1.5 deg of the
+   plan's split, so the mismatch may take 3 deg at 3 sigma on an adjacent
+   step, about 1.0 ps sigma a phase at 1.89 GHz; the buffers are held to that
+   split instead.
+
 Comparator
 ----------
 

@@ -26,49 +26,36 @@ rotation, and a detector, a comparator and a direction check raise ready.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction
-areas, and the estimated wire loads of the SPICE levels), run by `signoff`.
-No layout exists yet, so nothing here is extracted, and there is no model yet.
-
-The table gives the figures of the first full sign-off run (`make test` on a
-clean clone, signoff 1.6c, 59 minutes on 8 cores), at the typical corner
-unless it names another.
-
-| figure | limit | range A | range B | row |
-|---|---|---|---|---|
-| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.970 (tt), 1.945 (ff_hot) | 1.408 | freq_a, freq_b: open |
-| enable to ready in rotation order, ns | at most 25 | 11.10 (tt), 10.34 (ff_hot) | 13.02 | ready_a, ready_b: open |
-| enable to ready's rise, ns | | 9.37 | 10.81 | |
-| second shot after the minimum off time, ns | | 10.07 | 13.02 | |
-| phases in rotation order | 16 | 16 | 16 | function_tt: met |
-| supply power enabled, mW | at most 20 | 19.47 | 29.28 (no limit) | power: met |
-| seed swing at tap 0 after the kick, V | | 1.31 | 0.50 | |
-| off-state current at ff_hot, uA | at most 60 | 28.5 | | off_current: met |
-| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 3.81 (tt), 2.58 (ff_hot), 4.00 (ss_hot, 3 of 8 released) | 3.20 (tt), 2.28 (ff_hot), 5.95 (ss_cold), 6.12 (ss_hot) | spacing: open |
-
-At ss_cold and ss_hot the first shot did not release the phases in either
-range (ready stayed low), and the ff_hot run in range B stopped on a
-"timestep too small" at 30 ns. These rows stay open, with their figures, in
-`signoff/pending`. The CCIP's conductance per conductor (46 to 70 mS against
-40 mS needed) is in `doc/design_notes.rst`, from a tap bench run once at tt,
-ss_cold and ss_hot.
+RESULTS_TABLE
 
 ## Blocks
 
 | cell | contents | ports |
 |---|---|---|
-| rtwo_tap | CCIP (low-threshold, L = 0.35 um), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap | lp ln bp bn kick pwr_b bank_on vsw vdda vssa |
-| rtwo_bank | two 15.8 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
-| rtwo_buf | first inverter (L = 0.5 um), inverter on vsw, release gate on vdda behind two flops clocked on its own phase's falling edge, sense driver for the direction check | in out sense ready vsw vdda vssa |
+| rtwo_tap | CCIP (low-threshold, 33/22 um, L = 0.35 um), equaliser (low-threshold transmission gate across lp and ln, held on until the kick), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap; drawn in Magic | lp ln bp bn kick eq pwr_b bank_on vsw vdda vssa |
+| rtwo_bank | two equal 16.9 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
+| rtwo_buf | first inverter (L = 0.5 um), inverter on vsw, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; the first gate of the sense chain as a matched load | in out ready pwr_on vsw vdda vssa |
+| rtwo_buf_sense | rtwo_buf with the sense driver toward the direction check, for ph0, ph2 and ph4 | in out sense ready pwr_on vsw vdda vssa |
 | rtwo_det | peak detector on tap 0 and its zero-swing replica | inp inn det ref vsw vssa |
-| rtwo_cmp | hysteretic PMOS-input comparator | det ref amp vsw vssa |
-| rtwo_dir | samples ph2 and ph4 on ph0's rising edge; ready = amp, forward and arm | ph0 ph2 ph4 amp arm pwr_on ready vsw vdda vssa |
-| rtwo_ctl | header driver, vsw_good, bank driver, kick one-shot with an RC stagger | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on k0..k7 vdda vssa |
+| rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
+| rtwo_dir | samples ph2 and ph4 on ph0's rising edge, cleared while arm is low; ready = amp, forward and arm | ph0 ph2 ph4 amp arm pwr_on ready vsw vdda vssa |
+| rtwo_ctl | header driver, vsw_good, bank driver, kick one-shot with an RC stagger, equaliser driver | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
 
-Three port lists differ from the plan. rtwo_buf has a sense output in place
-of arm, because ready already carries arm. rtwo_dir takes ph2 as well, to
-reject a backward third harmonic. rtwo_ctl takes vsw, which vsw_good
-watches. The line (`spice/rtwo_line.spice`) is a model, not a cell.
+Five port lists differ from the plan. rtwo_tap takes eq, and rtwo_ctl drives
+it, because the equaliser holds the ring still until the kick. rtwo_buf takes
+pwr_on for its clear, and the sense output is in a cell of its own. rtwo_dir
+takes ph2 as well, to reject a backward third harmonic. rtwo_ctl takes vsw,
+which vsw_good watches. The line (`spice/rtwo_line.spice`) is a model, not a
+cell. `spice/luzrot_core.spice` holds the control, the ring and the buffers,
+which the start-up bench shares with the analog macro.
+
+Only rtwo_tap is drawn (`layout/rtwo_tap.tcl`, 42 x 51.6 um). It has a
+configuration of its own, `signoff/rtwo_tap.toml`, with DRC, LVS and its
+margin over the line loss; every bench of the macro simulates its extracted
+netlist eight times, with the fingers Magic writes one by one merged
+(`scripts/merge_fingers.py`). The drawn cell:
+
+![rtwo_tap layout](doc/rtwo_tap_layout.png)
 
 ## Commands
 
@@ -76,8 +63,13 @@ Two commands do all of the set-up and the work:
 
 | command | what it does |
 |---|---|
-| `make` | netlists every cell, builds the sequencer's simulation and gate views, and runs the top bench at tt in both ranges |
-| `make test` | the same build, the pytest cases, then `signoff run` on every configuration in `signoff/` |
+| `make` | netlists every cell, draws and extracts the tap, builds the sequencer's simulation and gate views, and runs the top bench at tt in both ranges |
+| `make test` | the same build, the pytest cases, then `signoff run` on every configuration in `signoff/` (the macro and the tap) |
+
+`make crossings` runs each block's shortest bench once at the crossings of
+the specification's ranges (slow and cold, fast and hot at low supply, fast
+devices with slow passives, slow devices with fast passives) and writes what
+each printed to `doc/crossings.rst`. It is not part of CI.
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -86,8 +78,14 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until
 every row is met it ends `SIGNOFF OPEN`, with each open item listed in
 `signoff/pending`.
 
-The tools used are ngspice 45, xschem, Icarus Verilog, Yosys and Python 3 with
-numpy and scipy, on the SKY130 kit under `$PDK_ROOT`.
+The tools used are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Yosys and Python 3 with numpy and scipy, on the SKY130 kit under `$PDK_ROOT`.
+
+The phase extractor reads every phase at one level, the trip point of the
+TDC input (the CLK pin of sky130_fd_sc_hd__dfxtp_1), measured by a DC sweep of
+the kit cell at each corner: 0.807 V at tt (1.8 V, 27 C), 0.703 V at ss_cold
+(1.62 V, -40 C), 0.774 V at ss_hot (1.62 V, 125 C) and 0.894 V at ff_hot
+(1.98 V, 125 C). A phase must also swing at least 80% of the supply.
 
 ## Ports
 
@@ -120,10 +118,11 @@ then ignored for four cycles.
 | cells/ | leaf cells, xschem schematics |
 | spice/ | the line model and the levels above the cells (ring, analog macro, sequencer views) |
 | rtl/ | the wake-up sequencer, SystemVerilog |
-| benches/ | top, phase and off benches, their post scripts, and block benches in benches/blocks/ |
+| layout/ | the tap's Magic Tcl script and its plot script |
+| benches/ | top, start-up, phase, direction and off benches, their post scripts, the crossings configuration, and block benches in benches/blocks/ |
 | luzrot/ | Python: the phase extractor |
-| scripts/ | the sequencer's gate netlist build |
-| tests/ | pytest cases; inputs in tests/cases/ |
+| scripts/ | the sequencer's gate netlist build, the finger merge of the extracted tap, the crossings run |
+| tests/ | pytest cases; inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review and design notes |
 
@@ -132,17 +131,4 @@ then ignored for four cycles.
 Everything that is not met or not built stands in `signoff/pending`, which
 `signoff run` prints and CI shows. In short:
 
-- The slow corners do not start yet. At ss_cold and ss_hot the first shot did
-  not raise ready in either range, so freq_a, freq_b, ready_a, ready_b and
-  function_corners stay open with the figures met at tt and ff_hot.
-- The phase spacing with mismatch is open: it is met at tt and ff_hot, but
-  reaches 6.1 deg at ss_hot in range B, and the phase bench does not release
-  the phases at ss_cold in range A. The buffer's mismatch is about 1.0 ps
-  sigma against 0.65 ps budgeted.
-- The kick one-shot fires later than planned (0.77 ns after its conditions at
-  tt), and an idle node of it can stop the top bench on a timestep failure.
-- Not built yet: the tap layout with its DRC, LVS and extraction, the Python
-  model, the sequencer's timeout, retry, fault, self-checking bench, reset
-  test and OpenROAD flow, the four planted faults, and the datasheet.
-- Each block's shortest bench has not been run yet at the crossings of the
-  ranges (slow and cold, fast and hot at low supply).
+OPEN_ITEMS
