@@ -371,7 +371,23 @@ Power over 20 mW with the extracted tap
    and the buffers had grown for mismatch. The CCIP went from 36/24 to
    33/22 um (fingers 2.75 um wide): the ring alone takes 13.45 mW instead of
    14.2, range A rises to 1.89 GHz, and the tap's margin over the line loss
-   is 1.55 at ss_hot in range B, its worst case, against 1.5.
+   is 1.55 at ss_hot in range B, its worst case, against 1.5. That left
+   20.65 mW. The buffers then lost what they do not need on the timed edge
+   (MN2 1.0 in rtwo_buf, MPG1 1.2, MNG1 2.6, MPO 3.0, MNO 1.0 um, the clock
+   gate's input pair on n2 halved to 1.5/1.0 um), and the detector's sinks
+   went from twice to once the bias diode (71 instead of 98 uA; it settles in
+   1.6 ns at tt and 1.9 to 2.0 ns at ss_cold, against 2.5 ns): 19.84 mW, and
+   19.96 mW from en to ready (top bench at tt in range A). Gating the kick
+   one-shot's level checks after it fires saved nothing measurable and was
+   not kept. A smaller CCIP PMOS (31 um) would save 2% of the ring's current
+   but take 3% off the margin, which the drawn tap does not have.
+
+Sense swing with a smaller MN2
+   With MN2 at 1.0 um in every buffer the direction check never confirmed
+   the wave at ss_cold in range A: n2 fell slower and the far end of the
+   sense line swung 40% of the supply instead of 60%. rtwo_buf_sense keeps
+   MN2 at 1.4 um. MN2 drives only n2's fall, which no timed edge uses, so the
+   two cells keep equal rising-edge delays.
 
 Extracted netlist run time
    Magic writes each finger as a device, about 110 in a tap. With KLU the
