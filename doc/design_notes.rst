@@ -373,21 +373,34 @@ Power over 20 mW with the extracted tap
    14.2, range A rises to 1.89 GHz, and the tap's margin over the line loss
    is 1.55 at ss_hot in range B, its worst case, against 1.5. That left
    20.65 mW. The buffers then lost what they do not need on the timed edge
-   (MN2 1.0 in rtwo_buf, MPG1 1.2, MNG1 2.6, MPO 3.0, MNO 1.0 um, the clock
+   (MPG1 1.2, MNG1 2.6, MPO 3.0, MNO 1.0 um, the clock
    gate's input pair on n2 halved to 1.5/1.0 um), and the detector's sinks
    went from twice to once the bias diode (71 instead of 98 uA; it settles in
-   1.6 ns at tt and 1.9 to 2.0 ns at ss_cold, against 2.5 ns): 19.84 mW, and
-   19.96 mW from en to ready (top bench at tt in range A). Gating the kick
+   1.6 ns at tt and 1.9 to 2.0 ns at ss_cold, against 2.5 ns): 19.93 mW, and
+   19.99 mW from en to ready (top bench at tt in range A), with no margin
+   left on the wake-up. Gating the kick
    one-shot's level checks after it fires saved nothing measurable and was
    not kept. A smaller CCIP PMOS (31 um) would save 2% of the ring's current
    but take 3% off the margin, which the drawn tap does not have.
 
-Sense swing with a smaller MN2
-   With MN2 at 1.0 um in every buffer the direction check never confirmed
-   the wave at ss_cold in range A: n2 fell slower and the far end of the
-   sense line swung 40% of the supply instead of 60%. rtwo_buf_sense keeps
-   MN2 at 1.4 um. MN2 drives only n2's fall, which no timed edge uses, so the
-   two cells keep equal rising-edge delays.
+Output swing with a smaller MN2
+   With MN2 at 1.0 um the direction check never confirmed the wave at
+   ss_cold in range A (the far end of the sense line swung 40% of the supply
+   instead of 60%), and in the sign-off run the plain buffers' outputs swung
+   only 1.24 to 1.30 V at ss_cold and ss_hot in range A, under the
+   extractor's 80% of the supply, with 14 to 19 deg of spacing error at
+   ss_cold. n2 fell too slowly to give the output a whole low half. MN2 is
+   back at 1.4 um in both cells: without mismatch the phase bench then reads
+   0.57 deg at ss_cold and 0.88 deg at ss_hot in range A.
+
+Spacing at ss_hot in range B
+   Without mismatch the phase bench at ss_hot in range B reads 8.2 deg (mean
+   4.3 deg), against 0.42 deg at tt. The line swings only about 0.45 V on
+   each conductor there, so an offset between the line's common mode and the
+   first stage's trip point turns into a delay that differs between the
+   phases on lp and on ln; 63 mV of offset at the line's slope gives 8 deg.
+   The first stage's NMOS became a standard-threshold device for its
+   mismatch, which moved the trip point at 125 C. This is open.
 
 Extracted netlist run time
    Magic writes each finger as a device, about 110 in a tap. With KLU the

@@ -26,7 +26,30 @@ rotation, and a detector, a comparator and a direction check raise ready.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/luzrot.toml` in `make
+test` on a clean clone (signoff 1.6c, 8 cores), on the schematic netlists with
+the extracted tap (the Magic layout of rtwo_tap with its wiring capacitance,
+simulated eight times in the line model). There is no model yet.
+
+| figure | limit | range A | range B | row |
+|---|---|---|---|---|
+| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.877 (ff_hot) to 1.929 (ss_cold), 1.893 at tt | 1.324 (ss_hot) to 1.412 (ff_hot), 1.362 at tt | freq_a, freq_b: met |
+| enable to ready in rotation order, ns | at most 25 | 11.4 (tt), worst 15.6 (ss_cold) | 12.5 (tt), worst 20.1 (ss_hot) | ready_a, ready_b: met |
+| second shot after the minimum off time, ns | at most 25 | | 10.4 (tt), 12.3 (ss_cold) | reshot_b: met |
+| phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
+| supply power enabled, mW | at most 20 | 19.93 (tt) | 28.8 (tt, no limit) | power: met |
+| supply power from en to ready, mW | at most 20 | 19.99 (tt) | | wake_power: met |
+| phase edges before ready | 0 | 0 | 0 | edges_before_ready: met |
+| swing before the kick, % of the final swing | at most 10 | at most 0.35 | at most 0.35 | top_prekick, startup_prekick: met |
+| direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
+| off-state current at ff_hot, uA | at most 60 | 39.7 | | off_current: met |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 3.81 (tt), 2.60 (ff_hot); ss corners open | 3.00 (tt), 2.48 (ff_hot); ss corners open | spacing: open |
+| tap margin over the line loss | at least 1.5 | 3.98 (ss_hot) to 8.9 | 1.55 (ss_hot) to 4.2 | g_margin (rtwo_tap.toml): met |
+| comparator hysteresis, delay, current | 30 to 60 mV, 700 ps, 100 uA | 35.4 to 54.7 mV, at most 600 ps, at most 89.9 uA over the corners | | cmp rows: met |
+
+The run took 22 minutes on 8 cores and about 130 core-minutes (run folders of
+`build/signoff/luzrot/spec`, the faults' reruns included). The phase bench at
+ss_cold and ss_hot is open: see below.
 
 ## Blocks
 
@@ -131,4 +154,21 @@ then ignored for four cycles.
 Everything that is not met or not built stands in `signoff/pending`, which
 `signoff run` prints and CI shows. In short:
 
-OPEN_ITEMS
+- Phase spacing at the slow corners. In that run the phase outputs in range
+  A swung only 1.24 to 1.30 V at ss_cold and ss_hot, under the extractor's
+  80% of the supply, and the spacing read 14 to 19 deg at ss_cold, because
+  MN2 had been cut to 1.0 um to save power; it is back at 1.4 um. Without
+  mismatch the spacing is then 0.57 deg at ss_cold and 0.88 deg at ss_hot in
+  range A, but 8.2 deg at ss_hot in range B, where the line's small swing
+  turns the first stage's trip-point offset into a delay. The buffers'
+  mismatch at ss is about 1.2 ps sigma a phase against 0.65 ps budgeted.
+- A phase's first whole pulse comes 1.9 to 2.9 ns after ready rises, against
+  0.8 ns budgeted: two release flops on the phase's own falling edges need
+  1.5 to 2.5 periods.
+- The header drops up to 33 mV on average during the wake-up at ff_hot in
+  range B (45 mV peak), against 30 mV budgeted; 22 mV at tt in range A.
+- Not built yet: the Python model, the sequencer's timeout, retry, fault,
+  self-checking bench, reset test and OpenROAD flow, the fault on valid, and
+  the datasheet.
+
+`make crossings` writes `doc/crossings.rst`.
