@@ -377,8 +377,9 @@ Power over 20 mW with the extracted tap
    gate's input pair on n2 halved to 1.5/1.0 um), and the detector's sinks
    went from twice to once the bias diode (71 instead of 98 uA; it settles in
    1.6 ns at tt and 1.9 to 2.0 ns at ss_cold, against 2.5 ns): 19.93 mW, and
-   19.99 mW from en to ready (top bench at tt in range A), with no margin
-   left on the wake-up. Gating the kick
+   19.99 mW from en to ready (top bench at tt in range A) with MN2 at
+   1.4 um, and 19.84 and 19.96 mW with MN2 at 1.0 um, which the submitted
+   cell keeps (see below). Gating the kick
    one-shot's level checks after it fires saved nothing measurable and was
    not kept. A smaller CCIP PMOS (31 um) would save 2% of the ring's current
    but take 3% off the margin, which the drawn tap does not have.
@@ -389,9 +390,19 @@ Output swing with a smaller MN2
    instead of 60%), and in the sign-off run the plain buffers' outputs swung
    only 1.24 to 1.30 V at ss_cold and ss_hot in range A, under the
    extractor's 80% of the supply, with 14 to 19 deg of spacing error at
-   ss_cold. n2 fell too slowly to give the output a whole low half. MN2 is
-   back at 1.4 um in both cells: without mismatch the phase bench then reads
-   0.57 deg at ss_cold and 0.88 deg at ss_hot in range A.
+   ss_cold. n2 fell too slowly to give the output a whole low half. With MN2
+   at 1.4 um in both cells the phase bench without mismatch reads 0.57 deg
+   at ss_cold and 0.88 deg at ss_hot in range A, but in the next sign-off run
+   the top bench at ss_hot in range B stopped on "timestep too small" at
+   29.3 ns, at the one-shot's c0_n, with gear. There was no time left to find
+   that failure, so rtwo_buf keeps MN2 at 1.0 um (rtwo_buf_sense 1.4 um), the
+   state of the last sign-off run that completed, and the slow-corner swing
+   stays open.
+
+Crossings run on the 1.4 um cell
+   ``doc/crossings.rst`` was made with MN2 at 1.4 um in rtwo_buf. Its
+   start-up and buffer benches were not run again on the submitted 1.0 um
+   cell; the other benches there do not contain the buffer.
 
 Spacing at ss_hot in range B
    Without mismatch the phase bench at ss_hot in range B reads 8.2 deg (mean

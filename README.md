@@ -37,8 +37,8 @@ simulated eight times in the line model). There is no model yet.
 | enable to ready in rotation order, ns | at most 25 | 11.4 (tt), worst 15.6 (ss_cold) | 12.5 (tt), worst 20.1 (ss_hot) | ready_a, ready_b: met |
 | second shot after the minimum off time, ns | at most 25 | | 10.4 (tt), 12.3 (ss_cold) | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
-| supply power enabled, mW | at most 20 | 19.93 (tt) | 28.8 (tt, no limit) | power: met |
-| supply power from en to ready, mW | at most 20 | 19.99 (tt) | | wake_power: met |
+| supply power enabled, mW | at most 20 | 19.84 (tt) | 28.8 (tt, no limit) | power: met |
+| supply power from en to ready, mW | at most 20 | 19.96 (tt) | | wake_power: met |
 | phase edges before ready | 0 | 0 | 0 | edges_before_ready: met |
 | swing before the kick, % of the final swing | at most 10 | at most 0.35 | at most 0.35 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
@@ -154,14 +154,16 @@ then ignored for four cycles.
 Everything that is not met or not built stands in `signoff/pending`, which
 `signoff run` prints and CI shows. In short:
 
-- Phase spacing at the slow corners. In that run the phase outputs in range
-  A swung only 1.24 to 1.30 V at ss_cold and ss_hot, under the extractor's
-  80% of the supply, and the spacing read 14 to 19 deg at ss_cold, because
-  MN2 had been cut to 1.0 um to save power; it is back at 1.4 um. Without
-  mismatch the spacing is then 0.57 deg at ss_cold and 0.88 deg at ss_hot in
-  range A, but 8.2 deg at ss_hot in range B, where the line's small swing
-  turns the first stage's trip-point offset into a delay. The buffers'
-  mismatch at ss is about 1.2 ps sigma a phase against 0.65 ps budgeted.
+- Phase spacing at the slow corners. The phase outputs in range A swing only
+  1.24 to 1.30 V at ss_cold and ss_hot, under the extractor's 80% of the
+  supply, and the spacing reads 14 to 19 deg at ss_cold, because MN2 of
+  rtwo_buf was cut to 1.0 um to save power. With 1.4 um the swing is whole
+  (0.57 deg at ss_cold and 0.88 deg at ss_hot in range A without mismatch),
+  but the top bench at ss_hot in range B then stopped on "timestep too small"
+  at 29.3 ns in a sign-off run, so the submitted cell keeps 1.0 um. At ss_hot
+  in range B the spacing is 8.2 deg even without mismatch, where the line's
+  small swing turns the first stage's trip-point offset into a delay. The
+  buffers' mismatch at ss is about 1.2 ps sigma a phase against 0.65 ps.
 - A phase's first whole pulse comes 1.9 to 2.9 ns after ready rises, against
   0.8 ns budgeted: two release flops on the phase's own falling edges need
   1.5 to 2.5 periods.
