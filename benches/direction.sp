@@ -31,6 +31,7 @@ clha rha 0 1.5p
 .tran 5p 7n 0 5p
 
 .control
+set num_threads=1
 save rfb rfa rhb rha amp vdda
 run
 let vhalf = v(vdda)[0] / 2

@@ -57,4 +57,7 @@ xt15 ph15 vtdc 0 tdc_load
 .meas tran i_ua param='-(i_vdda+i_vccd)*1e6'
 .meas tran v_pwr_on max v(pwr_on) from=80n to=120n
 .meas tran v_ready max v(ready) from=80n to=120n
+.control
+set num_threads=1
+.endc
 .end

@@ -68,6 +68,10 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.lp7)={line_ic_vcm+line_ic_amp*cos(-7*0.392699082)} v(xmac.xcore.ln7)={line_ic_vcm-line_ic_amp*cos(-7*0.392699082)}
 .ic v(xmac.xcore.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xmac.xcore.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
 
+* the header on and the bank switched as the range asks
+.ic v(xmac.xcore.xctl.pon_b)=0 v(xmac.xcore.xctl.pon)={vdd} v(xmac.xcore.pwr_b)=0
+.ic v(xmac.xcore.xctl.bank_n)={range_b ? 0 : vdd} v(xmac.xcore.bank_on)={range_b ? vdd : 0}
+
 * kick one-shot fired: the equaliser released, every kick line low, the
 * stagger settled with its start edge high
 .ic v(xmac.xcore.xctl.c0)={vdd} v(xmac.xcore.xctl.fire_n)=0 v(xmac.xcore.xctl.c0_n)=0 v(xmac.xcore.xctl.cs)={vdd}
@@ -97,7 +101,7 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xdir.q1)={vdd} v(xmac.xdir.q1_n)=0 v(xmac.xdir.F1_sf)=0
 .ic v(xmac.xdir.q2)={vdd} v(xmac.xdir.q2_n)=0 v(xmac.xdir.F2_sf)=0
 .ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd}
-.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(ready)={vdd} v(xmac.ready_ring)={vdd}
+.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(ready)={vdd} v(xmac.ready_drv)={vdd}
 
 * every phase gate open: both release flops set with ready high, their clock
 * stopped, the reset released
@@ -150,9 +154,12 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xb15.m1)={vdd} v(xmac.xcore.xb15.mb1)=0 v(xmac.xcore.xb15.m2)={vdd} v(xmac.xcore.xb15.mb2)=0 v(xmac.xcore.xb15.rst)=0 v(xmac.xcore.xb15.rst_b)={vdd}
 .ic v(xmac.xcore.xb15.any)={vdd} v(xmac.xcore.xb15.any_b)=0 v(xmac.xcore.xb15.diff)=0 v(xmac.xcore.xb15.ckb)={vdd} v(xmac.xcore.xb15.ck)=0
 
-.tran 5p {t_stop} 0 5p uic
+* The run starts on a state that is not quite a solution of the circuit, so
+* its first step must be short: with 5 ps some mismatch draws stopped there.
+.tran 0.1p {t_stop} 0 5p uic
 
 .control
+set num_threads=1
 save v(ready) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready)

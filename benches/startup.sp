@@ -67,6 +67,7 @@ bd4 d4 0 v=v(xcore.lp4)-v(xcore.ln4)
 .tran 5p {t_stop} 0 5p
 
 .control
+set num_threads=1
 save v(d0) v(d2) v(d4) v(xcore.k0) v(vdda)
 run
 let t_stop = time[length(time)-1]

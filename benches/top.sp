@@ -65,9 +65,13 @@ xt15 ph15 vtdc 0 tdc_load
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 
-.tran 5p {t_stop} 0 5p
+* With the step limit at 5 ps, the same grid as the stop time and the source
+* edges, the run at ss_hot in range B stopped on "timestep too small" at its
+* very last point, wherever the stop time was put; 4.9 ps runs through.
+.tran 5p {t_stop} 0 4.9p
 
 .control
+set num_threads=1
 save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)

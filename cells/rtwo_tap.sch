@@ -42,18 +42,18 @@ C {lab_pin.sym} 520 180 2 0 {name=l_MN2_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 520 150 2 0 {name=l_MN2_B sig_type=std_logic lab=vssa}
 T {mirror of MN1} 460 200 0 0 0.2 0.2 {}
 T {Header and decap} 1000 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MH L=0.15 W=340 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 0 0 0 {name=MH L=0.15 W=408 nf=34 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 30 2 0 {name=l_MH_D sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 980 0 0 0 {name=l_MH_G sig_type=std_logic lab=pwr_b}
 C {lab_pin.sym} 1020 -30 2 0 {name=l_MH_S sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1020 0 2 0 {name=l_MH_B sig_type=std_logic lab=vdda}
-T {340 um hvt: 14 ohm at ss_hot, low leakage off} 960 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MC L=4 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {408 um hvt, 34 x 12 um: 27.5 mV mean drop at ff_hot in range B (30 allowed); 37 nA off} 960 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MC L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 120 2 0 {name=l_MC_D sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 980 150 0 0 {name=l_MC_G sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1020 180 2 0 {name=l_MC_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1020 150 2 0 {name=l_MC_B sig_type=std_logic lab=vssa}
-T {MOS decap, about 1 pF; the eight taps' ripple cancels on the rail} 960 200 0 0 0.2 0.2 {}
+T {MOS decap, about 0.5 pF: the eight taps' ripple cancels on the rail, and the eight decaps charged at each wake-up cost about 0.25 mW per pF} 960 200 0 0 0.2 0.2 {}
 T {Kick and its dummy} 1500 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MK L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 2 0 {name=l_MK_D sig_type=std_logic lab=lp}

@@ -220,7 +220,7 @@ proc gx {g side i} {return [lindex [dict get $g [expr {$side eq "top" ? "gt" : "
 load rtwo_tap
 set xc 21.0
 # rows, bottom to top: bank switch, decap, header, equaliser and kick, CCIP
-set yS 3.5; set yC 12.25; set yH 24.25; set yE 34.8; set yN 41.6; set yP 47.55
+set yS 3.5; set yC 12.25; set yH 24.75; set yE 36.3; set yN 43.1; set yP 49.05
 # lp and ln spines (m3), and the met4 pads 40 um apart, one per line
 set xlp [expr {$xc - 8.9}]; set xln [expr {$xc + 8.9}]
 set pitch 40.0
@@ -263,9 +263,9 @@ set mkd [put rtwo_tap_mk [expr {$xc + 7.6}] $yE 1]
 set mpie [dev rtwo_tap_mpie sky130_fd_pr__pfet_01v8 {w 4 l 0.18 nf 1 botc 0} [expr {$xc + 10.6}] [expr {$yH + 3.2}]]
 set mnie [dev rtwo_tap_mnie sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 botc 0} [expr {$xc + 10.6}] [expr {$yH - 3.5}]]
 
-# header and decap
-set mh [dev rtwo_tap_mh sky130_fd_pr__pfet_01v8_hvt {w 10 l 0.15 nf 34} $xc $yH]
-set mc [dev rtwo_tap_mc sky130_fd_pr__nfet_01v8 {w 8 l 4 nf 4 botc 0} $xc $yC]
+# header (34 fingers of 12 um: the drop at ff_hot in range B) and decap
+set mh [dev rtwo_tap_mh sky130_fd_pr__pfet_01v8_hvt {w 12 l 0.15 nf 34} $xc $yH]
+set mc [dev rtwo_tap_mc sky130_fd_pr__nfet_01v8 {w 8 l 2 nf 4 botc 0} $xc $yC]
 
 # bank switch and its bias devices; the bias devices' top gate contacts
 # line up with the switch's
@@ -417,14 +417,14 @@ R li [expr {$x - 0.085}] [expr {[lindex [dict get $mh bb] 3] - 0.3}] [expr {$x +
 set yeqb [gbar $mep bot [gx $mep bot 0] [gx $mep bot end]]
 set yeqn [gbar $men bot [gx $men bot 0] [gx $men bot end]]
 # eq: trunk up the right side, m3 across under the row, down onto MEN's bar
-set yeqx [expr {$yH + 7.25}]
+set yeqx [expr {$yE - 3.3}]
 set x [gx $men bot end]
 v13 [expr {$x + 0.44}] $yeqn
 R m3 [expr {$x + 0.24}] [expr {$yeqx - 0.2}] [expr {$x + 0.64}] $yeqn
 R m3 [expr {$x + 0.24}] [expr {$yeqx - 0.2}] [expr {$xeq + 0.2}] [expr {$yeqx + 0.2}]
 set yeq_top [expr {$yeqx + 0.2}]
 # eqb: m3 up from the inverter, m2 across, up onto MEP's bar
-set yeqbx [expr {$yH + 6.55}]
+set yeqbx [expr {$yE - 4.0}]
 set xb [gx $mep bot end]
 set xi [col $mpie 0]
 
@@ -514,8 +514,9 @@ proc trunk {x y1 y2 w} {R m3 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
 # on the way, and a small pad at the top edge over each line
 set ytop [lindex [dict get $ccp bb] 3]
 set ytop [expr {max($ytop, $yR + 25.41)}]
-trunk $xlp [expr {$ylpE - 0.2}] [expr {$ym4 + 0.2}] 0.5
-trunk $xln [expr {$ylnE - 0.2}] [expr {$ym4 + 0.2}] 0.5
+set yspine [expr {max($ym4, [dict get $ccp gty] + 0.36) + 0.2}]
+trunk $xlp [expr {$ylpE - 0.2}] $yspine 0.5
+trunk $xln [expr {$ylnE - 0.2}] $yspine 0.5
 foreach {x xr xp} [list $xlp $xrL [expr {$xc - $pitch / 2}] $xln $xrR [expr {$xc + $pitch / 2}]] {
     v3 $x $ym4
     v1 $xr $ym4; v2 $xr $ym4; v3 $xr $ym4

@@ -3,7 +3,7 @@
 .subckt luzrot_analog pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda vssa
 
-xcore pwr_on kick range ready_ring
+xcore pwr_on kick range ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + sense0 sense2 sense4 lp0 ln0 vsw vdda vssa luzrot_core
 
@@ -22,10 +22,11 @@ csf4 dph4 vssa 240f
 * amplitude and direction
 xdet lp0 ln0 det ref vsw vssa rtwo_det
 xcmp det ref amp vsw vssa rtwo_cmp
-xdir dph0 dph2 dph4 amp arm pwr_on ready vsw vdda vssa rtwo_dir
+xdir dph0 dph2 dph4 amp arm pwr_on ready_drv vsw vdda vssa rtwo_dir
 
-* ready line round the ring to the sixteen phase gates, 10 mm of met3 (estimated)
-cw_ready ready vssa 750f
-rw_ready ready ready_ring 300
-cw_ready_ring ready_ring vssa 750f
+* ready line round the ring to the sixteen phase gates, 10 mm of met3
+* (estimated); the pin is taken at its far end, where the last gate sees it
+cw_ready ready_drv vssa 750f
+rw_ready ready_drv ready 300
+cw_ready_ring ready vssa 750f
 .ends luzrot_analog
