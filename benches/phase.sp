@@ -154,8 +154,11 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xb15.m1)={vdd} v(xmac.xcore.xb15.mb1)=0 v(xmac.xcore.xb15.m2)={vdd} v(xmac.xcore.xb15.mb2)=0 v(xmac.xcore.xb15.rst)=0 v(xmac.xcore.xb15.rst_b)={vdd}
 .ic v(xmac.xcore.xb15.any)={vdd} v(xmac.xcore.xb15.any_b)=0 v(xmac.xcore.xb15.diff)=0 v(xmac.xcore.xb15.ckb)={vdd} v(xmac.xcore.xb15.ck)=0
 
-* The run starts on a state that is not quite a solution of the circuit, so
-* its first step must be short: with 5 ps some mismatch draws stopped there.
+* The run starts on a state that is not quite a solution of the circuit.
+* The trapezoidal rule rang on that jump and some mismatch draws stopped on
+* the first step, with a 5 ps first step at every slow corner and with 0.1 ps
+* at ss_cold; gear with a short first step runs through, as in the top bench.
+.option method=gear
 .tran 0.1p {t_stop} 0 5p uic
 
 .control
