@@ -378,8 +378,8 @@ Power over 20 mW with the extracted tap
    went from twice to once the bias diode (71 instead of 98 uA; it settles in
    1.6 ns at tt and 1.9 to 2.0 ns at ss_cold, against 2.5 ns): 19.93 mW, and
    19.99 mW from en to ready (top bench at tt in range A) with MN2 at
-   1.4 um, and 19.84 and 19.96 mW with MN2 at 1.0 um, which the submitted
-   cell keeps (see below). Gating the kick
+   1.4 um, and 19.84 and 19.96 mW with MN2 at 1.0 um (see below for what the
+   cell has now). Gating the kick
    one-shot's level checks after it fires saved nothing measurable and was
    not kept. A smaller CCIP PMOS (31 um) would save 2% of the ring's current
    but take 3% off the margin, which the drawn tap does not have.
@@ -387,31 +387,103 @@ Power over 20 mW with the extracted tap
 Output swing with a smaller MN2
    With MN2 at 1.0 um the direction check never confirmed the wave at
    ss_cold in range A (the far end of the sense line swung 40% of the supply
-   instead of 60%), and in the sign-off run the plain buffers' outputs swung
+   instead of 60%), and in a sign-off run the plain buffers' outputs swung
    only 1.24 to 1.30 V at ss_cold and ss_hot in range A, under the
    extractor's 80% of the supply, with 14 to 19 deg of spacing error at
-   ss_cold. n2 fell too slowly to give the output a whole low half. With MN2
-   at 1.4 um in both cells the phase bench without mismatch reads 0.57 deg
-   at ss_cold and 0.88 deg at ss_hot in range A, but in the next sign-off run
-   the top bench at ss_hot in range B stopped on "timestep too small" at
-   29.3 ns, at the one-shot's c0_n, with gear. There was no time left to find
-   that failure, so rtwo_buf keeps MN2 at 1.0 um (rtwo_buf_sense 1.4 um), the
-   state of the last sign-off run that completed, and the slow-corner swing
-   stays open.
-
-Crossings run on the 1.4 um cell
-   ``doc/crossings.rst`` was made with MN2 at 1.4 um in rtwo_buf. Its
-   start-up and buffer benches were not run again on the submitted 1.0 um
-   cell; the other benches there do not contain the buffer.
+   ss_cold. n2 fell too slowly to give the output a whole low half. Without
+   mismatch the phase bench at ss_cold in range A reads 11.9 deg with MN2 at
+   1.0 um, 4.7 deg at 1.2 um and 0.57 deg at 1.4 um. Both buffer cells now
+   have MN2 at 1.4 um. The top bench's stop at ss_hot in range B that came
+   with it is the step-limit trap below, not the buffer.
 
 Spacing at ss_hot in range B
-   Without mismatch the phase bench at ss_hot in range B reads 8.2 deg (mean
-   4.3 deg), against 0.42 deg at tt. The line swings only about 0.45 V on
-   each conductor there, so an offset between the line's common mode and the
-   first stage's trip point turns into a delay that differs between the
-   phases on lp and on ln; 63 mV of offset at the line's slope gives 8 deg.
-   The first stage's NMOS became a standard-threshold device for its
-   mismatch, which moved the trip point at 125 C. This is open.
+   Without mismatch the phase bench read 8.2 deg at ss_hot in range B. This
+   was first put down to the first stage's trip point against the line's
+   small swing, which was wrong. The edges, printed period by period over a
+   9 ns record, showed the error decaying by about a quarter each period,
+   and the period growing from 0.54 to 0.76 ns over the first ns: the bench
+   started with the bank switch off, because bank_on and its driver's nodes
+   began at 0 under uic, so the ring started at range A's frequency and the
+   banks came in on a running wave. With the header, pon and the bank driver
+   given their range's levels in the initial state, the error at ss_hot in
+   range B is 0.75 deg and steady from 3 ns on (schematic buffers, extracted
+   tap, no mismatch).
+
+Header drop during the wake-up
+   At 340 um the header dropped 33 mV on average from 1 ns after the kick to
+   ready at ff_hot in range B (45 mV peak), against 30 mV. Fingers of 12 um
+   instead of 10 um (408 um; the rows above it moved up 1.5 um, the outline
+   is unchanged) give 27.5 mV (37.7 mV peak) there, with the off current at
+   39.7 uA and the tap's margin at 1.551 at ss_hot in range B (top, off and
+   tap benches, extracted tap).
+
+Wake-up power with MN2 at 1.4 um
+   MN2 at 1.4 um and the wider header put wake_mw at 20.15 mW at tt in range
+   A (power_mw 19.97), against 20 mW. Most of the difference between the two
+   is the charge that every wake-up puts on vsw: the eight 1.07 pF decaps
+   alone take 28 pJ, 2.9 mW averaged from en to ready. The taps' current
+   pulses are spread over the ring's phases, so their ripple largely cancels
+   on the rail, and the decap now has half the area (L 2 um instead of
+   4 um). MP2 went from 4.0 to 3.4 um (``benches/blocks/buf_mm.sp`` at tt:
+   0.63 to 0.75 ps sigma over two seeds against 0.61 to 0.73 ps, 0.1 mW
+   less for the sixteen). Top bench at tt in range A: power_mw 19.87 mW,
+   wake_mw 19.46 mW, header drop 18.3 mV (extracted tap).
+
+Release latency
+   ``benches/blocks/release.sp`` drives eight buffers from one line-like
+   sine, each with ready arriving through the ready line at a different
+   point of the period, and prints the latency from ready to each first
+   whole pulse. With the plan's gate (two flops on the phase's own falling
+   edges) it reads 1.25 to 2.46 ns over the four corners and both ranges,
+   against the 0.8 ns budget: 1.5 to 2.5 periods from the flops, 0.6 to 1.0
+   period of effective setup in the flops' clock gate, the line's 157 ps and
+   the buffer's own 73 to 107 ps. Three other gates were tried in scratch
+   copies of the buffer. A latch open while the phase is low gives 0.37 to
+   1.21 ns, but leaves no resolution time: a first edge more than 10 ps late
+   when ready arrives within 40 to 65 ps before the phase rises, runt pulses
+   down to 7% of a period, and 0.31 mW more. The first flop on the phase's
+   rising edge saves half a period at tt, at ff_hot and in range B, but
+   loses a period at ss in range A (2.19 ns) and costs 0.49 mW. Taking the
+   ready pin at the far end of the ready line takes the line's delay out of
+   the figure (top bench at tt: 1.77 instead of 2.03 ns in range A). A gate
+   that releases only whole pulses needs at least one period plus the
+   buffer's own delay after the gate sees ready, 0.82 ns at tt in range B
+   with the pin at the line's far end, so the budget is out of reach in
+   range B with this ring. The plan's gate is kept. The same bench shows a
+   second fault of that gate: at ss in range A the second flop's output
+   settled 55 ps after the phase rose, so the first pulse was whole but 86
+   to 97 ps late with MN2 at 1.0 um; with the present cell (MN2 1.4, MP2
+   3.4 um) it is 54 ps late at ss_cold and 44 ps at ss_hot, and at most
+   4 ps in range B and at tt (latency 1.34 to 2.47 ns). This stays open.
+
+Benches on two threads
+   The top, phase, start-up, direction and off benches never set
+   num_threads, so ngspice, built with OpenMP, ran each of them on two
+   threads. Each now sets it to 1.
+
+First step of the phase bench
+   With the travelling-wave initial state, seven of eight mismatch draws at
+   ss_hot in range A stopped on "timestep too small" at 50 fs, also with the
+   netlists of the last completed sign-off run. A 0.1 ps first step cured
+   ss_hot but not ss_cold (six of eight stopped at 0.1 ps). With gear and the
+   0.1 ps first step all eight ran at both corners.
+
+Last step of the top bench
+   At ss_hot in range B the top bench stopped on "timestep too small" at its
+   last point, on a different node each time (c0_n, vccd's source, a buffer
+   node): at 29.3 ns, and again at 29.2 ns and 28.05 ns when the run was made
+   to end there, with MN2 at 1.0 or 1.4 um. All three stop times lie on the
+   5 ps grid of the step limit and the source edges. With the step limit at
+   4.9 ps the same run ends cleanly. The cause inside ngspice was not traced
+   further.
+
+Crossings
+   ``make crossings`` was run again on the present cells (MN2 1.4 and MP2
+   3.4 um in the buffers, the wider header and the smaller decap): forward
+   start with at most 0.33% swing before the kick, a tap margin of at least
+   2.58, the direction check accepting the forward sets and rejecting the
+   third harmonics, and no missing buffer edge at any of the four corners
+   (``doc/crossings.rst``).
 
 Extracted netlist run time
    Magic writes each finger as a device, about 110 in a tap. With KLU the

@@ -23,8 +23,8 @@ vvtdc vtdc 0 {vdd}
 * one ring conductor for all
 vring in 0 sin({vcm} {amp} {fin} 0 0 0)
 
-* ready of copy k: a 50 ps edge at the macro's ready pin, then the estimated
-* ready line of spice/luzrot_analog.spice (750 fF, 300 ohm, 750 fF) to the gate
+* ready of copy k: a 50 ps edge at the direction check's ready driver, then the estimated
+* ready line of spice/luzrot_analog.spice (750 fF, 300 ohm, 750 fF) to the gate (the macro's pin)
 vr1 rs1 0 pwl(0 0 {t_rdy+0*per/8} 0 {t_rdy+0*per/8+50p} {vdd})
 cn1 rs1 0 750f
 rl1 rs1 rf1 300
