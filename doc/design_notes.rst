@@ -452,9 +452,14 @@ Release latency
    range B with this ring. The plan's gate is kept. The same bench shows a
    second fault of that gate: at ss in range A the second flop's output
    settled 55 ps after the phase rose, so the first pulse was whole but 86
-   to 97 ps late with MN2 at 1.0 um; with the present cell (MN2 1.4, MP2
-   3.4 um) it is 54 ps late at ss_cold and 44 ps at ss_hot, and at most
-   4 ps in range B and at tt (latency 1.34 to 2.47 ns). This stays open.
+   to 97 ps late with MN2 at 1.0 um, and 54 ps (ss_cold) and 44 ps (ss_hot)
+   with MN2 1.4 and MP2 3.4 um. The second flop's master pulls s2 down
+   through the slave's pass gate with two series NMOS; at 2.0 instead of
+   0.84 um each they bring the first pulse to 22 ps late at ss_cold and at
+   ss_hot in range A, and at most 1.9 ps at tt, ff_hot and in range B
+   (latency 1.26 to 2.47 ns). A wider slave pass gate loads the flops' clock
+   and made it worse (28 ps); more drive on en2 gained nothing (23 ps). The
+   rest is the clock gate's delay behind n2. This stays open.
 
 Benches on two threads
    The top, phase, start-up, direction and off benches never set
