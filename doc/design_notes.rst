@@ -497,3 +497,49 @@ Extracted netlist run time
    macro's benches now simulate the same extraction with the fingers of each
    device merged (``scripts/merge_fingers.py``: widths, junction areas and
    perimeters add, every wiring capacitor is kept): 15 s a nanosecond.
+
+Systematic spacing
+   The phase bench without mismatch (``signoff sim signoff/luzrot.toml phase
+   --samples 0``, schematic buffers, extracted tap, the cells of the sign-off
+   run below) reads, against the 1.5 deg of the plan's split:
+
+   ============ ========== ==========
+   corner       range A    range B
+   ============ ========== ==========
+   tt           0.59 deg   0.38 deg
+   ss_cold      0.51 deg   0.32 deg
+   ss_hot       0.79 deg   1.13 deg
+   ff_hot       0.58 deg   0.42 deg
+   ============ ========== ==========
+
+   With mismatch (8 seeds) the sign-off run reads at worst 1.95 and 1.42 deg
+   at tt, 1.14 and 0.92 deg at ff_hot, 7.38 and 3.31 deg at ss_cold and 5.34
+   and 4.23 deg at ss_hot (range A, range B), against 4 deg.
+
+First shot of the reshot bench
+   The reshot bench holds en for 18 ns before the minimum off time. At
+   ss_cold in range B ready rises at 16.5 ns and the first release comes
+   2.7 ns later, so the first shot's record holds only one whole period and
+   its figures print as nan. Only the second shot is judged there
+   (t_ready2_ns); the top bench judges the first shot.
+
+Run times of the sign-off run
+   ``bash .ci/run`` on a clean clone with an empty HOME (commit 32262a4, 8
+   cores) took 21.7 minutes, 126 minutes of user time. From the run folders
+   (deck written to last file written, one thread a run):
+
+   ============================== ====== ================ ===========
+   bench                          runs   one run          sum
+   ============================== ====== ================ ===========
+   top                            8      3.3 to 6.8 min   37.5 min
+   reshot                         2      5.8 to 6.5 min   12.2 min
+   startup                        8      68 to 96 s       10.7 min
+   phase                          64     33 to 57 s       45.7 min
+   direction                      4      19 to 23 s       1.4 min
+   cmp                            4      9 s              0.6 min
+   off                            1      3.7 min          3.7 min
+   fault_bank_half (startup)      4                       6.2 min
+   fault_kick_reversed (startup)  8                       10.8 min
+   ============================== ====== ================ ===========
+
+   The sum is 129 core-minutes, against 150.

@@ -183,7 +183,8 @@ and the waveforms of a sign-off run. Each finding and what covers it now:
      - the sense chain only in the buffers of ph0, ph2 and ph4
        (rtwo_buf_sense); the others carry its first gate as a matched load
      - row wake_power (en to ready, tt, range A); the header drop during the
-       wake-up is printed by the top bench (header_drop_mv)
+       wake-up is printed by the top bench (header_drop_mv), at most 27.4 mV
+       with the header 20% wider
    * - T6
      - the two bank units were unequal (15.8 and 18 um)
      - medium
@@ -194,8 +195,8 @@ and the waveforms of a sign-off run. Each finding and what covers it now:
      - CI took 42 to 59 minutes, about 300 core-minutes
      - high
      - one shot a top run, the second shot in a bench of its own, the phase
-       bench released from the start over 5 to 6.5 ns, a 5 ps step, merged
-       fingers in the extracted tap
+       bench released from the start over 4 ns (range A) or 5 ns (range B), a
+       5 ps step limit, merged fingers in the extracted tap
      - run times in the design notes
    * - T8
      - the ff_hot range B run stopped on a timestep failure at an idle node
