@@ -94,8 +94,6 @@ xt8 o8 0 0 0 vtdc vtdc q8 sky130_fd_sc_hd__dfxtp_1
 * record for release_post.py: the sine, then out and the ready source of each copy
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 option numdgt=7
 save in o1 o2 o3 o4 o5 o6 o7 o8 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
 tran 1p $&tstop

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Release latency of rtwo_buf copies from the record of benches/blocks/release.sp.
 
-The record (release.txt, one time column) holds the line's sine, then the
+The record (release.txt, as wrdata writes it) holds the line's sine, then the
 out of each copy, then the ready source of each copy. For each copy:
 latency from its ready source crossing vdd/2 to the first rising crossing of
 out through the TDC trip point; whether that first pulse is whole (high at
@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 from luzrot import phase  # noqa: E402
 
+COPIES = 8
 WHOLE_FRACTION = 0.4   # of a period, at the trip point
 SUBTRIP_FRACTION = 0.25  # of vdd: a bump above this that misses the trip point is a sub-trip pulse
 
@@ -26,33 +27,10 @@ class BenchError(ValueError):
 
 
 def read(path):
-    """(t, in, out[k], ready_source[k]) from a single-scale wrdata record with names."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    if len(lines) < 3:
-        raise BenchError(f"{path}: no data")
-    header, rows = lines[0], lines[1:]
-    if any(len(row) != len(header) for row in rows):
-        raise BenchError(f"{path}: rows of unequal length")
-    try:
-        data = np.array([[float(x) for x in row] for row in rows])
-    except ValueError:
-        raise BenchError(f"{path}: not a numeric record") from None
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: non-finite values")
-    copies, odd = divmod(data.shape[1] - 2, 2)
-    if odd or copies < 1:
-        raise BenchError(f"{path}: {data.shape[1]} columns, not time, in, then out and ready of each copy")
-    # ngspice may write the last time point twice: keep the later row
-    keep = np.append(np.diff(data[:, 0]) != 0, True)
-    data = data[keep]
-    t = data[:, 0]
-    if len(t) < 2 or np.any(np.diff(t) < 0):
-        raise BenchError(f"{path}: time is not increasing")
-    return t, data[:, 1], data[:, 2:2 + copies].T, data[:, 2 + copies:].T
+    """(t, in, out[k], ready_source[k]) from the bench's wrdata record."""
+    columns = COPIES * 2 + 1
+    t, v = phase.read_wrdata(path, columns)
+    return t, v[0], v[1:1 + COPIES], v[1 + COPIES:]
 
 
 def period(t, line, vcm):
