@@ -9,7 +9,7 @@ Luzrot phase spacing: analog macro released on a travelling wave, at the TDC loa
 
 * wave at its settled swing and speed; 0.39270 rad is one tap step (22.5 deg)
 .param line_ic_amp={range_b ? 0.75 : 0.9} line_ic_vcm=0.86 line_ic_z={range_b ? 39 : 56} line_ic_ph=0
-.param t_stop={range_b ? 5n : 4n}
+.param t_stop={range_b ? 5n : 3.5n}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}

@@ -6,7 +6,7 @@ Luzrot start-up: ring, taps, banks, control with its kick and equaliser lines, p
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
-.param t_on=1n t_stop={range_b ? 14n : 11n}
+.param t_on=1n t_stop={range_b ? 12n : 11n}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
