@@ -70,8 +70,15 @@ bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 * very last point, wherever the stop time was put; 4.9 ps runs through.
 .tran 5p {t_stop} 0 4.9p
 
+* The record runs to t_stop only where the shot needs it: it ends at ph7's
+* fourteenth rising edge (of the second shot, with shots=2), seven periods
+* or more after release, once the last 2 ns give the enabled power. A shot
+* that never releases runs to t_stop.
+.meas tran t_done when v(ph7)={0.5*vdd} rise=14 td={shots > 1 ? t_en2 : 0}
+
 .control
 set num_threads=1
+set autostop
 save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
@@ -113,11 +120,10 @@ if bad = 0
   print power_mw wake_mw header_drop_mv header_drop_max_mv
 end
 
-* the flags live in the transient's plot, which linearize leaves
+* the flags live in the transient's plot
 if bad > 0
   set failed
 end
-linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
 if $?failed
   quit 1

@@ -195,7 +195,7 @@ and the waveforms of a sign-off run. Each finding and what covers it now:
      - CI took 42 to 59 minutes, about 300 core-minutes
      - high
      - one shot a top run, the second shot in a bench of its own, the phase
-       bench released from the start over 4 ns (range A) or 5 ns (range B), a
+       bench released from the start over 3.5 ns (range A) or 5 ns (range B), a
        5 ps step limit, merged fingers in the extracted tap
      - run times in the design notes
    * - T8
