@@ -512,8 +512,8 @@ Systematic spacing
    ff_hot       0.58 deg   0.42 deg
    ============ ========== ==========
 
-   With mismatch (8 seeds) the sign-off run reads at worst 1.95 and 1.42 deg
-   at tt, 1.14 and 0.92 deg at ff_hot, 7.38 and 3.31 deg at ss_cold and 5.34
+   With mismatch (8 seeds) the sign-off run reads at worst 1.96 and 1.42 deg
+   at tt, 1.14 and 0.92 deg at ff_hot, 7.39 and 3.31 deg at ss_cold and 5.34
    and 4.23 deg at ss_hot (range A, range B), against 4 deg.
 
 First shot of the reshot bench
@@ -524,22 +524,41 @@ First shot of the reshot bench
    (t_ready2_ns); the top bench judges the first shot.
 
 Run times of the sign-off run
-   ``bash .ci/run`` on a clean clone with an empty HOME (commit 32262a4, 8
-   cores) took 21.7 minutes, 126 minutes of user time. From the run folders
-   (deck written to last file written, one thread a run):
+   Three clean-clone runs of ``bash .ci/run`` with an empty HOME on 8 cores
+   gave, as the sum of the run folders' times (deck written to last file
+   written, one thread a run, eight runs sharing the cores): 129
+   core-minutes (commit 32262a4, 21.7 minutes), 155 on the same benches
+   35 minutes later (26.8 minutes), and 173 with shorter phase and start-up
+   records (29.0 minutes). The same top deck at tt in range A took 453 to
+   577 s with eight runs at a time and 394 s with two, so the sum moves by
+   a fifth or more with the load. Two cuts of simulated time that measured
+   nothing followed: the phase bench in range A ends at 3.5 ns instead of
+   4 ns (the line settles within 1.1 ns; 0.50, 0.79 and 0.59 deg without
+   mismatch at ss_cold, ss_hot and tt, as at 4 ns) and the start-up bench in
+   range B at 12 ns instead of 14 ns (the same figures at tt, ss_cold and
+   ss_hot). The top bench now ends at ph7's fourteenth rising edge after
+   release (ngspice's autostop on one .meas), seven periods or more after
+   it, or at en + 27 ns if that comes first; at tt its figures are the same
+   to 0.04% and range A takes 275 s instead of 394 s two at a time. Its
+   record is written as simulated, because linearize extends a record that
+   ends early out to the analysis's stop time.
+
+   The last run (commit 4545f0a, 23.6 minutes, 132 minutes of user time):
 
    ============================== ====== ================ ===========
    bench                          runs   one run          sum
    ============================== ====== ================ ===========
-   top                            8      3.3 to 6.8 min   37.5 min
-   reshot                         2      5.8 to 6.5 min   12.2 min
-   startup                        8      68 to 96 s       10.7 min
-   phase                          64     33 to 57 s       45.7 min
-   direction                      4      19 to 23 s       1.4 min
-   cmp                            4      9 s              0.6 min
-   off                            1      3.7 min          3.7 min
-   fault_bank_half (startup)      4                       6.2 min
-   fault_kick_reversed (startup)  8                       10.8 min
+   top                            8      3.2 to 4.9 min   32.0 min
+   reshot                         2      7.4 to 8.4 min   15.8 min
+   startup                        8      68 to 86 s       9.9 min
+   phase                          64     35 to 71 s       54.4 min
+   direction                      4      23 to 31 s       1.7 min
+   cmp                            4      9 to 10 s        0.6 min
+   off                            1      4.1 min          4.1 min
+   tap (rtwo_tap.toml)            8      1 s              0.1 min
+   fault_bank_half (startup)      4      82 to 88 s       5.7 min
+   fault_kick_reversed (startup)  8      71 to 86 s       10.3 min
    ============================== ====== ================ ===========
 
-   The sum is 129 core-minutes, against 150.
+   The sum is 134.6 core-minutes, against 150, measured with eight runs at a
+   time; no run was made on a two-core machine.

@@ -27,31 +27,32 @@ rotation, and a detector, a comparator and a direction check raise ready.
 ## Results
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
-test` on a clean clone (signoff 1.6c, 8 cores, commit 32262a4), on the
+test` on a clean clone (signoff 1.6c, 8 cores, commit 4545f0a), on the
 schematic netlists with the extracted tap (the Magic layout of rtwo_tap with
 its wiring capacitance, simulated eight times in the line model). There is no
 model yet.
 
 | figure | limit | range A | range B | row |
 |---|---|---|---|---|
-| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.876 (ff_hot) to 1.931 (ss_cold), 1.892 at tt | 1.323 (ss_hot) to 1.412 (ff_hot), 1.377 at tt | freq_a, freq_b: met |
+| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.876 (ff_hot) to 1.933 (ss_cold), 1.892 at tt | 1.323 (ss_hot) to 1.412 (ff_hot), 1.377 at tt | freq_a, freq_b: met |
 | enable to ready in rotation order, ns | at most 25 | 11.4 (tt), worst 15.1 (ss_cold) | 12.5 (tt), worst 20.2 (ss_hot) | ready_a, ready_b: met |
 | second shot after the minimum off time, ns | at most 25 | | 10.4 (tt), 12.3 (ss_cold) | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
-| supply power enabled, mW | at most 20 | 19.87 (tt) | 28.9 (tt, no limit) | power: met |
+| supply power enabled, mW | at most 20 | 19.88 (tt) | 28.9 (tt, no limit) | power: met |
 | supply power from en to ready, mW | at most 20 | 19.46 (tt) | | wake_power: met |
 | phase edges before ready | 0 | 0 | 0 | edges_before_ready: met |
-| swing before the kick, % of the final swing | at most 10 | at most 0.55 | at most 0.57 | top_prekick, startup_prekick: met |
+| swing before the kick, % of the final swing | at most 10 | at most 0.46 | at most 0.52 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
 | off-state current at ff_hot, uA | at most 60 | 39.7 | | off_current: met |
-| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 1.95 (tt), 1.14 (ff_hot); 7.38 (ss_cold), 5.34 (ss_hot) | 1.42 (tt), 0.92 (ff_hot), 3.31 (ss_cold); 4.23 (ss_hot) | spacing: open |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 1.96 (tt), 1.14 (ff_hot); 7.39 (ss_cold), 5.34 (ss_hot) | 1.42 (tt), 0.92 (ff_hot), 3.31 (ss_cold); 4.23 (ss_hot) | spacing: open |
 | header drop from the kick to ready, mV (plan: 30) | | 18.3 (tt), 21.1 (ff_hot) | 24.1 (tt), 27.4 (ff_hot) | printed by the top bench |
 | ready to the last phase's first pulse, ns (plan: 0.8) | | 1.77 (tt), 1.66 to 2.22 | 2.29 (tt), 2.09 to 2.70 | printed by the top bench |
 | tap margin over the line loss | at least 1.5 | 3.66 (ss_hot) to 8.21 | 1.55 (ss_hot) to 3.83 | g_margin (rtwo_tap.toml): met |
 | comparator hysteresis, delay, current | 30 to 60 mV, 700 ps, 100 uA | 35.4 to 54.7 mV, at most 600 ps, at most 89.9 uA over the corners | | cmp rows: met |
 
-The run took 22 minutes on 8 cores and about 129 core-minutes (run folders of
-`build/signoff/luzrot/spec` and `build/signoff/luzrot/faults`). The spacing at
+The run took 24 minutes on 8 cores and 135 core-minutes (the 111 run folders
+under `build/signoff`, with eight runs sharing the cores; see the design
+notes for how much that sharing moves the figure). The spacing at
 ss_cold and ss_hot is open: see below.
 
 ## Blocks
@@ -157,7 +158,7 @@ then ignored for four cycles.
 Everything that is not met or not built stands in `signoff/pending`, which
 `signoff run` prints and CI shows. In short:
 
-- Phase spacing at the slow corners: 7.38 deg at ss_cold and 5.34 deg at
+- Phase spacing at the slow corners: 7.39 deg at ss_cold and 5.34 deg at
   ss_hot in range A, 4.23 deg at ss_hot in range B, against 4 deg. Without
   mismatch it is at most 1.13 deg there, so the rest is the buffers' mismatch
   at ss (2.8 to 4.5 ps sigma a phase at ss_cold against the 0.65 ps of the
