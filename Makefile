@@ -6,11 +6,21 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 SEQ := build/seq/luzrot_seq.vvp build/seq/luzrot_seq_gates.spice
+FLOW_SPICE := build/flow/luzrot_seq_flow.spice
+DEPS := build/python.stamp
 
-.PHONY: all build netlists seq layout top test pytest signoff crossings clean
+.PHONY: all build deps netlists seq flow layout top test pytest signoff crossings plots clean
 all: build top
 
-build: netlists seq layout
+build: deps netlists seq flow layout
+
+# the Python packages the scripts, the model and the tests import
+deps: $(DEPS)
+
+$(DEPS): pyproject.toml
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -e ".[test,doc]"
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -28,6 +38,13 @@ build/seq/luzrot_seq.vvp: rtl/luzrot_seq.sv
 
 build/seq/luzrot_seq_gates.spice: rtl/luzrot_seq.sv scripts/seq_gates.py
 	python3 scripts/seq_gates.py
+
+# the routed sequencer, which the off bench simulates; the flow runs on one core in about 2 minutes
+flow: $(FLOW_SPICE)
+
+$(FLOW_SPICE): rtl/luzrot_seq.sv $(wildcard flow/*) scripts/flow_spice.py scripts/seq_gates.py
+	bash flow/run_flow.sh build/flow
+	python3 scripts/flow_spice.py build/flow $@
 
 # the tap's layout, drawn by Magic in batch from its Tcl script, and its
 # extracted netlist with the fingers of each device merged for the macro's benches
@@ -50,7 +67,7 @@ top: build
 
 test: build pytest signoff
 
-pytest:
+pytest: deps
 	python3 -m pytest -q tests
 
 signoff: build
@@ -62,6 +79,10 @@ signoff: build
 # each block's shortest bench at the crossings, outside CI
 crossings: build
 	python3 scripts/crossings.py
+
+# the datasheet's plots from the last sign-off run (not part of CI)
+plots: deps
+	python3 scripts/datasheet_plots.py --signoff build/signoff/luzrot --out doc/plots --run-name "$(RUN)"
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ Luzrot off state: en low with clk running, current from vdda and vccd
 .include $ROOT/spice/rtwo_ring.spice
 .include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
-.include $ROOT/build/seq/luzrot_seq_gates.spice
+.include $ROOT/build/flow/luzrot_seq_flow.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 

@@ -8,10 +8,13 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
-* en leaves 0.3 ns after a clk edge, as from a flop on clk, so the sequencer
-* waits almost a whole cycle for it. With shots=2, en falls 18 ns after it rose
-* and comes back after exactly the minimum off time of six clk cycles.
-.param shots=1 t_en=2.3n t_off={t_en+18n} t_en2={t_off+24n}
+* rst_n is pulled low before the first clk edge (an Icarus flop under d_cosim
+* sees no reset that is low from time zero), and the sequencer then holds off
+* for four edges. en leaves 0.3 ns after the edge before the fifth, as from a
+* flop on clk, so the sequencer waits almost a whole cycle for it. With shots=2,
+* en falls 18 ns after it rose and comes back after exactly the minimum off
+* time of six clk cycles.
+.param shots=1 t_en=14.3n t_off={t_en+18n} t_en2={t_off+24n}
 .param t_stop={shots > 1 ? t_en2+21n : t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
@@ -22,7 +25,7 @@ vtdc vtdc 0 {vdd}
 * stimuli through 50 ohm with 100 ps edges
 vclk clk_s 0 pulse(0 {vccd} 2n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 2n 0 2.1n {vccd})
+vrst rst_s 0 pwl(0 {vccd} 0.2n {vccd} 0.3n 0 1n 0 1.1n {vccd})
 rrst rst_s rst_n 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd} {t_off} {vccd} {t_off+100p} {shots > 1 ? 0 : vccd}
 + {t_en2} {shots > 1 ? 0 : vccd} {t_en2+100p} {vccd})

@@ -1,9 +1,11 @@
-// Luzrot wake-up sequencer, first cut.
-// An enable seen on clk raises pwr_on and kick and latches the range; arm
-// follows one cycle later. When en falls, arm drops first and pwr_on one edge
-// later, then en is ignored for four cycles. valid is ready through two flops.
-// While idle the clock is stopped at the kit's clock gate, so only the gate and
-// the clk input toggle, and en still wakes the sequencer on the next edge.
+// Luzrot wake-up sequencer.
+// An enable seen on a clk edge raises pwr_on and kick and latches range_b;
+// arm follows one cycle later, and valid rises once ready has passed a
+// two-flop synchroniser. If valid has not risen by the sixteenth edge after
+// the kick, the macro is powered down and kicked once more; a second miss
+// raises fault until en falls. Every power-down, and the release of rst_n, is
+// followed by four cycles of hold-off in which en is ignored, and in IDLE with
+// en low the clock stops at the kit's clock gate.
 `timescale 1ns / 1ps
 
 module luzrot_seq (
@@ -20,17 +22,22 @@ module luzrot_seq (
   output logic fault
 );
 
-  localparam logic [2:0] HOLD_OFF = 3'd4;
+  // miss at the sixteenth edge after the kick
+  localparam logic [3:0] LAST_WAIT = 4'd15;
 
-  typedef enum logic [2:0] {IDLE, POWER, ARMED, DISARM, HOLD} state_t;
+  typedef enum logic [3:0] {
+    IDLE, POWER, WAIT, RUN, DISARM, HOLD, MISS, RETRY, FAULT
+  } state_t;
 
   state_t     state;
   logic       gclk;
   logic       busy;
-  logic [2:0] hold;
-  logic [1:0] ready_sync;
+  logic [3:0] timer;
+  logic [3:0] off;
+  logic       second;
+  logic       ready_s1;
 
-  // clock runs while not idle, and while en asks for a wake-up
+  // clock runs except in IDLE with en low
   assign busy = en | (state != IDLE);
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -39,15 +46,27 @@ module luzrot_seq (
     .GCLK(gclk)
   );
 
-  // power, kick, arm and range
+  // synchroniser, first flop; valid is the second
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) ready_s1 <= 1'b0;
+    else        ready_s1 <= ready & pwr_on;
+  end
+
+  // Reset puts the sequencer in HOLD. The off-time count is a thermometer, so
+  // a release of rst_n next to a clk edge changes only off[0] at that edge:
+  // it doubles as the reset synchroniser.
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      state  <= IDLE;
+      state  <= HOLD;
+      timer  <= '0;
+      off    <= '0;
+      second <= 1'b0;
       pwr_on <= 1'b0;
       kick   <= 1'b0;
       arm    <= 1'b0;
       range  <= 1'b0;
-      hold   <= '0;
+      valid  <= 1'b0;
+      fault  <= 1'b0;
     end else begin
       case (state)
         IDLE: if (en) begin
@@ -55,44 +74,99 @@ module luzrot_seq (
           pwr_on <= 1'b1;
           kick   <= 1'b1;
           range  <= range_b;
+          timer  <= '0;
+          second <= 1'b0;
         end
-        POWER: if (en) begin
-          state <= ARMED;
-          arm   <= 1'b1;
-        end else begin
-          state  <= HOLD;
-          pwr_on <= 1'b0;
-          kick   <= 1'b0;
-          hold   <= HOLD_OFF;
+
+        POWER: begin
+          timer <= timer + 1'b1;
+          if (!en) state <= DISARM;
+          else begin
+            state <= WAIT;
+            arm   <= 1'b1;
+          end
         end
-        ARMED: if (!en) begin
+
+        // valid rises on the edge after ready_s1 first sees ready
+        WAIT: begin
+          timer <= timer + 1'b1;
+          if (!en) begin
+            state <= DISARM;
+            arm   <= 1'b0;
+          end else if (ready_s1) begin
+            state <= RUN;
+            valid <= 1'b1;
+          end else if (timer == LAST_WAIT) begin
+            state <= MISS;
+            arm   <= 1'b0;
+          end
+        end
+
+        // woken: no timeout; valid follows ready
+        RUN: if (!en) begin
           state <= DISARM;
           arm   <= 1'b0;
+          valid <= 1'b0;
+        end else begin
+          valid <= ready_s1;
         end
+
         DISARM: begin
           state  <= HOLD;
           pwr_on <= 1'b0;
           kick   <= 1'b0;
-          hold   <= HOLD_OFF;
+          off    <= '0;
         end
+
+        // en ignored for four edges
         HOLD: begin
-          hold <= hold - 1'b1;
-          if (hold == 3'd1) state <= IDLE;
+          off <= {off[2:0], 1'b1};
+          if (off[2]) state <= IDLE;
         end
-        default: state <= IDLE;
+
+        MISS: begin
+          pwr_on <= 1'b0;
+          kick   <= 1'b0;
+          off    <= '0;
+          if (!en)        state <= HOLD;
+          else if (second) begin
+            state <= FAULT;
+            fault <= 1'b1;
+          end else         state <= RETRY;
+        end
+
+        // powered down for four cycles, then the second kick
+        RETRY: begin
+          off <= {off[2:0], 1'b1};
+          if (!en) begin
+            state <= HOLD;
+            off   <= '0;
+          end else if (off[2]) begin
+            state  <= POWER;
+            pwr_on <= 1'b1;
+            kick   <= 1'b1;
+            timer  <= '0;
+            second <= 1'b1;
+          end
+        end
+
+        FAULT: if (!en) begin
+          state <= HOLD;
+          fault <= 1'b0;
+          off   <= '0;
+        end
+
+        default: begin
+          state  <= HOLD;
+          pwr_on <= 1'b0;
+          kick   <= 1'b0;
+          arm    <= 1'b0;
+          valid  <= 1'b0;
+          fault  <= 1'b0;
+          off    <= '0;
+        end
       endcase
     end
   end
-
-  // ready synchroniser
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) ready_sync <= '0;
-    else        ready_sync <= {ready_sync[0], ready & pwr_on};
-  end
-
-  assign valid = ready_sync[1];
-
-  // timeout, retry and fault come in a later cut
-  assign fault = 1'b0;
 
 endmodule
