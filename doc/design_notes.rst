@@ -562,3 +562,150 @@ Run times of the sign-off run
 
    The sum is 134.6 core-minutes, against 150, measured with eight runs at a
    time; no run was made on a two-core machine.
+
+Third release
+-------------
+
+The model
+~~~~~~~~~
+
+``luzrot/model.py`` holds the equations and ``benches/model/run_model.py``
+the block simulations that feed them, all at the corner that the sign-off
+command gives it. The frequency is f = 1/(2 sqrt(Lt Ct)), with Lt and Clt
+from the line model's sections and Ct = Clt plus half of the sixteen tap
+nodes' loads. Each node's load is the tap with its bank, the phase buffer's
+input and, at tap 0, the detector, each taken as the fundamental of its
+current under an odd-mode sine at the amplitude where the tap's large-signal
+conductance cancels the line loss.
+
+Small-signal loads put the model 6% high
+   With the tap's capacitance from an AC analysis at its trip point (the
+   first attempt, as planned), Ct came to 4.42 pF at tt in range A and the
+   model gave 2.01 GHz against the start-up bench's 1.892 GHz. At the ring's
+   swing (0.96 V a conductor at tt) the tap's fundamental capacitance is 308
+   fF against 286 fF at the trip point, which leaves 3.4%. The loads are now
+   taken from a large-signal sweep of five amplitudes (``loads.sp``).
+
+Square waves run slower than the equation
+   The rest of the gap is the waveform. The line at tap 0 carries a third
+   harmonic of 31% of the fundamental (top bench at tt in range A), and on
+   a line loaded at eight points the harmonics travel slower than the
+   fundamental. In a ring of the line model with linear 308.6 fF loads and
+   a tanh pair at each tap, the frequency was 1.927 GHz whatever the pair's
+   strength (3, 8 and 30 mS), against 1.993 GHz from the equation and
+   1.998 GHz from an AC analysis of the same loaded line. A sine drive with
+   a third harmonic of 0.1 to 0.31 moved the tap's fundamental capacitance
+   by less than 1.5%, so the loads are not the cause. The model therefore
+   runs that reduced ring (``ring_lumped.sp``: the line model, the node
+   loads as capacitors, a limiting pair a tap) and prints its ratio to the
+   equation as edge_factor, 0.955 to 0.98.
+
+Block runs six times slower outside the sign-off command
+   The first block runs took 2 to 3 times longer than the same decks under
+   ``signoff sim``: the model bench's ngspice runs started without the
+   sign-off command's ``.spiceinit``, and ``set num_threads=1`` in a control
+   block comes too late to stop the OpenMP threads. Each block folder now
+   gets a ``.spiceinit`` with one thread. The start-up deck went from 148 s
+   to 59 s.
+
+Travelling-wave start without the bank's bottom plates
+   A first reduced ring started from a travelling wave but left the bank
+   bottom plates at zero, and its frequency crept up for 10 ns as they
+   charged through the bias resistors. The transistor ring (``ring.sp``,
+   the start-up bench's circuit) takes the phase bench's initial conditions,
+   bottom plates included, and measures its last two periods at 3 ns
+   (range A) and 4 ns (range B).
+
+Kit flops and sense drivers in the block runs
+   The phase buffers' block with the kit's flop on every output and the
+   sense drivers of ph0, ph2 and ph4 took 50 to 64 s a range. The model's
+   buffer blocks load each output with 22 fF instead (20 fF of wire and the
+   flop's clock pin). In the first load sweep at tt the sense buffer's
+   input capacitance and delay were within 0.1% and 0.01 ps of the plain
+   buffer's, so the plain buffer stands for both.
+
+Start-up time is the sum of the sequencer's wait for the sampling edge
+(3.7 ns, as the top bench places en), the control block from the edge to
+the end of the last kick pulse (``wake.sp``: the control with its wires and
+the eight taps on the line's capacitance), the growth from the kick's seed
+to the detector's threshold with tau = 2 Ct / (Gneg - Gloss), the detector
+and comparator after a step of swing (``detect.sp``), the direction check
+(``direction.sp``) and the release of the last phase (``phases.sp``). The
+seed is the kick's charge (``kick.sp``) in the forward wave's fundamental,
+2Q/Ct. Spacing is the largest systematic step from the node loads and the
+crossing plus 3 sqrt(2) sigma of the buffers' delay, with sigma from the
+sixteen buffers of ``phases.sp`` with the kit's mismatch (the run's fixed
+seed). Phase noise is Leeson's relation at 1 MHz in range A with Q = 8, the
+line's signal power a^2 G and the pair's odd-mode noise current from
+``.noise`` of the tap at its trip point (KLU off), with its noise at 1 MHz
+over its white noise for the flicker term. It is an estimate: ngspice has no
+periodic noise analysis, and the trip point is not the pair's large-signal
+operating point.
+
+Sequencer
+~~~~~~~~~
+
+Reset from time zero in co-simulation
+   With rst_n low from t = 0, d_cosim gave Icarus no falling edge, so the
+   sequencer was never reset; the case default put it in HOLD at the first
+   clk edge, one edge late (en seen at 22.05 instead of 18.05 ns, sequencer
+   alone through d_cosim). The top bench now starts rst_n high and pulls it
+   low before the first clk edge; after the four-cycle hold-off that
+   follows a reset, en rises at 14.3 ns. The top run at tt in range A gave
+   the same figures as before (11.38 ns to ready in order, 19.88 mW) and
+   took 240 s with another run beside it.
+
+Missing resets hidden by the case default
+   The first reset test ran clk edges before asserting rst_n; at those edges
+   the unknown state took the case default, which clears the outputs, so a
+   copy without fault's reset still read unknown_outputs = 0. The test now
+   asserts rst_n before the first edge: copies without the reset of fault,
+   valid or range read 348, 20 and 16.
+
+Macro model read the wrong attempt
+   The bench's macro model started each ready in a forked task whose
+   arguments were read after the attempt count had moved on, so the first
+   attempt used the second one's delay (12 instead of 61 ns) and the case
+   past the deadline never reached it; an edge-count check caught it. Each
+   event is now scheduled with an intra-assignment delay and carries its
+   epoch, which a later pwr_on edge voids.
+
+Retry off time
+   The first cut kept pwr_on low for five cycles between the two kicks. The
+   sequencer now powers down for exactly four cycles and kicks on the fifth
+   edge; the bench checks the count.
+
+Sequencer flow
+~~~~~~~~~~~~~~
+
+Clock gate without supplies
+   With set_dont_touch on clock_gate from the floorplan on, the grid
+   stage's global_connect skipped it (ODB-0383), and its VPWR, VGND, VPB
+   and VNB stayed unconnected in the database. The gate is now let go for
+   the grid stage and held again after it, and the flow script fails on
+   any cell with an unconnected supply pin.
+
+Delay cells as port buffers
+   buffer_ports put clkdlybuf4s15_1 on all nine ports, 0.3 to 0.65 ns each
+   at the slow corner. The flow now names buf_2 for them.
+
+OpenSTA crash on the fanout count
+   The fanout violation count crashed sta when no fanout limit was set,
+   and the kit's Liberty sets none. The SDC sets a fanout limit of 10, and
+   the script counts violators from the check report, whose slew,
+   capacitance and fanout sections must all be there.
+
+Hold misses after the tree
+   With the port budgets referred to the tree, 11 endpoints missed hold by
+   up to 84 ps at the fast corner, most of them rst_n's removal checks.
+   The SDC is read again after the tree is built and repaired at the slow
+   and fast corners, with 0.1 ns of hold margin; a delay cell now sits on
+   rst_n.
+
+Setup margin
+   With no setup margin, the slow corner kept 86 ps on the timer path into
+   the state register. With 0.1 ns of setup margin it keeps 170 ps.
+
+The flow takes about 2 minutes on one core. Its timing uses the flow's own
+nominal extraction at both corners, not the maximum RC at the slow corner
+and the minimum at the fast one.

@@ -46,13 +46,13 @@ First review
      - rtwo_dir samples the phases on ph0's rising edge; ready is amplitude,
        forward and arm
      - top bench (t_ready_ns against t_ready_rise_ns); reversed-kick fault
-       (pending, second release)
+       on the start-up bench
    * - R5
      - the off bench could not see the sequencer's flops
      - high
      - the sequencer's clock is gated by the kit's dlclkp when idle; the off
-       bench sums vdda and vccd and simulates the sequencer's gate netlist in
-       kit transistors
+       bench sums vdda and vccd and simulates the sequencer's routed netlist
+       from the OpenROAD flow in kit transistors
      - off bench, row off_current
    * - R6
      - the buffer's first stage broke the input capacitance and power budgets
@@ -217,8 +217,12 @@ and the waveforms of a sign-off run. Each finding and what covers it now:
    * - T10
      - a reset in mid-shot skipped the hold-off
      - medium
-     - not built yet
-     - *pending*: the sequencer's bench and reset test, third release
+     - after any reset the sequencer passes through the four-cycle
+       hold-off before it can power up; the datasheet says that a reset in
+       mid-shot stops the phases at once, possibly with a short last pulse
+     - the sequencer's self-checking bench (reset in mid-shot, rst_n
+       released with en high; row seq_bench) and the reset test in Icarus
+       (row seq_reset)
    * - T11
      - the phase extractor measured each phase at its own midpoint and took
        ripple for a phase

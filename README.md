@@ -84,13 +84,38 @@ netlist eight times, with the fingers Magic writes one by one merged
 
 ![rtwo_tap layout](doc/rtwo_tap_layout.png)
 
+## Sequencer
+
+`rtl/luzrot_seq.sv` is the wake-up sequencer in SystemVerilog, on vccd at
+250 MHz, with its clock stopped by the kit's sky130_fd_sc_hd__dlclkp_1 while
+idle. It appears in three views. The top bench runs the RTL itself in Icarus
+through ngspice's d_cosim. `benches/seq/` holds a self-checking SystemVerilog
+bench around a behavioural model of the macro and a reset test that counts
+unknown outputs after reset, both in Icarus (the `seq` bench). `flow/` runs the
+kit's stock OpenROAD flow on sky130hd and times the routed block at the slow
+and fast corners with a 5% derate (the `flow` bench). The off bench
+simulates the flow's routed netlist in kit cells (`build/flow/luzrot_seq_flow.spice`,
+written by `scripts/flow_spice.py`), in place of the Yosys netlist that
+earlier releases used.
+
+## Model
+
+`luzrot/model.py` predicts frequency, start-up time, phase-spacing error and
+phase noise from block simulations that `benches/model/run_model.py` makes
+at the sign-off corner (the `model` bench), and the same bench runs the
+start-up bench's circuit in steady rotation in each range to compare
+frequencies. The design notes describe each term and compare the model with
+the transistor benches at every corner. The phase-noise figure is an estimate
+from Leeson's relation with the specification's Q of 8 and the pair's noise
+from `.noise` at its trip point.
+
 ## Commands
 
 Two commands do all of the set-up and the work:
 
 | command | what it does |
 |---|---|
-| `make` | netlists every cell, draws and extracts the tap, builds the sequencer's simulation and gate views, and runs the top bench at tt in both ranges |
+| `make` | installs the Python packages the scripts import (numpy, scipy, pytest, matplotlib, through `pip install -e ".[test,doc]"`), netlists every cell, draws and extracts the tap, builds the sequencer's simulation and gate views, runs the sequencer through the OpenROAD flow, and runs the top bench at tt in both ranges |
 | `make test` | the same build, the pytest cases, then `signoff run` on every configuration in `signoff/` (the macro and the tap) |
 
 `make crossings` runs each block's shortest bench once at the crossings of
@@ -98,7 +123,10 @@ the specification's ranges (slow and cold, fast and hot at low supply, fast
 devices with slow passives, slow devices with fast passives) and writes what
 each printed to `doc/crossings.rst`. It is not part of CI.
 
-`.ci/run` installs what the project uses and calls `make test`.
+`.ci/run` checks for the tools the project uses, installs the system
+packages that are missing, and calls `make test`. `make plots RUN="..."`
+draws the datasheet's plots from the last sign-off run in `build/signoff`
+(`scripts/datasheet_plots.py`); it is not part of CI.
 
 The project needs the sign-off command `signoff`, installed on the machine.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Until
@@ -106,7 +134,9 @@ every row is met it ends `SIGNOFF OPEN`, with each open item listed in
 `signoff/pending`.
 
 The tools used are ngspice 45, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Yosys and Python 3 with numpy and scipy, on the SKY130 kit under `$PDK_ROOT`.
+Yosys, OpenROAD with the OpenROAD flow scripts (ORFS, under `$FLOW_HOME`) and
+Python 3 with numpy, scipy and matplotlib, on the SKY130 kit under
+`$PDK_ROOT`.
 
 The phase extractor reads every phase at one level, the trip point of the
 TDC input (the CLK pin of sky130_fd_sc_hd__dfxtp_1), measured by a DC sweep of
@@ -125,7 +155,7 @@ the kit cell at each corner: 0.807 V at tt (1.8 V, 27 C), 0.703 V at ss_cold
 | ph[15:0] | out | vdda | phases; ph[k] lags ph[0] by k x 22.5 deg; low until released |
 | ready | out | vdda | oscillating, forward and armed; taken at the far end of the ready line, where the last phase gate sees it; each phase's first whole pulse follows within 1.3 to 2.5 ns |
 | valid | out | vccd | ready seen by the sequencer, two cycles later |
-| fault | out | vccd | no ready after one retry (held low in this release) |
+| fault | out | vccd | no ready after one retry; high until en falls |
 | vdda, vssa, vccd, vssd | supply | | 1.62 to 1.98 V |
 
 Each ph[k] leaves the macro at its own tap, so the TDC sampler that takes it
@@ -136,7 +166,11 @@ every phase exactly so. A longer wire slows the buffer and adds its power
 
 The minimum time en must stay low between shots is six clk cycles (24 ns):
 after en falls, arm drops on the next edge, pwr_on on the one after, and en is
-then ignored for four cycles.
+then ignored for four cycles. The same four-cycle hold-off follows the
+release of rst_n, so en is seen at the fifth clk edge after it. With no ready
+16 cycles after a kick the sequencer powers the macro down for four cycles
+and kicks once more; a second miss raises fault until en falls. The
+datasheet (`doc/datasheet.rst`) gives the timing.
 
 ## Layout of the repository
 
@@ -145,13 +179,14 @@ then ignored for four cycles.
 | cells/ | leaf cells, xschem schematics |
 | spice/ | the line model and the levels above the cells (ring, analog macro, sequencer views) |
 | rtl/ | the wake-up sequencer, SystemVerilog |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints and the script that runs and times it |
 | layout/ | the tap's Magic Tcl script and its plot script |
-| benches/ | top, start-up, phase, direction and off benches, their post scripts, the crossings configuration, and block benches in benches/blocks/ |
-| luzrot/ | Python: the phase extractor |
-| scripts/ | the sequencer's gate netlist build, the finger merge of the extracted tap, the crossings run |
+| benches/ | top, start-up, phase, direction and off benches, their post scripts, the crossings configuration, block benches in benches/blocks/, the model's block decks and runner in benches/model/, the sequencer's SystemVerilog benches in benches/seq/ |
+| luzrot/ | Python: the phase extractor and the model |
+| scripts/ | the sequencer's gate netlists (Yosys and flow), the finger merge of the extracted tap, the crossings run, the datasheet's plots |
 | tests/ | pytest cases; inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review, design notes and the plots |
 
 ## Open items
 
