@@ -12,7 +12,9 @@ DEPS := build/python.stamp
 .PHONY: all build deps netlists seq flow layout top test pytest signoff crossings plots clean
 all: build top
 
-build: deps netlists seq flow layout
+# the flow runs on one core for about 2 minutes, beside the netlists and the tap's layout
+build: deps
+	$(MAKE) -j4 netlists seq flow layout
 
 # the Python packages the scripts, the model and the tests import
 deps: $(DEPS)
