@@ -43,7 +43,9 @@ mkdir -p "$HOME"
 # a fresh run: ORFS tracks the RTL and the SDC, not the config
 rm -rf "$work"/{objects,logs,reports,results} "$work"/{flow,checks,sta_slow,sta_fast}.log
 start=$(date +%s.%N)
-if ! make -C "$work" -f "$FLOW_HOME/Makefile" \
+# ORFS's steps race under a parent make's job server: run them one at a time
+unset MAKEFLAGS MFLAGS MAKELEVEL
+if ! make -j1 -C "$work" -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 \
     finish >"$work/flow.log" 2>&1; then
   tail -30 "$work/flow.log" >&2
