@@ -93,17 +93,17 @@ Each phase's first whole pulse follows ready by one to three periods, since
 its gate opens through two flops clocked on the phase's own falling edges
 (see the open items).
 
-========================================== ============================================
-event                                       clk edge
-========================================== ============================================
+============================================ ============================================
+event                                        clk edge
+============================================ ============================================
 en seen, pwr_on and kick rise, range latched K0
-arm rises                                   K1
-valid rises                                 two edges after ready reaches the first flop
-no ready yet: arm falls                     K16
-pwr_on and kick fall                        K17
-second kick                                 K21 (pwr_on low for four cycles)
-second miss: fault rises, pwr_on stays low  16 edges after the second kick, plus one
-========================================== ============================================
+arm rises                                    K1
+valid rises                                  two edges after ready reaches the first flop
+no ready yet: arm falls                      K16
+pwr_on and kick fall                         K17
+second kick                                  K21 (pwr_on low for four cycles)
+second miss: fault rises, pwr_on stays low   16 edges after the second kick, plus one
+============================================ ============================================
 
 When en falls, arm drops on the next edge (the phases close whole), pwr_on on
 the edge after, and en is then ignored for four cycles. en must therefore
@@ -126,19 +126,19 @@ up at once.
 States of the sequencer
 -----------------------
 
-======= ============ ===== ====================== ===== =====================================================
-state   pwr_on, kick arm   valid                  fault leaves
-======= ============ ===== ====================== ===== =====================================================
-IDLE    0            0     0                      0     en seen: POWER, range takes range_b; clock stopped while en is low
-POWER   1            0     0                      0     next edge: WAIT; en low: DISARM
-WAIT    1            1     0                      0     first flop saw ready: RUN; 16th edge after the kick: MISS; en low: DISARM
-RUN     1            1     ready through two flops 0     en low: DISARM (arm and valid fall)
-DISARM  1            0     0                      0     next edge: HOLD
-HOLD    0            0     0                      0     after four edges: IDLE (also the state after reset)
-MISS    1            0     0                      0     next edge: RETRY (first miss), FAULT (second), HOLD (en low)
-RETRY   0            0     0                      0     fourth edge: POWER for the second attempt, range kept; en low: HOLD
-FAULT   0            0     0                      1     en low: HOLD
-======= ============ ===== ====================== ===== =====================================================
+====== ============ === ======================= ===== =========================================================================
+state  pwr_on, kick arm valid                   fault leaves
+====== ============ === ======================= ===== =========================================================================
+IDLE   0            0   0                       0     en seen: POWER, range takes range_b; clock stopped while en is low
+POWER  1            0   0                       0     next edge: WAIT; en low: DISARM
+WAIT   1            1   0                       0     first flop saw ready: RUN; 16th edge after the kick: MISS; en low: DISARM
+RUN    1            1   ready through two flops 0     en low: DISARM (arm and valid fall)
+DISARM 1            0   0                       0     next edge: HOLD
+HOLD   0            0   0                       0     after four edges: IDLE (also the state after reset)
+MISS   1            0   0                       0     next edge: RETRY (first miss), FAULT (second), HOLD (en low)
+RETRY  0            0   0                       0     fourth edge: POWER for the second attempt, range kept; en low: HOLD
+FAULT  0            0   0                       1     en low: HOLD
+====== ============ === ======================= ===== =========================================================================
 
 Electrical characteristics
 --------------------------
@@ -174,7 +174,8 @@ Open items
 The phase spacing misses 4 degrees at the slow corners with mismatch (see the
 table). Without mismatch it is at most about 1.1 degrees there; the rest is
 the phase buffers' delay mismatch at ss. Each phase's first whole pulse comes
-1.3 to 2.7 ns after ready, where the plan budgeted 0.8 ns.
+1.7 to 2.7 ns after ready in the top bench (the last phase of the sixteen),
+where the plan budgeted 0.8 ns.
 
 Layout
 ------

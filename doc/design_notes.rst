@@ -295,7 +295,7 @@ Direction check sampling too late in range A
 Buffer mismatch at the slow corners
    The mismatch was traced stage by stage (a 10 mV source at each gate,
    scaled by the kit's threshold spread): MP2, MPO, MN1 and MNG1 dominate,
-   and at ss the PMOS-driven edges dominate because |Vtp| is close to 1 V at
+   and at ss the PMOS-driven edges dominate because the PMOS threshold magnitude is close to 1 V at
    1.62 V. With a standard-threshold first-stage NMOS and wider later stages
    the sigma of one phase (16 buffers, one seed, ``benches/blocks/buf_mm.sp``)
    is 0.53 ps at tt and 0.37 ps at ff_hot in range A, but 1.23 ps at ss_cold
@@ -704,8 +704,96 @@ Hold misses after the tree
 
 Setup margin
    With no setup margin, the slow corner kept 86 ps on the timer path into
-   the state register. With 0.1 ns of setup margin it keeps 170 ps.
+   the state register of the first cut with the timeout. With 0.1 ns of
+   setup margin it kept 170 ps, and 337 ps on the final RTL.
 
-The flow takes about 2 minutes on one core. Its timing uses the flow's own
-nominal extraction at both corners, not the maximum RC at the slow corner
-and the minimum at the fast one.
+Parallel make broke the flow
+   With the flow built beside the netlists under ``make -j4``, ORFS's own
+   make took the parent's job server and stopped on a floorplan file that
+   another step had not written yet. The flow script now clears MAKEFLAGS
+   and runs ORFS with ``-j1``.
+
+In the sign-off run of commit ddfe263 the flow bench took 95 s on one core:
+no routing DRC, antenna or electrical violations, setup slack 0.337 ns
+(slow corner), hold slack 0.174 ns (fast corner), with the 5% derate. Its
+timing uses the flow's own nominal extraction at both corners, not the
+maximum RC at the slow corner and the minimum at the fast one.
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the sign-off run of commit ddfe263 (clean clone, ``bash .ci/run``).
+"ring" is the model bench's own transistor run of the start-up bench's
+circuit, which freq_err_pct compares with; "top" is the top bench (en to
+ready in rotation order) and "phase" the worst of the phase bench's eight
+mismatch samples, both schematic with the extracted tap. The model's spacing
+is a 3-sigma figure, so it should lie above the worst of eight samples
+wherever the buffers' mismatch dominates.
+
+======= ===== ========= ======== ======= ======= ================= ====== ================= =========
+corner  range model GHz ring GHz top GHz error % start-up model ns top ns spacing model deg phase deg
+======= ===== ========= ======== ======= ======= ================= ====== ================= =========
+tt      A     1.925     1.885    1.892   2.14    10.9              11.4   3.07              1.96
+tt      B     1.368     1.377    1.377   0.66    12.4              12.5   2.17              1.42
+ss_cold A     1.948     1.923    1.933   1.32    15.0              15.1   12.60             7.39
+ss_cold B     1.338     1.354    1.354   1.21    16.9              16.5   4.06              3.31
+ss_hot  A     1.901     1.881    1.887   1.06    13.3              13.2   11.03             5.34
+ss_hot  B     1.314     1.324    1.323   0.77    21.8              20.2   3.54              4.23
+ff_hot  A     1.912     1.870    1.876   2.26    10.2              11.0   2.00              1.14
+ff_hot  B     1.404     1.412    1.412   0.58    11.4              11.2   1.57              0.92
+======= ===== ========= ======== ======= ======= ================= ====== ================= =========
+
+The model runs 1.1 to 2.3% fast in range A and 0.6 to 1.2% slow in range B;
+its ring stops at 3 ns (A) and 4 ns (B), 0.3% below the start-up bench's
+settled frequency. Start-up agrees within 0.8 ns except at ss_hot in range
+B, where the model is 1.6 ns late: there the detector needs 6.4 ns after a
+step to the ring's small swing (0.45 V a conductor), while in the ring the
+swing keeps growing past the threshold. The model's systematic spacing is at
+most 0.49 deg, from the node loads and the crossing; the phase bench without
+mismatch gave up to 1.13 deg at ss_hot in range B, so the model misses part
+of the systematic error there (the pairs' own asymmetry is not in it), and
+its 3.54 deg lies under the bench's 4.23. Its buffer sigma, 0.53 to 4.07 ps,
+agrees with the mismatch bench of the buffer (``benches/blocks/buf_mm.sp``).
+Phase noise at 1 MHz in range A: -121.2 dBc/Hz at tt, -120.0 to -124.5 over
+the corners (noise factor 6.6 to 11.9, signal power 4.5 to 9.1 mW, the
+pair's noise at 1 MHz 2.1 to 5.3 times its white noise). There is no
+transistor figure to compare it with.
+
+Run times of the third release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone run with the model and the flow (commit 264bd32)
+passed but took 32.5 minutes on 8 cores and 154 core-minutes: the flow ran
+alone for 2 minutes in the build, and the two second-shot runs (7 minutes
+each) started last, 824 s into the 1250 s of the benches, because the
+sign-off command starts runs in the order of the rows. The second-shot row
+now comes first among the project's rows and the flow builds beside the
+netlists and the layout. The run of commit ddfe263: 23.7 minutes on 8 cores,
+137.3 core-minutes (benches 964 s, faults 332 s, eight runs sharing the
+cores).
+
+============================== ====== ================ ===========
+bench                          runs   one run          sum
+============================== ====== ================ ===========
+top                            8      3.6 to 5.1 min   34.2 min
+reshot                         2      6.2 to 6.7 min   13.0 min
+startup                        8      53 to 68 s       8.0 min
+phase                          64     26 to 47 s       39.6 min
+direction                      4      18 to 20 s       1.3 min
+cmp                            4      9 s              0.6 min
+off                            1      4.4 min          4.4 min
+model                          4      176 to 182 s     12.0 min
+seq                            1      0.3 s            0.0 min
+flow                           1      95 s             1.6 min
+tap (rtwo_tap.toml)            8      1 s              0.1 min
+fault_bank_half (startup)      4      57 to 63 s       4.0 min
+fault_bank_half_model (model)  4      161 to 169 s     11.0 min
+fault_kick_reversed (startup)  8      47 to 64 s       7.6 min
+fault_valid_early (seq)        1      0.3 s            0.0 min
+============================== ====== ================ ===========
+
+The sum, 137.3 core-minutes against 180, leaves out the build (about 2
+minutes, the flow's 1.6 minutes on one core the longest part) and the
+pytest cases (10 s). No run was made on a two-core machine; earlier runs
+showed the sum moving by a fifth with the load.
+

@@ -27,10 +27,11 @@ rotation, and a detector, a comparator and a direction check raise ready.
 ## Results
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
-test` on a clean clone (signoff 1.6c, 8 cores, commit 4545f0a), on the
+test` on a clean clone (signoff 1.6c, 8 cores, commit ddfe263), on the
 schematic netlists with the extracted tap (the Magic layout of rtwo_tap with
-its wiring capacitance, simulated eight times in the line model). There is no
-model yet.
+its wiring capacitance, simulated eight times in the line model), except
+where the row says model. The datasheet (`doc/datasheet.rst`) has the table
+of characteristics over the corners and its plots from the same run.
 
 | figure | limit | range A | range B | row |
 |---|---|---|---|---|
@@ -38,22 +39,30 @@ model yet.
 | enable to ready in rotation order, ns | at most 25 | 11.4 (tt), worst 15.1 (ss_cold) | 12.5 (tt), worst 20.2 (ss_hot) | ready_a, ready_b: met |
 | second shot after the minimum off time, ns | at most 25 | | 10.4 (tt), 12.3 (ss_cold) | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
-| supply power enabled, mW | at most 20 | 19.88 (tt) | 28.9 (tt, no limit) | power: met |
+| supply power enabled, mW | at most 20 | 19.88 (tt) | | power: met |
 | supply power from en to ready, mW | at most 20 | 19.46 (tt) | | wake_power: met |
 | phase edges before ready | 0 | 0 | 0 | edges_before_ready: met |
 | swing before the kick, % of the final swing | at most 10 | at most 0.46 | at most 0.52 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
-| off-state current at ff_hot, uA | at most 60 | 39.7 | | off_current: met |
+| off-state current at ff_hot (flow netlist of the sequencer), uA | at most 60 | 39.8 | | off_current: met |
 | adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 1.96 (tt), 1.14 (ff_hot); 7.39 (ss_cold), 5.34 (ss_hot) | 1.42 (tt), 0.92 (ff_hot), 3.31 (ss_cold); 4.23 (ss_hot) | spacing: open |
-| header drop from the kick to ready, mV (plan: 30) | | 18.3 (tt), 21.1 (ff_hot) | 24.1 (tt), 27.4 (ff_hot) | printed by the top bench |
+| model frequency against the transistor ring, % | at most 3 | 1.06 to 2.26 | 0.58 to 1.21 | model_freq: met (model) |
+| model frequency, GHz | B 1.25 to 1.55 | 1.901 to 1.948 | 1.314 to 1.404 | model_freq_b: met (model) |
+| phase noise at 1 MHz, dBc/Hz (estimate) | stretch: at most -105 | -121.2 (tt), -120.0 to -124.5 | | phase_noise: met (model) |
+| start-up, enable to ready, ns | | 10.2 to 15.0 | 11.4 to 21.8 | printed by the model |
+| sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | seq_bench, seq_reset: met |
+| sequencer flow: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 | 0, 0.337 ns, 0.174 ns | | flow_violations, flow_setup, flow_hold: met |
 | ready to the last phase's first pulse, ns (plan: 0.8) | | 1.77 (tt), 1.66 to 2.22 | 2.29 (tt), 2.09 to 2.70 | printed by the top bench |
 | tap margin over the line loss | at least 1.5 | 3.66 (ss_hot) to 8.21 | 1.55 (ss_hot) to 3.83 | g_margin (rtwo_tap.toml): met |
 | comparator hysteresis, delay, current | 30 to 60 mV, 700 ps, 100 uA | 35.4 to 54.7 mV, at most 600 ps, at most 89.9 uA over the corners | | cmp rows: met |
 
-The run took 24 minutes on 8 cores and 135 core-minutes (the 111 run folders
-under `build/signoff`, with eight runs sharing the cores; see the design
-notes for how much that sharing moves the figure). The spacing at
-ss_cold and ss_hot is open: see below.
+The four planted faults are caught: a bank unit at half size on the start-up
+bench's range-B frequency (1.55 to 1.61 GHz) and on the model's (1.54 to
+1.62 GHz), the kick stagger reversed (backward in both ranges), and valid
+taken before the synchroniser (960 failed checks). The run took 23.7 minutes
+on 8 cores and 137 core-minutes (the run folders under `build/signoff`,
+eight runs sharing the cores). The spacing at ss_cold and ss_hot is open: see
+below.
 
 ## Blocks
 
@@ -203,8 +212,5 @@ Everything that is not met or not built stands in `signoff/pending`, which
   falling edges need 1.5 to 2.5 periods; in range B no gate that passes only
   whole pulses can meet 0.8 ns (one period plus the buffer's own delay). At
   ss in range A the first pulse is whole but 22 ps late.
-- Not built yet: the Python model, the sequencer's timeout, retry, fault,
-  self-checking bench, reset test and OpenROAD flow, the fault on valid, and
-  the datasheet.
 
 `make crossings` writes `doc/crossings.rst`.
