@@ -624,6 +624,25 @@ Kit flops and sense drivers in the block runs
    input capacitance and delay were within 0.1% and 0.01 ps of the plain
    buffer's, so the plain buffer stands for both.
 
+Reduced ring started from rest
+   The reduced ring first ignored its travelling-wave start and grew from
+   numerical noise for 3 ns, so it gave fewer than three periods: the line
+   model's own ``.param line_ic_amp=0`` came after the runner's value, and
+   the last definition wins. The deck now sets the start after including the
+   line model, from parameters of its own.
+
+Phase buffers pulsed before ready
+   The first phase-buffer block held pwr_on high from time zero, so the
+   release flops were never cleared and ph9 pulsed before ready. As in the
+   buffer's own mismatch bench, pwr_on now rises after 0.1 period and vsw
+   ramps up after it.
+
+One picosecond steps in the buffer blocks
+   ``tran 1p`` with no step limit caps the step at 1 ps, and the sixteen
+   buffers took 83 s a range at tt (without the sense drivers and kit
+   flops). With a 2 ps limit they took 26 s (range A) and 40 s (range B) at
+   ss_hot, in a run beside one other.
+
 Start-up time is the sum of the sequencer's wait for the sampling edge
 (3.7 ns, as the top bench places en), the control block from the edge to
 the end of the last kick pulse (``wake.sp``: the control with its wires and

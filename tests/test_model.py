@@ -204,13 +204,3 @@ def test_fundamental_needs_whole_periods():
     t = np.linspace(0, 2 / f, 1001)
     with pytest.raises(run_model.BenchError):
         run_model.fundamental(t, np.sin(2 * np.pi * f * t), f)
-
-
-def test_edge_delay_of_a_late_square():
-    # output rises 100 ps after the input's rising zero crossing, in both orders of size
-    f = 2e9
-    t = np.linspace(0, 6 / f, 60001)
-    line = 0.9 + 0.8 * np.sin(2 * np.pi * f * t)
-    for delay in (100e-12, 200e-12):
-        out = np.where(np.sin(2 * np.pi * f * (t - delay)) > 0, 1.8, 0.0)
-        assert run_model.edge_delay(t, line, out, f, 0.9) == pytest.approx(delay, abs=1e-12)

@@ -50,13 +50,13 @@ x5 lp5 ln5 cm5 vdda pwr_b bank_on eq kick pwr_on ready node a={a5}
 set num_threads=1
 option numdgt=8
 tran 1p $&t_stop 0 5p
-* per amplitude: lp, ln, the drive currents, the buffers' and detector's inputs, the buffers' outputs
+* per amplitude: lp, ln, the drive currents, the buffers' and detector's inputs
 wrdata loads.txt
-+ v(lp1) v(ln1) i(v.x1.vp) i(v.x1.vn) i(v.x1.vbuf) i(v.x1.vbufn) i(v.x1.vdetp) i(v.x1.vdetn) v(x1.bout) v(x1.boutn)
-+ v(lp2) v(ln2) i(v.x2.vp) i(v.x2.vn) i(v.x2.vbuf) i(v.x2.vbufn) i(v.x2.vdetp) i(v.x2.vdetn) v(x2.bout) v(x2.boutn)
-+ v(lp3) v(ln3) i(v.x3.vp) i(v.x3.vn) i(v.x3.vbuf) i(v.x3.vbufn) i(v.x3.vdetp) i(v.x3.vdetn) v(x3.bout) v(x3.boutn)
-+ v(lp4) v(ln4) i(v.x4.vp) i(v.x4.vn) i(v.x4.vbuf) i(v.x4.vbufn) i(v.x4.vdetp) i(v.x4.vdetn) v(x4.bout) v(x4.boutn)
-+ v(lp5) v(ln5) i(v.x5.vp) i(v.x5.vn) i(v.x5.vbuf) i(v.x5.vbufn) i(v.x5.vdetp) i(v.x5.vdetn) v(x5.bout) v(x5.boutn)
++ v(lp1) v(ln1) i(v.x1.vp) i(v.x1.vn) i(v.x1.vbuf) i(v.x1.vbufn) i(v.x1.vdetp) i(v.x1.vdetn)
++ v(lp2) v(ln2) i(v.x2.vp) i(v.x2.vn) i(v.x2.vbuf) i(v.x2.vbufn) i(v.x2.vdetp) i(v.x2.vdetn)
++ v(lp3) v(ln3) i(v.x3.vp) i(v.x3.vn) i(v.x3.vbuf) i(v.x3.vbufn) i(v.x3.vdetp) i(v.x3.vdetn)
++ v(lp4) v(ln4) i(v.x4.vp) i(v.x4.vn) i(v.x4.vbuf) i(v.x4.vbufn) i(v.x4.vdetp) i(v.x4.vdetn)
++ v(lp5) v(ln5) i(v.x5.vp) i(v.x5.vn) i(v.x5.vbuf) i(v.x5.vbufn) i(v.x5.vdetp) i(v.x5.vdetn)
 quit
 .endc
 .end

@@ -21,7 +21,7 @@ RANGES = {"a": 0, "b": 1}
 # drive frequency of the block runs before the model has a frequency of its own
 NOMINAL_HZ = {"a": 2.0e9, "b": 1.4e9}
 AMPLITUDES = [0.05, 0.3, 0.6, 0.9, 1.2]
-NODE_COLUMNS = 10
+NODE_COLUMNS = 8
 # en leaves 0.3 ns after a clk edge in the top bench, so the sequencer samples it 3.7 ns later
 EN_TO_EDGE = 4.0e-9 - 0.3e-9
 OFFSET_HZ = 1e6
@@ -116,16 +116,16 @@ def tap_small_signal(corner, key, f_drive):
     return figures
 
 
-def node_loads(corner, key, f_drive, trip_level):
-    """Large-signal admittance of the tap, buffer and detector, and the buffer's delay, per amplitude."""
+def node_loads(corner, key, f_drive):
+    """Large-signal admittance of the tap, buffer and detector, per amplitude."""
     _, folder = simulate(corner, f"loads_{key}", "loads.sp",
                          {"range_b": RANGES[key], "f_drive": f"{f_drive:.6g}"})
     t, v = read_record(folder, "loads.txt", NODE_COLUMNS * len(AMPLITUDES))
     w = 2 * np.pi * f_drive
     sweep = {name: [] for name in ("amplitude", "g_tap", "c_tap", "g_buf", "c_buf", "c_det",
-                                   "delay_buf", "vcm")}
+                                   "vcm")}
     for index in range(len(AMPLITUDES)):
-        lp, ln, ip, in_, ibp, ibn, idetp, idetn, outp, outn = v[NODE_COLUMNS * index:NODE_COLUMNS * (index + 1)]
+        lp, ln, ip, in_, ibp, ibn, idetp, idetn = v[NODE_COLUMNS * index:NODE_COLUMNS * (index + 1)]
         v_lp = fundamental(t, lp, f_drive)
         v_ln = fundamental(t, ln, f_drive)
         y_tap = 0.5 * (fundamental(t, -ip - ibp - idetp, f_drive) / v_lp
@@ -140,22 +140,7 @@ def node_loads(corner, key, f_drive, trip_level):
         sweep["c_buf"].append(y_buf.imag / w)
         sweep["c_det"].append(y_det.imag / w)
         sweep["vcm"].append(float(np.mean(0.5 * (lp + ln)[window])))
-        sweep["delay_buf"].append(0.5 * (edge_delay(t, lp, outp, f_drive, trip_level)
-                                         + edge_delay(t, ln, outn, f_drive, trip_level)))
     return {name: np.array(values) for name, values in sweep.items()}
-
-
-def edge_delay(t, line, out, freq, level):
-    """Delay of a buffer's rising output edge at the TDC level after its input's rising fundamental."""
-    start = t[-1] - 3 / freq
-    z = fundamental(t, line, freq)
-    rising_input = -np.angle(z) / (2 * np.pi * freq) - 0.25 / freq
-    edges = phase.crossings(t, out, level, True)
-    edges = edges[edges > start]
-    if len(edges) < 2:
-        return float("nan")
-    per = 1 / freq
-    return float(np.mean((edges - rising_input) % per))
 
 
 def transistor_ring(corner, key):
@@ -242,7 +227,7 @@ def one_range(corner, key, level):
     # their large-signal capacitance moves less than 1% over the few % this misses by
     c_small = 0.5 * (model.block_figure(small, "tap_c_lp") + model.block_figure(small, "tap_c_ln"))
     f_drive = model.frequency(lt, clt + model.TAPS * (c_small + 15e-15))
-    sweep = node_loads(corner, key, f_drive, level)
+    sweep = node_loads(corner, key, f_drive)
     amps = sweep["amplitude"]
     ct = clt + model.TAPS * (sweep["c_tap"][0] + sweep["c_buf"][0])
     for _ in range(4):
