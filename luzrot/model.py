@@ -179,11 +179,6 @@ def startup_time(steps):
 
 # Phase spacing
 
-def node_order():
-    """The sixteen tap nodes in rotation order: lp0 ... lp7, ln0 ... ln7 (the crossing joins them)."""
-    return [("lp", k) for k in range(TAPS)] + [("ln", k) for k in range(TAPS)]
-
-
 def step_delays(node_loads, line_c):
     """Wave delay from each node to the next, sqrt(L C) with half of each end's load."""
     loads = np.asarray(node_loads, dtype=float)
