@@ -17,10 +17,10 @@ xsfb rfb fb0 fb2 fb4 vsw vssa set f=1.4e9 l2=0.125 l4=0.25
 xsfa rfa fa0 fa2 fa4 vsw vssa set f=2.0e9 l2=0.125 l4=0.25
 xshb rhb hb0 hb2 hb4 vsw vssa set f=4.2e9 l2=0.625 l4=0.25
 xsha rha ha0 ha2 ha4 vsw vssa set f=6.0e9 l2=0.625 l4=0.25
-xdfb fb0 fb2 fb4 amp arm pwr_on rfb vsw vdda vssa rtwo_dir
-xdfa fa0 fa2 fa4 amp arm pwr_on rfa vsw vdda vssa rtwo_dir
-xdhb hb0 hb2 hb4 amp arm pwr_on rhb vsw vdda vssa rtwo_dir
-xdha ha0 ha2 ha4 amp arm pwr_on rha vsw vdda vssa rtwo_dir
+xdfb fb0 fb2 fb4 amp arm pwr_on rfb rfb_se vsw vdda vssa rtwo_dir
+xdfa fa0 fa2 fa4 amp arm pwr_on rfa rfa_se vsw vdda vssa rtwo_dir
+xdhb hb0 hb2 hb4 amp arm pwr_on rhb rhb_se vsw vdda vssa rtwo_dir
+xdha ha0 ha2 ha4 amp arm pwr_on rha rha_se vsw vdda vssa rtwo_dir
 
 * the ready line and the sixteen phase gates
 clfb rfb 0 1.5p

@@ -101,7 +101,8 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xdir.q1)={vdd} v(xmac.xdir.q1_n)=0 v(xmac.xdir.F1_sf)=0
 .ic v(xmac.xdir.q2)={vdd} v(xmac.xdir.q2_n)=0 v(xmac.xdir.F2_sf)=0
 .ic v(xmac.xdir.bad)=0 v(xmac.xdir.bad_n)={vdd} v(xmac.xdir.FB_sf)={vdd}
-.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(ready)={vdd} v(xmac.ready_drv)={vdd}
+.ic v(xmac.xdir.fwd)={vdd} v(xmac.xdir.rdy_n)=0 v(xmac.open)={vdd} v(xmac.xcore.open_ring)={vdd}
+.ic v(xmac.xdir.se0)=0 v(xmac.xdir.se0_n)={vdd} v(xmac.sense_en)=0
 
 * every phase gate open: both release flops set with ready high, their clock
 * stopped, the reset released
@@ -153,6 +154,19 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xb15.en1)={vdd} v(xmac.xcore.xb15.en2)={vdd} v(xmac.xcore.xb15.en2d)={vdd} v(xmac.xcore.xb15.s1)=0 v(xmac.xcore.xb15.s2)=0 v(xmac.xcore.xb15.en2b)=0
 .ic v(xmac.xcore.xb15.m1)={vdd} v(xmac.xcore.xb15.mb1)=0 v(xmac.xcore.xb15.m2)={vdd} v(xmac.xcore.xb15.mb2)=0 v(xmac.xcore.xb15.rst)=0 v(xmac.xcore.xb15.rst_b)={vdd}
 .ic v(xmac.xcore.xb15.any)={vdd} v(xmac.xcore.xb15.any_b)=0 v(xmac.xcore.xb15.diff)=0 v(xmac.xcore.xb15.ckb)={vdd} v(xmac.xcore.xb15.ck)=0
+
+* the ready logic with every gate open: open15 and the ready pin high
+.ic v(xmac.xcore.opened0)={vdd} v(xmac.xcore.opened0_c)={vdd} v(xmac.xcore.opened1)={vdd} v(xmac.xcore.opened1_c)={vdd}
+.ic v(xmac.xcore.opened2)={vdd} v(xmac.xcore.opened2_c)={vdd} v(xmac.xcore.opened3)={vdd} v(xmac.xcore.opened3_c)={vdd}
+.ic v(xmac.xcore.opened4)={vdd} v(xmac.xcore.opened4_c)={vdd} v(xmac.xcore.opened5)={vdd} v(xmac.xcore.opened5_c)={vdd}
+.ic v(xmac.xcore.opened6)={vdd} v(xmac.xcore.opened6_c)={vdd} v(xmac.xcore.opened7)={vdd} v(xmac.xcore.opened7_c)={vdd}
+.ic v(xmac.xcore.opened8)={vdd} v(xmac.xcore.opened8_c)={vdd} v(xmac.xcore.opened9)={vdd} v(xmac.xcore.opened9_c)={vdd}
+.ic v(xmac.xcore.opened10)={vdd} v(xmac.xcore.opened10_c)={vdd} v(xmac.xcore.opened11)={vdd} v(xmac.xcore.opened11_c)={vdd}
+.ic v(xmac.xcore.opened12)={vdd} v(xmac.xcore.opened12_c)={vdd} v(xmac.xcore.opened13)={vdd} v(xmac.xcore.opened13_c)={vdd}
+.ic v(xmac.xcore.opened14)={vdd} v(xmac.xcore.opened14_c)={vdd} v(xmac.xcore.opened15)={vdd} v(xmac.xcore.opened15_c)={vdd}
+.ic v(xmac.xcore.xrdy.a0)=0 v(xmac.xcore.xrdy.a1)=0 v(xmac.xcore.xrdy.a2)=0 v(xmac.xcore.xrdy.a3)=0
+.ic v(xmac.xcore.xrdy.all)={vdd} v(xmac.xcore.xrdy.all_n)=0 v(xmac.xcore.open15)={vdd} v(xmac.xcore.open15_far)={vdd}
+.ic v(xmac.xcore.xrdy.rb)=0 v(ready)={vdd}
 
 * The run starts on a state that is not quite a solution of the circuit.
 * The trapezoidal rule rang on that jump and some mismatch draws stopped on

@@ -4,18 +4,18 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 .include $ROOT/spice/rtwo_ring.spice
 .include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
-.include $ROOT/spice/luzrot_seq_cosim.spice
+.include $ROOT/build/flow/luzrot_seq_flow.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
-* rst_n is pulled low before the first clk edge (an Icarus flop under d_cosim
-* sees no reset that is low from time zero), and the sequencer then holds off
-* for four edges. en leaves 0.3 ns after the edge before the fifth, as from a
-* flop on clk, so the sequencer waits almost a whole cycle for it. With shots=2,
+* The sequencer is its routed netlist in kit cells on vccd. rst_n is pulsed
+* low before the first clk edge, and the sequencer then holds off for four
+* edges. en leaves 0.3 ns after the edge before the fifth, as from a flop on
+* clk, so the sequencer waits almost a whole cycle for it. With shots=2,
 * en falls 18 ns after it rose and comes back after exactly the minimum off
 * time of six clk cycles.
 .param shots=1 t_en=14.3n t_off={t_en+18n} t_en2={t_off+24n}
-.param t_stop={shots > 1 ? t_en2+21n : t_en+27n}
+.param t_stop={shots > 1 ? t_en2+21n : t_en+27n} t_trip=6n
 
 * supplies; the TDC flops have their own, which power_mw leaves out
 vdda vdda 0 {vdd}
@@ -33,7 +33,7 @@ ren en_s en 50
 vrb rb_s 0 {range_b*vccd}
 rrb rb_s range_b 50
 
-xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid_q fault_q vccd 0 luzrot_seq_cosim
+xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid_q fault_q vccd 0 luzrot_seq_gates
 xpad pwr_on_q kick_q arm_q range_q valid_q fault_q pwr_on kick arm range valid fault vccd 0 luzrot_seq_pads
 
 * macro pins to the chip: 20 fF each
@@ -65,6 +65,12 @@ xt15 ph15 vtdc 0 tdc_load
 * whichever fast node was switching then, with and without KLU; gear runs through.
 .option method=gear
 
+* TDC trip point: a kit flop of its own, its clock pin swept up and back
+* slowly; the trip is where its clock inverter's output crosses the input
+vtrip trip_s 0 pwl(0 0 {t_trip} {vdd} {2*t_trip} 0)
+rtrip trip_s trip_clk 50
+xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
+
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 
@@ -82,7 +88,7 @@ bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 .control
 set num_threads=1
 set autostop
-save v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(trip_clk) v(xtrip.a_27_47#) v(pwr_on) v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
@@ -99,10 +105,25 @@ let t_rdy = -1
 meas tran t_en when v(en)=vhalf rise=1
 meas tran t_kick when v(xmac.xcore.k0)=vhalf rise=1
 meas tran t_rdy when v(ready)=vhalf rise=1
-if t_en < 0 | t_kick < 0 | t_rdy < 0
-  echo "error: no enable, kick or ready in the record"
+let t_pwr = -1
+meas tran t_pwr when v(pwr_on)=vhalf rise=1
+if t_en < 0 | t_pwr < 0 | t_kick < 0 | t_rdy < 0
+  echo "error: no enable, power-up, kick or ready in the record"
   let bad = 1
 end
+
+* TDC trip point, rising and falling through it
+let trip_up = -1
+let trip_dn = -1
+meas tran trip_up find v(trip_clk) when v(trip_clk)=v(xtrip.a_27_47#) cross=1
+meas tran trip_dn find v(trip_clk) when v(trip_clk)=v(xtrip.a_27_47#) cross=2
+if trip_up < 0 | trip_dn < 0
+  echo "error: no trip point of the TDC input"
+  let bad = 1
+end
+let trip_v = 0.5 * (trip_up + trip_dn)
+print trip_v
+echo "$&trip_v" > trip.txt
 
 * supply power enabled, over the last 2 ns; and from en to ready
 let t_a = t_stop - 2n
@@ -110,9 +131,11 @@ meas tran i_vdda avg i(vdda) from=$&t_a to=$&t_stop
 meas tran i_vccd avg i(vccd) from=$&t_a to=$&t_stop
 let power_mw = -(i_vdda * vdd_a + i_vccd * vdd_c) * 1e3
 if bad = 0
-  meas tran w_vdda avg i(vdda) from=$&t_en to=$&t_rdy
-  meas tran w_vccd avg i(vccd) from=$&t_en to=$&t_rdy
+  * wake-up from pwr_on's rise to ready, and its energy
+  meas tran w_vdda avg i(vdda) from=$&t_pwr to=$&t_rdy
+  meas tran w_vccd avg i(vccd) from=$&t_pwr to=$&t_rdy
   let wake_mw = -(w_vdda * vdd_a + w_vccd * vdd_c) * 1e3
+  let wake_pj = wake_mw * (t_rdy - t_pwr) * 1e9
 
   * header drop from 1 ns after the kick to ready
   let t_b = t_kick + 1n
@@ -120,7 +143,7 @@ if bad = 0
   meas tran drop_max max v(hdrop) from=$&t_b to=$&t_rdy
   let header_drop_mv = drop_avg * 1e3
   let header_drop_max_mv = drop_max * 1e3
-  print power_mw wake_mw header_drop_mv header_drop_max_mv
+  print power_mw wake_mw wake_pj header_drop_mv header_drop_max_mv
 end
 
 * the flags live in the transient's plot

@@ -1,9 +1,9 @@
-* Luzrot analog macro: ring, control, detection and phase buffers
+* Luzrot analog macro: ring, control, detection, phase buffers and ready logic
 
 .subckt luzrot_analog pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda vssa
 
-xcore pwr_on kick range ready
+xcore pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + sense0 sense2 sense4 lp0 ln0 vsw vdda vssa luzrot_core
 
@@ -19,14 +19,11 @@ csf0 dph0 vssa 240f
 csf2 dph2 vssa 240f
 csf4 dph4 vssa 240f
 
-* amplitude and direction
+* sense enable from the checker to the three sense drivers, 3.2 mm each (estimated)
+cw_se sense_en vssa 720f
+
+* amplitude and direction; open is the internal open signal to the phase gates
 xdet lp0 ln0 det ref vsw vssa rtwo_det
 xcmp det ref amp vsw vssa rtwo_cmp
-xdir dph0 dph2 dph4 amp arm pwr_on ready_drv vsw vdda vssa rtwo_dir
-
-* ready line round the ring to the sixteen phase gates, 10 mm of met3
-* (estimated); the pin is taken at its far end, where the last gate sees it
-cw_ready ready_drv vssa 750f
-rw_ready ready_drv ready 300
-cw_ready_ring ready vssa 750f
+xdir dph0 dph2 dph4 amp arm pwr_on open sense_en vsw vdda vssa rtwo_dir
 .ends luzrot_analog

@@ -1,6 +1,6 @@
-* Luzrot core: control, kick and equaliser lines, ring and phase buffers
+* Luzrot core: control, kick and equaliser lines, ring, phase buffers, sense drivers and ready logic
 
-.subckt luzrot_core pwr_on kick range ready_ring
+.subckt luzrot_core pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + sense0 sense2 sense4 lp0 ln0 vsw vdda vssa
 
@@ -56,22 +56,92 @@ ceq eq vssa 800f
 xring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
 + k0 k1 k2 k3 k4 k5 k6 k7 e0 e1 e2 e3 e4 e5 e6 e7 pwr_b bank_on vsw vdda vssa rtwo_ring
 
-* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k; only ph0, ph2
-* and ph4 drive a sense line to the direction check
-xb0 lp0 ph0 sense0 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
-xb1 lp1 ph1 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb2 lp2 ph2 sense2 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
-xb3 lp3 ph3 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb4 lp4 ph4 sense4 ready_ring pwr_on vsw vdda vssa rtwo_buf_sense
-xb5 lp5 ph5 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb6 lp6 ph6 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb7 lp7 ph7 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb8 ln0 ph8 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb9 ln1 ph9 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb10 ln2 ph10 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb11 ln3 ph11 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb12 ln4 ph12 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb13 ln5 ph13 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb14 ln6 ph14 ready_ring pwr_on vsw vdda vssa rtwo_buf
-xb15 ln7 ph15 ready_ring pwr_on vsw vdda vssa rtwo_buf
+* open line round the ring to the first fifteen phase gates, 10 mm of met3 (estimated)
+cw_open open vssa 750f
+rw_open open open_ring 300
+cw_open_ring open_ring vssa 750f
+
+* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k; the gate of
+* ph15 opens on open15, once the other fifteen are open
+xb0 lp0 ph0 mid0 open_ring opened0 pwr_on vsw vdda vssa rtwo_buf
+xb1 lp1 ph1 mid1 open_ring opened1 pwr_on vsw vdda vssa rtwo_buf
+xb2 lp2 ph2 mid2 open_ring opened2 pwr_on vsw vdda vssa rtwo_buf
+xb3 lp3 ph3 mid3 open_ring opened3 pwr_on vsw vdda vssa rtwo_buf
+xb4 lp4 ph4 mid4 open_ring opened4 pwr_on vsw vdda vssa rtwo_buf
+xb5 lp5 ph5 mid5 open_ring opened5 pwr_on vsw vdda vssa rtwo_buf
+xb6 lp6 ph6 mid6 open_ring opened6 pwr_on vsw vdda vssa rtwo_buf
+xb7 lp7 ph7 mid7 open_ring opened7 pwr_on vsw vdda vssa rtwo_buf
+xb8 ln0 ph8 mid8 open_ring opened8 pwr_on vsw vdda vssa rtwo_buf
+xb9 ln1 ph9 mid9 open_ring opened9 pwr_on vsw vdda vssa rtwo_buf
+xb10 ln2 ph10 mid10 open_ring opened10 pwr_on vsw vdda vssa rtwo_buf
+xb11 ln3 ph11 mid11 open_ring opened11 pwr_on vsw vdda vssa rtwo_buf
+xb12 ln4 ph12 mid12 open_ring opened12 pwr_on vsw vdda vssa rtwo_buf
+xb13 ln5 ph13 mid13 open_ring opened13 pwr_on vsw vdda vssa rtwo_buf
+xb14 ln6 ph14 mid14 open_ring opened14 pwr_on vsw vdda vssa rtwo_buf
+xb15 ln7 ph15 mid15 open15_far opened15 pwr_on vsw vdda vssa rtwo_buf
+
+* sense drivers beside the buffers of ph0, ph2 and ph4, toward the direction check
+xs0 mid0 sense_en sense0 vsw vssa rtwo_sense
+xs2 mid2 sense_en sense2 vsw vssa rtwo_sense
+xs4 mid4 sense_en sense4 vsw vssa rtwo_sense
+
+* ready logic near the ring's centre: each opened line and the open15 line
+* 3.2 mm of met3 (estimated), as the sense lines
+xrdy opened0_c opened1_c opened2_c opened3_c opened4_c opened5_c opened6_c opened7_c
++ opened8_c opened9_c opened10_c opened11_c opened12_c opened13_c opened14_c opened15_c
++ open15 ready vdda vssa rtwo_rdy
+ro0 opened0 opened0_c 160
+ro1 opened1 opened1_c 160
+ro2 opened2 opened2_c 160
+ro3 opened3 opened3_c 160
+ro4 opened4 opened4_c 160
+ro5 opened5 opened5_c 160
+ro6 opened6 opened6_c 160
+ro7 opened7 opened7_c 160
+ro8 opened8 opened8_c 160
+ro9 opened9 opened9_c 160
+ro10 opened10 opened10_c 160
+ro11 opened11 opened11_c 160
+ro12 opened12 opened12_c 160
+ro13 opened13 opened13_c 160
+ro14 opened14 opened14_c 160
+ro15 opened15 opened15_c 160
+con0 opened0 vssa 240f
+con1 opened1 vssa 240f
+con2 opened2 vssa 240f
+con3 opened3 vssa 240f
+con4 opened4 vssa 240f
+con5 opened5 vssa 240f
+con6 opened6 vssa 240f
+con7 opened7 vssa 240f
+con8 opened8 vssa 240f
+con9 opened9 vssa 240f
+con10 opened10 vssa 240f
+con11 opened11 vssa 240f
+con12 opened12 vssa 240f
+con13 opened13 vssa 240f
+con14 opened14 vssa 240f
+con15 opened15 vssa 240f
+cof0 opened0_c vssa 240f
+cof1 opened1_c vssa 240f
+cof2 opened2_c vssa 240f
+cof3 opened3_c vssa 240f
+cof4 opened4_c vssa 240f
+cof5 opened5_c vssa 240f
+cof6 opened6_c vssa 240f
+cof7 opened7_c vssa 240f
+cof8 opened8_c vssa 240f
+cof9 opened9_c vssa 240f
+cof10 opened10_c vssa 240f
+cof11 opened11_c vssa 240f
+cof12 opened12_c vssa 240f
+cof13 opened13_c vssa 240f
+cof14 opened14_c vssa 240f
+cof15 opened15_c vssa 240f
+r15 open15 open15_far 160
+c15n open15 vssa 240f
+c15f open15_far vssa 240f
+
+* the ready pin leaves from the ready logic: 20 fF of pin and wire (estimated)
+cw_ready ready vssa 20f
 .ends luzrot_core

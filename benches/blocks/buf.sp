@@ -22,7 +22,8 @@ vcin in_s in 0
 vrdy rsrc 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tf} {vdd} {tf+50p} 0)
 rrdy rsrc ready 300
 
-x1 in out sense ready pwr_on vsw vdda 0 rtwo_buf_sense
+x1 in out mid ready opened pwr_on vsw vdda 0 rtwo_buf
+xs1 mid vsw sense vsw 0 rtwo_sense
 
 * TDC input: CLK of a flop and 20 fF of wire
 cwire out 0 20f

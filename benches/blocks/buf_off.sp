@@ -14,7 +14,8 @@ rin in 0 40
 rrdy ready 0 300
 rpwr pwr_on 0 300
 
-x1 in out sense ready pwr_on vsw vdda 0 rtwo_buf_sense
+x1 in out mid ready opened pwr_on vsw vdda 0 rtwo_buf
+xs1 mid vsw sense vsw 0 rtwo_sense
 cwire out 0 20f
 xtdc out 0 0 0 vtdc vtdc q_tdc sky130_fd_sc_hd__dfxtp_1
 cs1 sense 0 0.24p

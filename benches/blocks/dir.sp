@@ -23,15 +23,15 @@ xsh1 rh1 ah0 ah2 ah4 vsw vssa set f=3.75e9 l2=0.625 l4=0.25
 xsh2 rh2 bh0 bh2 bh4 vsw vssa set f=6.0e9 l2=0.625 l4=0.25
 xsh3 rh3 ch0 ch2 ch4 vsw vssa set f=6.9e9 l2=0.625 l4=0.25
 
-xdf1 af0 af2 af4 amp arm pwr_on rf1 vsw vdda vssa rtwo_dir
-xdf2 bf0 bf2 bf4 amp arm pwr_on rf2 vsw vdda vssa rtwo_dir
-xdf3 cf0 cf2 cf4 amp arm pwr_on rf3 vsw vdda vssa rtwo_dir
-xdb1 ab0 ab2 ab4 amp arm pwr_on rb1 vsw vdda vssa rtwo_dir
-xdb2 bb0 bb2 bb4 amp arm pwr_on rb2 vsw vdda vssa rtwo_dir
-xdb3 cb0 cb2 cb4 amp arm pwr_on rb3 vsw vdda vssa rtwo_dir
-xdh1 ah0 ah2 ah4 amp arm pwr_on rh1 vsw vdda vssa rtwo_dir
-xdh2 bh0 bh2 bh4 amp arm pwr_on rh2 vsw vdda vssa rtwo_dir
-xdh3 ch0 ch2 ch4 amp arm pwr_on rh3 vsw vdda vssa rtwo_dir
+xdf1 af0 af2 af4 amp arm pwr_on rf1 rf1_se vsw vdda vssa rtwo_dir
+xdf2 bf0 bf2 bf4 amp arm pwr_on rf2 rf2_se vsw vdda vssa rtwo_dir
+xdf3 cf0 cf2 cf4 amp arm pwr_on rf3 rf3_se vsw vdda vssa rtwo_dir
+xdb1 ab0 ab2 ab4 amp arm pwr_on rb1 rb1_se vsw vdda vssa rtwo_dir
+xdb2 bb0 bb2 bb4 amp arm pwr_on rb2 rb2_se vsw vdda vssa rtwo_dir
+xdb3 cb0 cb2 cb4 amp arm pwr_on rb3 rb3_se vsw vdda vssa rtwo_dir
+xdh1 ah0 ah2 ah4 amp arm pwr_on rh1 rh1_se vsw vdda vssa rtwo_dir
+xdh2 bh0 bh2 bh4 amp arm pwr_on rh2 rh2_se vsw vdda vssa rtwo_dir
+xdh3 ch0 ch2 ch4 amp arm pwr_on rh3 rh3_se vsw vdda vssa rtwo_dir
 * 16 phase gates on ready
 cl1 rf1 0 0.3p
 cl2 rf2 0 0.3p

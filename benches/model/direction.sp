@@ -13,7 +13,7 @@ ramp amp_s amp 2k
 
 .include $ROOT/benches/dir_sets.spice
 xset ready f0 f2 f4 vsw vssa set f={f_drive} l2=0.125 l4=0.25
-xdir f0 f2 f4 amp arm pwr_on ready_drv vsw vdda vssa rtwo_dir
+xdir f0 f2 f4 amp arm pwr_on ready_drv ready_drv_se vsw vdda vssa rtwo_dir
 * the ready line round the ring to the sixteen phase gates, as in the macro
 cw_drv ready_drv 0 750f
 rw ready_drv ready 300

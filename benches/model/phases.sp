@@ -20,52 +20,52 @@ rw ready_drv ready 300
 cw_pin ready 0 750f
 
 vin0 in0 0 sin({cm} {amp} {f_drive} 0 0 -0.0)
-xb0 in0 ph0 ready pwr_on vsw vdda 0 rtwo_buf
+xb0 in0 ph0 xb0_mid ready xb0_opened pwr_on vsw vdda 0 rtwo_buf
 ct0 ph0 0 22f
 vin1 in1 0 sin({cm} {amp} {f_drive} 0 0 -22.5)
-xb1 in1 ph1 ready pwr_on vsw vdda 0 rtwo_buf
+xb1 in1 ph1 xb1_mid ready xb1_opened pwr_on vsw vdda 0 rtwo_buf
 ct1 ph1 0 22f
 vin2 in2 0 sin({cm} {amp} {f_drive} 0 0 -45.0)
-xb2 in2 ph2 ready pwr_on vsw vdda 0 rtwo_buf
+xb2 in2 ph2 xb2_mid ready xb2_opened pwr_on vsw vdda 0 rtwo_buf
 ct2 ph2 0 22f
 vin3 in3 0 sin({cm} {amp} {f_drive} 0 0 -67.5)
-xb3 in3 ph3 ready pwr_on vsw vdda 0 rtwo_buf
+xb3 in3 ph3 xb3_mid ready xb3_opened pwr_on vsw vdda 0 rtwo_buf
 ct3 ph3 0 22f
 vin4 in4 0 sin({cm} {amp} {f_drive} 0 0 -90.0)
-xb4 in4 ph4 ready pwr_on vsw vdda 0 rtwo_buf
+xb4 in4 ph4 xb4_mid ready xb4_opened pwr_on vsw vdda 0 rtwo_buf
 ct4 ph4 0 22f
 vin5 in5 0 sin({cm} {amp} {f_drive} 0 0 -112.5)
-xb5 in5 ph5 ready pwr_on vsw vdda 0 rtwo_buf
+xb5 in5 ph5 xb5_mid ready xb5_opened pwr_on vsw vdda 0 rtwo_buf
 ct5 ph5 0 22f
 vin6 in6 0 sin({cm} {amp} {f_drive} 0 0 -135.0)
-xb6 in6 ph6 ready pwr_on vsw vdda 0 rtwo_buf
+xb6 in6 ph6 xb6_mid ready xb6_opened pwr_on vsw vdda 0 rtwo_buf
 ct6 ph6 0 22f
 vin7 in7 0 sin({cm} {amp} {f_drive} 0 0 -157.5)
-xb7 in7 ph7 ready pwr_on vsw vdda 0 rtwo_buf
+xb7 in7 ph7 xb7_mid ready xb7_opened pwr_on vsw vdda 0 rtwo_buf
 ct7 ph7 0 22f
 vin8 in8 0 sin({cm} {amp} {f_drive} 0 0 -180.0)
-xb8 in8 ph8 ready pwr_on vsw vdda 0 rtwo_buf
+xb8 in8 ph8 xb8_mid ready xb8_opened pwr_on vsw vdda 0 rtwo_buf
 ct8 ph8 0 22f
 vin9 in9 0 sin({cm} {amp} {f_drive} 0 0 -202.5)
-xb9 in9 ph9 ready pwr_on vsw vdda 0 rtwo_buf
+xb9 in9 ph9 xb9_mid ready xb9_opened pwr_on vsw vdda 0 rtwo_buf
 ct9 ph9 0 22f
 vin10 in10 0 sin({cm} {amp} {f_drive} 0 0 -225.0)
-xb10 in10 ph10 ready pwr_on vsw vdda 0 rtwo_buf
+xb10 in10 ph10 xb10_mid ready xb10_opened pwr_on vsw vdda 0 rtwo_buf
 ct10 ph10 0 22f
 vin11 in11 0 sin({cm} {amp} {f_drive} 0 0 -247.5)
-xb11 in11 ph11 ready pwr_on vsw vdda 0 rtwo_buf
+xb11 in11 ph11 xb11_mid ready xb11_opened pwr_on vsw vdda 0 rtwo_buf
 ct11 ph11 0 22f
 vin12 in12 0 sin({cm} {amp} {f_drive} 0 0 -270.0)
-xb12 in12 ph12 ready pwr_on vsw vdda 0 rtwo_buf
+xb12 in12 ph12 xb12_mid ready xb12_opened pwr_on vsw vdda 0 rtwo_buf
 ct12 ph12 0 22f
 vin13 in13 0 sin({cm} {amp} {f_drive} 0 0 -292.5)
-xb13 in13 ph13 ready pwr_on vsw vdda 0 rtwo_buf
+xb13 in13 ph13 xb13_mid ready xb13_opened pwr_on vsw vdda 0 rtwo_buf
 ct13 ph13 0 22f
 vin14 in14 0 sin({cm} {amp} {f_drive} 0 0 -315.0)
-xb14 in14 ph14 ready pwr_on vsw vdda 0 rtwo_buf
+xb14 in14 ph14 xb14_mid ready xb14_opened pwr_on vsw vdda 0 rtwo_buf
 ct14 ph14 0 22f
 vin15 in15 0 sin({cm} {amp} {f_drive} 0 0 -337.5)
-xb15 in15 ph15 ready pwr_on vsw vdda 0 rtwo_buf
+xb15 in15 ph15 xb15_mid ready xb15_opened pwr_on vsw vdda 0 rtwo_buf
 ct15 ph15 0 22f
 
 .csparam t_stop={t_stop}

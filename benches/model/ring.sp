@@ -24,12 +24,13 @@ vrange range_s 0 {range_b*vccd}
 rrange range_s range_q 50
 xpad pwr_on_q kick_q 0 range_q 0 0 pwr_on kick arm range valid fault vccd 0 luzrot_seq_pads
 
-* ready held low at the far end of its line
-vready ready_s 0 0
-rready ready_s ready_ring 300
-cready ready_ring 0 750f
+* the phase gates held closed and the sense drivers off, as before amp
+vopen open_s 0 0
+ropen open_s open 50
+vse se_s 0 0
+rse se_s sense_en 50
 
-xcore pwr_on kick range ready_ring
+xcore pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + sense0 sense2 sense4 lp0 ln0 vsw vdda 0 luzrot_core
 
