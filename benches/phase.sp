@@ -29,6 +29,11 @@ xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
 
+* TDC trip point: a kit flop of its own with its clock pin held at its clock
+* inverter's output, which settles where input and output are equal
+xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
+btrip trip_clk 0 v=v(xtrip.a_27_47#)
+
 xt0 ph0 vtdc 0 tdc_load
 xt1 ph1 vtdc 0 tdc_load
 xt2 ph2 vtdc 0 tdc_load
@@ -177,8 +182,19 @@ xt15 ph15 vtdc 0 tdc_load
 
 .control
 set num_threads=1
-save v(ready) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+save v(trip_clk) v(ready) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
+
+* TDC trip point, and that it holds still
+let trip_v = -1
+let trip_span = -1
+meas tran trip_v avg v(trip_clk) from=0.5n to=1n
+meas tran trip_span pp v(trip_clk) from=0.5n to=1n
+if trip_v < 0 | trip_span < 0 | trip_span > 1m
+  echo "error: no steady trip point of the TDC input"
+  quit 1
+end
+echo "$&trip_v" > trip.txt
 wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready)
 quit
 .endc

@@ -15,7 +15,7 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 * en falls 18 ns after it rose and comes back after exactly the minimum off
 * time of six clk cycles.
 .param shots=1 t_en=14.3n t_off={t_en+18n} t_en2={t_off+24n}
-.param t_stop={shots > 1 ? t_en2+21n : t_en+27n} t_trip=6n
+.param t_stop={shots > 1 ? t_en2+21n : t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
 vdda vdda 0 {vdd}
@@ -65,11 +65,10 @@ xt15 ph15 vtdc 0 tdc_load
 * whichever fast node was switching then, with and without KLU; gear runs through.
 .option method=gear
 
-* TDC trip point: a kit flop of its own, its clock pin swept up and back
-* slowly; the trip is where its clock inverter's output crosses the input
-vtrip trip_s 0 pwl(0 0 {t_trip} {vdd} {2*t_trip} 0)
-rtrip trip_s trip_clk 50
+* TDC trip point: a kit flop of its own with its clock pin held at its clock
+* inverter's output, which settles where input and output are equal
 xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
+btrip trip_clk 0 v=v(xtrip.a_27_47#)
 
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
@@ -88,7 +87,7 @@ bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 .control
 set num_threads=1
 set autostop
-save v(trip_clk) v(xtrip.a_27_47#) v(pwr_on) v(en) v(ready) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
+save v(trip_clk) v(pwr_on) v(en) v(ready) v(xmac.open) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
@@ -112,17 +111,15 @@ if t_en < 0 | t_pwr < 0 | t_kick < 0 | t_rdy < 0
   let bad = 1
 end
 
-* TDC trip point, rising and falling through it
-let trip_up = -1
-let trip_dn = -1
-meas tran trip_up find v(trip_clk) when v(trip_clk)=v(xtrip.a_27_47#) cross=1
-meas tran trip_dn find v(trip_clk) when v(trip_clk)=v(xtrip.a_27_47#) cross=2
-if trip_up < 0 | trip_dn < 0
-  echo "error: no trip point of the TDC input"
+* TDC trip point, and that it holds still
+let trip_v = -1
+let trip_span = -1
+meas tran trip_v avg v(trip_clk) from=0.5n to=1n
+meas tran trip_span pp v(trip_clk) from=0.5n to=1n
+if trip_v < 0 | trip_span < 0 | trip_span > 1m
+  echo "error: no steady trip point of the TDC input"
   let bad = 1
 end
-let trip_v = 0.5 * (trip_up + trip_dn)
-print trip_v
 echo "$&trip_v" > trip.txt
 
 * supply power enabled, over the last 2 ns; and from en to ready
@@ -150,7 +147,7 @@ end
 if bad > 0
   set failed
 end
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0)
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15) v(ready) v(en) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(xmac.open)
 if $?failed
   quit 1
 end

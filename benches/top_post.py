@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from luzrot import phase  # noqa: E402
 
 PHASES = 16
-COLUMNS = ["ready", "en", "lp0", "ln0", "k0"]
+COLUMNS = ["ready", "en", "lp0", "ln0", "k0", "open"]
 PREKICK_WINDOW = 0.2e-9
 FINAL_WINDOW = 2e-9
 
@@ -43,7 +43,11 @@ def shot_windows(t, en, vdd):
 
 
 def shot(t, v, named, level, vdd, t_en, t_end):
-    """Ready's rise, enable to ready in rotation order, and the extractor's figures of one shot."""
+    """Ready's rise, the ordered run's first period, enable to ready and the extractor's figures of one shot.
+
+    t_ready runs to the later of the ready pin and the last phase's first
+    rising edge in the first period of the ordered run.
+    """
     t_rise = first_cross(t, named["ready"], 0.5 * vdd, True, t_en, t_end)
     inside = (t >= t_en) & (t <= t_end)
     try:
@@ -54,26 +58,20 @@ def shot(t, v, named, level, vdd, t_en, t_end):
     if result["note"]:
         print(f"note: {result['note']}", file=sys.stderr)
     t_order = result["t_order_ns"] * 1e-9
-    t_ready = np.nan if t_rise is None or not np.isfinite(t_order) else max(t_rise, t_order) - t_en
-    return t_rise, t_order, t_ready, result
+    t_last = np.nan
+    if np.isfinite(t_order):
+        # t_order comes back through ns, so the run's first mark may sit a hair before it
+        begin = t_order - 1e-12
+        edges = phase.rising_edges(t[inside], v[:, inside], level, phase.SWING_FRACTION * vdd, begin)
+        t_last = float(phase.period_edges(edges, phase.periods(edges, begin)[:2])[0, -1])
+    t_ready = np.nan if t_rise is None or not np.isfinite(t_last) else max(t_rise, t_last) - t_en
+    return t_rise, t_order, t_last, t_ready, result
 
 
 def edges_before(t, v, level, begin, end):
     """Rising edges through level on every phase between begin and end."""
     return sum(int(np.count_nonzero((found > begin) & (found < end)))
                for found in (phase.crossings(t, wave, level) for wave in v))
-
-
-def release_delay(t, v, level, t_rise, t_end):
-    """Latest first rising edge of the sixteen phases after ready rose, from ready's rise."""
-    first = []
-    for wave in v:
-        found = phase.crossings(t, wave, level)
-        found = found[(found > t_rise) & (found < t_end)]
-        if not len(found):
-            return np.nan
-        first.append(found[0])
-    return max(first) - t_rise
 
 
 def prekick_swing_pct(t, named, t_kick):
@@ -91,16 +89,20 @@ def prekick_swing_pct(t, named, t_kick):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, level = phase.bench_supply()
+    vdd, level = phase.bench_supply(folder)
     t, v, named = read(folder / "phases.txt")
     shots = shot_windows(t, named["en"], vdd)
     t_en, t_end = shots[0]
-    t_rise, t_order, t_ready, result = shot(t, v, named, level, vdd, t_en, t_end)
+    t_rise, t_order, t_last, t_ready, result = shot(t, v, named, level, vdd, t_en, t_end)
 
-    # a ready that never rose leaves every edge of the shot before it
-    early = edges_before(t, v, level, t_en, t_end if t_rise is None else t_rise)
+    # no phase may move before the internal open signal, which a shot that
+    # never opens leaves at its end
+    t_open = first_cross(t, named["open"], 0.5 * vdd, True, t_en, t_end)
+    early = edges_before(t, v, level, t_en, t_end if t_open is None else t_open)
 
-    release = np.nan if t_rise is None else release_delay(t, v, level, t_rise, t_end)
+    # the ready pin against the last phase's first edge of the ordered run
+    lead = np.nan if t_rise is None else t_last - t_rise
+    period = 1e-9 / result["freq_ghz"]
 
     t_kick = first_cross(t, named["k0"], 0.5 * vdd, True, t_en)
     if t_kick is None:
@@ -109,19 +111,22 @@ def main():
     else:
         prekick = prekick_swing_pct(t, named, t_kick)
 
+    print(f"trip_v = {level:.6g}")
     print(f"t_ready_rise_ns = {np.nan if t_rise is None else (t_rise - t_en) * 1e9:.6g}")
+    print(f"t_open_ns = {np.nan if t_open is None else (t_open - t_en) * 1e9:.6g}")
     print(f"t_ready_ns = {t_ready * 1e9:.6g}")
     print(f"t_order_ns = {(t_order - t_en) * 1e9:.6g}")
     print(f"freq_ghz = {result['freq_ghz']:.6g}")
     print(f"phases_in_order = {result['phases_in_order']}")
     print(f"runt_pulses = {result['runt_pulses']}")
-    print(f"edges_before_ready = {early}")
-    print(f"release_ns = {release * 1e9:.6g}")
+    print(f"edges_before_open = {early}")
+    print(f"ready_lead_ns = {lead * 1e9:.6g}")
+    print(f"ready_lead_periods = {lead / period:.6g}")
     print(f"prekick_swing_pct = {prekick:.6g}")
 
     # second shot after the minimum off time
     if len(shots) == 2:
-        _, _, t_ready2, second = shot(t, v, named, level, vdd, *shots[1])
+        _, _, _, t_ready2, second = shot(t, v, named, level, vdd, *shots[1])
         print(f"t_ready2_ns = {t_ready2 * 1e9:.6g}")
         print(f"phases_in_order2 = {second['phases_in_order']}")
 

@@ -10,40 +10,39 @@ STEP_DEG = 22.5
 RUNT_FRACTION = 0.4
 SWING_FRACTION = 0.8
 
-# Trip point of the TDC input (CLK of sky130_fd_sc_hd__dfxtp_1) on the
-# corner's supply, from a DC sweep of the kit cell: corner -> (supply, trip), V
-TDC_TRIP = {
-    "tt": (1.80, 0.807),
-    "ss_cold": (1.62, 0.703),
-    "ss_hot": (1.62, 0.774),
-    "ff_hot": (1.98, 0.894),
-}
+TRIP_FILE = "trip.txt"
 
 
 class RecordError(ValueError):
     """A record that cannot be measured."""
 
 
-def tdc_level(corner, vdd):
-    """Crossing level of every phase: the TDC input's trip point."""
-    if corner not in TDC_TRIP:
-        raise RecordError(f"no TDC trip point for corner {corner!r}")
-    supply, trip = TDC_TRIP[corner]
-    if abs(vdd - supply) > 1e-3:
-        raise RecordError(f"corner {corner} is measured at {supply} V, not {vdd} V")
-    return trip
+def read_level(path, vdd):
+    """Trip point of the TDC input that the bench measured in its own deck."""
+    try:
+        text = open(path).read().split()
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read the TDC trip point ({error.strerror})") from None
+    if len(text) != 1:
+        raise RecordError(f"{path}: one number expected, found {len(text)} words")
+    try:
+        level = float(text[0])
+    except ValueError:
+        raise RecordError(f"{path}: {text[0]!r} is not a number") from None
+    if not 0.25 * vdd < level < 0.75 * vdd:
+        raise RecordError(f"{path}: trip point {level:.4g} V is outside a quarter to three quarters of {vdd} V")
+    return level
 
 
-def bench_supply(environ=os.environ):
-    """(vdd, TDC level) of the corner a post script runs at."""
+def bench_supply(folder, environ=os.environ):
+    """(vdd, TDC level) of the run in folder: the corner's supply and the trip its deck measured."""
     try:
         vdd = float(environ["SIGNOFF_VDD"])
-        corner = environ["SIGNOFF_CORNER"]
     except KeyError as error:
         raise RecordError(f"{error.args[0]} is not set") from None
     except ValueError:
         raise RecordError(f"SIGNOFF_VDD = {environ['SIGNOFF_VDD']!r} is not a number") from None
-    return vdd, tdc_level(corner, vdd)
+    return vdd, read_level(os.path.join(folder, TRIP_FILE), vdd)
 
 
 def read_wrdata(path, phases):
@@ -223,6 +222,20 @@ def phases_in_order(edges, start=0.0):
     return len(edges) - len(out_of_place(row)), out_of_place(row)
 
 
+def step_table(edges, marks):
+    """Adjacent steps of each whole period in degrees, against 22.5 deg.
+
+    Row i is period i (marks[i] to marks[i+1]); column k is ph[k] - ph[k-1],
+    column 0 the wrap step from ph[15] to ph[0] of the next period.
+    """
+    table = period_edges(edges, marks)
+    span = np.diff(marks)
+    steps = np.empty_like(table)
+    steps[:, 1:] = np.diff(table, axis=1)
+    steps[:, 0] = marks[1:] - table[:, -1]
+    return steps * (360.0 / span)[:, None] - 360.0 / len(edges)
+
+
 def spacing_errors(edges, start=0.0, stop=np.inf):
     """Adjacent spacing errors in degrees, averaged over whole periods.
 
@@ -234,18 +247,19 @@ def spacing_errors(edges, start=0.0, stop=np.inf):
     marks = marks[marks <= stop]
     if len(marks) < 3:
         raise RecordError("truncated window: fewer than two whole periods")
-    table = period_edges(edges, marks)
-    span = np.diff(marks)
-    steps = np.empty_like(table)
-    steps[:, 1:] = np.diff(table, axis=1)
-    steps[:, 0] = marks[1:] - table[:, -1]
-    step_deg = steps * (360.0 / span)[:, None]
-    nominal = 360.0 / len(edges)
-    errors = np.mean(step_deg - nominal, axis=0)
+    errors = np.mean(step_table(edges, marks), axis=0)
     if not np.all(np.isfinite(errors)):
         raise RecordError("a phase has no edge in some period of the window")
     worst = int(np.argmax(np.abs(errors)))
     return errors, worst
+
+
+def drift(edges, marks):
+    """Largest change of any step across the periods that marks span, in degrees."""
+    steps = step_table(edges, marks)
+    if not np.all(np.isfinite(steps)):
+        raise RecordError("a phase has no edge in some period of the window")
+    return float(np.max(np.ptp(steps, axis=0)))
 
 
 def measure(t, v, level, vdd, start=0.0):
@@ -307,15 +321,12 @@ def main(argv=None):
     parser.add_argument("--from", dest="start", type=float, default=0.0,
                         help="window start, s")
     parser.add_argument("--vdd", type=float, required=True, help="supply, V")
-    level = parser.add_mutually_exclusive_group(required=True)
-    level.add_argument("--level", type=float, help="crossing level, V")
-    level.add_argument("--corner", choices=sorted(TDC_TRIP),
-                       help="cross at the TDC input's trip point at this corner")
+    parser.add_argument("--level", type=float, required=True,
+                        help="crossing level, V: the TDC input's trip point")
     args = parser.parse_args(argv)
     try:
-        crossing = args.level if args.corner is None else tdc_level(args.corner, args.vdd)
         t, v = read_wrdata(args.file, args.phases)
-        result = measure(t, v, crossing, args.vdd, args.start)
+        result = measure(t, v, args.level, args.vdd, args.start)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

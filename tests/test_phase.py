@@ -106,15 +106,15 @@ def test_command_line(capsys):
     assert phase.main([str(CASES / "phase_truncated.txt"), "--vdd", "1.8", "--level", "0.9"]) == 1
 
 
-def test_command_line_at_a_corner(capsys):
-    # the tt trip point is 2.1 ps before the nominal edges of the 40 ps ramps
-    assert phase.main([str(CASES / "phase_known.txt"), "--vdd", "1.8", "--corner", "tt"]) == 0
+def test_command_line_at_a_measured_level(capsys):
+    # a trip point of 0.807 V comes 2.1 ps before the nominal edges of the 40 ps ramps
+    assert phase.main([str(CASES / "phase_known.txt"), "--vdd", "1.8", "--level", "0.807"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["t_order_ns"]) == pytest.approx(0.1 - 2.067e-3, abs=0.2e-3)
 
 
 @pytest.mark.parametrize("args", [[], ["--level", "0.9"], ["--vdd", "1.8"],
-                                  ["--vdd", "1.62", "--corner", "tt"]])
+                                  ["--vdd", "1.8", "--corner", "tt"]])
 def test_command_line_without_a_level_or_supply_fails(args):
     code = None
     try:
@@ -124,25 +124,34 @@ def test_command_line_without_a_level_or_supply_fails(args):
     assert code not in (0, None)
 
 
-def test_tdc_levels():
-    assert phase.tdc_level("tt", 1.8) == pytest.approx(0.807)
-    assert phase.tdc_level("ss_cold", 1.62) == pytest.approx(0.703)
-    assert phase.tdc_level("ss_hot", 1.62) == pytest.approx(0.774)
-    assert phase.tdc_level("ff_hot", 1.98) == pytest.approx(0.894)
-    with pytest.raises(phase.RecordError, match="no TDC trip point"):
-        phase.tdc_level("fs", 1.8)
-    with pytest.raises(phase.RecordError, match="not 1.8 V"):
-        phase.tdc_level("ff_hot", 1.8)
+def test_level_read_from_the_bench(tmp_path):
+    (tmp_path / "trip.txt").write_text("0.8071\n")
+    assert phase.bench_supply(tmp_path, {"SIGNOFF_VDD": "1.8"}) == (1.8, pytest.approx(0.8071))
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the TDC trip point"),
+    ("", "one number expected"),
+    ("0.8 0.9\n", "one number expected"),
+    ("nan_v\n", "not a number"),
+    ("1.62\n", "outside a quarter"),
+    ("0.3\n", "outside a quarter"),
+])
+def test_missing_or_garbled_level_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "trip.txt").write_text(text)
+    with pytest.raises(phase.RecordError, match=message):
+        phase.bench_supply(tmp_path, {"SIGNOFF_VDD": "1.8"})
 
 
 @pytest.mark.parametrize("environ, message", [
-    ({"SIGNOFF_VDD": "1.8"}, "SIGNOFF_CORNER"),
-    ({"SIGNOFF_CORNER": "tt"}, "SIGNOFF_VDD"),
-    ({"SIGNOFF_VDD": "x", "SIGNOFF_CORNER": "tt"}, "not a number"),
+    ({}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_VDD": "x"}, "not a number"),
 ])
-def test_bench_supply_needs_its_corner(environ, message):
+def test_bench_supply_needs_its_supply(tmp_path, environ, message):
+    (tmp_path / "trip.txt").write_text("0.8\n")
     with pytest.raises(phase.RecordError, match=message):
-        phase.bench_supply(environ)
+        phase.bench_supply(tmp_path, environ)
 
 
 @pytest.mark.parametrize("name, step, value, other", [

@@ -32,11 +32,11 @@ def write(folder, t, columns):
     np.savetxt(folder / "phases.txt", rows, fmt="%.9e")
 
 
-def run(script, folder, corner="tt"):
+def run(script, folder, trip="0.807"):
+    """Run a post script on folder; trip is what the bench's deck wrote as the TDC trip point (None: nothing)."""
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    env.pop("SIGNOFF_CORNER", None)
-    if corner is not None:
-        env["SIGNOFF_CORNER"] = corner
+    if trip is not None:
+        (folder / "trip.txt").write_text(trip + "\n")
     done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=env,
                           capture_output=True, text=True, cwd=ROOT)
     values = {}
@@ -90,11 +90,15 @@ def test_phase_post_missing_record_fails(tmp_path):
     assert "cannot read" in text
 
 
-def top_record(folder, ready_at, order_at, shots=1):
-    """en at 10 ns, the phases from order_at after it; two shots add en at 62 ns (off at 38 ns), three another at 80 ns."""
+def top_record(folder, ready_at, order_at, shots=1, open_at=None):
+    """en at 10 ns, the phases from order_at after it; two shots add en at 62 ns (off at 38 ns), three another at 80 ns.
+
+    The internal open signal rises at open_at after en, or with ready.
+    """
     t = np.arange(0.0, 90e-9 if shots > 1 else 36e-9, 2e-12)
     en = step(t, 10e-9)
     ready = step(t, 10e-9 + ready_at)
+    opened = step(t, 10e-9 + (ready_at if open_at is None else open_at))
     delays = [k * 31.25e-12 for k in range(16)]
     phases = [square(t, d, 10e-9 + order_at) for d in delays]
     if shots == 3:
@@ -105,7 +109,7 @@ def top_record(folder, ready_at, order_at, shots=1):
         phases = [square(t, d, 10e-9 + order_at) * (t < 38.5e-9) + square(t, d, 62e-9 + order_at) for d in delays]
     kick = step(t, 15e-9) - step(t, 15.2e-9)
     line = 0.9 + 0.5 * np.sin(2 * np.pi * FREQ * t) * (t > 15.2e-9)
-    write(folder, t, phases + [ready, en, line, 1.8 - line, kick])
+    write(folder, t, phases + [ready, en, line, 1.8 - line, kick, opened])
 
 
 def test_top_post_known_shot(tmp_path):
@@ -113,13 +117,17 @@ def test_top_post_known_shot(tmp_path):
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
     assert values["t_ready_rise_ns"] == pytest.approx(9.0, abs=0.01)
-    # the order counts from the first whole period, so it lands within one period of 11 ns
-    assert 11.0 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.02
+    # the order counts from the first whole period, within one period of 11 ns,
+    # and ready waits for ph15's edge of that period, 15/16 of a period later
+    assert 11.0 + 0.46 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.47 + 0.02
+    assert values["t_ready_ns"] == pytest.approx(values["t_order_ns"] + 0.46875, abs=0.005)
     assert values["phases_in_order"] == 16
     assert values["freq_ghz"] == pytest.approx(2.0, rel=1e-3)
-    assert values["edges_before_ready"] == 0
-    # the phases start 2 ns after ready and each rises within the next period
-    assert 2.0 <= values["release_ns"] <= 2.5
+    assert values["edges_before_open"] == 0
+    # the ready pin leads ph15's first edge of the ordered run by about 2.5 ns, 5 periods
+    assert values["ready_lead_ns"] == pytest.approx(values["t_ready_ns"] - 9.0, abs=0.005)
+    assert values["ready_lead_periods"] == pytest.approx(2.0 * values["ready_lead_ns"], rel=2e-3)
+    assert values["trip_v"] == pytest.approx(0.807)
     # the line is still before the kick
     assert values["prekick_swing_pct"] == pytest.approx(0.0, abs=0.01)
     assert "t_ready2_ns" not in values
@@ -130,8 +138,8 @@ def test_top_post_second_shot(tmp_path):
     top_record(tmp_path, ready_at=9e-9, order_at=11e-9, shots=2)
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
-    assert 11.0 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.02
-    assert 11.0 <= values["t_ready2_ns"] <= 11.0 + 0.5 + 0.02
+    assert 11.46 <= values["t_ready_ns"] <= 11.0 + 0.5 + 0.47 + 0.02
+    assert 11.46 <= values["t_ready2_ns"] <= 11.0 + 0.5 + 0.47 + 0.02
     assert values["phases_in_order2"] == 16
 
 
@@ -148,7 +156,17 @@ def test_top_post_ready_before_order(tmp_path):
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
     assert values["t_ready_rise_ns"] == pytest.approx(5.0, abs=0.01)
-    assert 14.0 <= values["t_ready_ns"] <= 14.0 + 0.5 + 0.02
+    assert 14.46 <= values["t_ready_ns"] <= 14.0 + 0.5 + 0.47 + 0.02
+
+
+def test_top_post_ready_after_the_last_phase(tmp_path):
+    # phases in order from 11 ns, ready only at 13 ns: t_ready follows ready, the lead is negative
+    top_record(tmp_path, ready_at=13e-9, order_at=11e-9, open_at=9e-9)
+    code, values, text = run("top_post.py", tmp_path)
+    assert code == 0, text
+    assert values["t_ready_ns"] == pytest.approx(13.0, abs=0.01)
+    assert -2.0 < values["ready_lead_ns"] < -1.0
+    assert values["edges_before_open"] == 0
 
 
 def test_top_post_one_enable_fails(tmp_path):
@@ -156,7 +174,7 @@ def test_top_post_one_enable_fails(tmp_path):
     # swing at tap 0 nothing can be measured
     t = np.arange(0.0, 20e-9, 5e-12)
     write(tmp_path, t, [np.zeros_like(t)] * 16 + [np.zeros_like(t), step(t, 10e-9), np.zeros_like(t),
-                                                   np.zeros_like(t), np.zeros_like(t)])
+                                                   np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)])
     code, values, text = run("top_post.py", tmp_path)
     failed = code != 0 or any(not np.isfinite(values.get(name, np.nan)) or values[name] == 0
                               for name in ("t_ready_ns", "phases_in_order", "prekick_swing_pct"))
@@ -166,7 +184,7 @@ def test_top_post_one_enable_fails(tmp_path):
 
 def test_top_post_no_enable_fails(tmp_path):
     t = np.arange(0.0, 20e-9, 5e-12)
-    write(tmp_path, t, [np.zeros_like(t)] * 21)
+    write(tmp_path, t, [np.zeros_like(t)] * 22)
     code, _, text = run("top_post.py", tmp_path)
     assert code != 0
     assert "0 enables" in text
@@ -177,42 +195,47 @@ def copy_case(name, folder):
 
 
 def test_top_post_one_shot_case(tmp_path):
-    # en at 0.5 ns, ready at 2.8 ns, phases whole from 3.0 ns, kick at 1.5 ns
+    # en at 0.5 ns, open at 2.5 ns, ready at 2.8 ns, phases whole from 3.0 ns, kick at 1.5 ns
     copy_case("top_known.txt", tmp_path)
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
     assert values["t_ready_rise_ns"] == pytest.approx(2.3, abs=0.005)
-    # phase 0 rises through 0.807 V 2.1 ps before 3.1 ns
+    assert values["t_open_ns"] == pytest.approx(2.0, abs=0.005)
+    # phase 0 rises through 0.807 V 2.1 ps before 3.1 ns, phase 15 15/16 of a period later
     assert values["t_order_ns"] == pytest.approx(2.598, abs=0.005)
-    assert values["t_ready_ns"] == pytest.approx(2.598, abs=0.005)
+    assert values["t_ready_ns"] == pytest.approx(3.0667, abs=0.005)
+    assert values["ready_lead_ns"] == pytest.approx(0.7667, abs=0.005)
+    assert values["ready_lead_periods"] == pytest.approx(1.533, abs=0.01)
     assert values["freq_ghz"] == pytest.approx(2.0, rel=2e-3)
     assert values["phases_in_order"] == 16
     assert values["runt_pulses"] == 0
-    assert values["edges_before_ready"] == 0
+    assert values["edges_before_open"] == 0
     # +0.08 V inside the window, 0.2 V before it and 1.0 V at the end
     assert values["prekick_swing_pct"] == pytest.approx(8.0, abs=0.05)
 
 
-def test_top_post_edges_before_ready(tmp_path):
-    # phase 3 pulses twice and phase 12 once between en and ready, phase 5
+def test_top_post_edges_before_open(tmp_path):
+    # phase 3 pulses twice and phase 12 once between en and open, phase 5
     # once before en; lp0 - ln0 is mirrored (-0.08 V then +0.03 V); en
     # falls at 7.9 ns
     copy_case("top_early.txt", tmp_path)
     code, values, text = run("top_post.py", tmp_path)
     assert code == 0, text
-    assert values["edges_before_ready"] == 3
+    assert values["edges_before_open"] == 3
     assert values["prekick_swing_pct"] == pytest.approx(8.0, abs=0.05)
     assert values["phases_in_order"] == 16
-    assert values["t_ready_ns"] == pytest.approx(2.598, abs=0.005)
+    assert values["t_ready_ns"] == pytest.approx(3.0667, abs=0.005)
 
 
-@pytest.mark.parametrize("corner, message", [(None, "SIGNOFF_CORNER is not set"),
-                                             ("ss_hot", "measured at 1.62 V"),
-                                             ("fs", "no TDC trip point")])
-def test_posts_need_their_corner(tmp_path, corner, message):
+@pytest.mark.parametrize("trip, message", [(None, "cannot read the TDC trip point"),
+                                           ("", "one number expected"),
+                                           ("0.8 V", "one number expected"),
+                                           ("1.5", "outside a quarter")])
+def test_posts_need_the_measured_trip(tmp_path, trip, message):
     copy_case("top_known.txt", tmp_path)
     for script in ("top_post.py", "phase_post.py"):
-        code, _, text = run(script, tmp_path, corner=corner)
+        (tmp_path / "trip.txt").unlink(missing_ok=True)
+        code, _, text = run(script, tmp_path, trip=trip)
         assert code != 0
         assert message in text
 
@@ -234,25 +257,52 @@ def test_phase_post_short_swing_fails(tmp_path):
     assert "phase 9 is flat" in text
 
 
-def load_top_post():
-    spec = importlib.util.spec_from_file_location("top_post", ROOT / "benches" / "top_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_release_delay_takes_the_latest_phase(reverse):
-    # ready at 1 ns; phase k first rises at 1.2 ns + k x 20 ps (or in reverse order)
-    post = load_top_post()
+def drifting_record(folder, delay_of_t, stop=8e-9):
+    """The phase bench's record with phase 5's delay a function of time, released from the start."""
+    t = np.arange(0.0, stop, 1e-12)
+    waves = []
+    for k in range(16):
+        delay = k * 31.25e-12 + (delay_of_t(t) if k == 5 else 0.0)
+        phase = ((t - delay) * FREQ + 0.25) % 1.0 - 0.25
+        waves.append(np.clip(np.minimum(phase, 0.5 - phase) / (20e-12 * FREQ) + 0.5, 0.0, 1.0) * VDD)
+    write(folder, t, waves + [step(t, 0.0)])
+
+
+def test_phase_post_waits_for_the_steps_to_hold_still(tmp_path):
+    # phase 5 starts 4 ps late and settles with a 1 ns time constant: its two
+    # steps move by 0.72 deg a ps, so over a three-period window (1.5 ns)
+    # they hold within 0.1 deg once it is under 0.18 ps late, 3.1 ns in
+    drifting_record(tmp_path, lambda t: 4e-12 * np.exp(-t / 1e-9))
+    code, values, text = run("phase_post.py", tmp_path)
+    assert code == 0, text
+    assert values["drift_deg"] <= 0.1
+    assert 2.9 <= values["window_ns"] <= 4.0
+    assert values["spacing_err_deg"] < 0.1
+    assert values["trip_v"] == pytest.approx(0.807)
+
+
+def test_phase_post_fails_while_the_steps_move(tmp_path):
+    # phase 5 slides by 0.5 ps a period (0.36 deg) to the end of the record
+    drifting_record(tmp_path, lambda t: 1e-3 * t)
+    code, values, text = run("phase_post.py", tmp_path)
+    assert code != 0
+    assert "before steady state" in text
+    # two periods of the window: two steps move by 0.72 deg each
+    assert values["drift_deg"] == pytest.approx(0.72, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [0, 2])
+def test_drift_takes_the_largest_change(late):
+    # phase 9 is 1 ps late in one period of three (first or last): its two steps move by 0.72 deg
     t = np.arange(0.0, 3e-9, 1e-12)
-    order = range(15, -1, -1) if reverse else range(16)
-    v = np.array([step(t, 1.2e-9 + k * 20e-12) for k in order])
-    assert post.release_delay(t, v, 0.807, 1e-9, t[-1]) == pytest.approx(0.5e-9, abs=2e-12)
+    marks = np.arange(4) * 0.5e-9 + 0.1e-9
+    edges = [np.array([m + k * 31.25e-12 + (1e-12 if k == 9 and i == late else 0.0) for i, m in enumerate(marks)])
+             for k in range(16)]
+    assert phase_module().drift(edges, marks) == pytest.approx(0.72, abs=1e-6)
 
 
-def test_release_delay_with_a_silent_phase_is_nan():
-    post = load_top_post()
-    t = np.arange(0.0, 3e-9, 1e-12)
-    v = np.array([step(t, 1.2e-9) for _ in range(15)] + [np.zeros_like(t)])
-    assert np.isnan(post.release_delay(t, v, 0.807, 1e-9, t[-1]))
+def phase_module():
+    from luzrot import phase
+    return phase

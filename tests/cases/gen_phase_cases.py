@@ -53,7 +53,7 @@ def write(name, t, waves, fmt="%.6g"):
 
 
 def top_case(name, sign, early, en_fall=None):
-    """One shot of the top bench on a 20 ps grid, en at 0.5 ns and ready at 2.8 ns.
+    """One shot of the top bench on a 20 ps grid, en at 0.5 ns, open at 2.5 ns and ready at 2.8 ns.
 
     The phases are released whole from 3.0 ns. Before the kick at 1.5 ns
     lp0 - ln0 goes to 0.2 V at 1.2 ns (outside the 0.2 ns window), then to
@@ -66,6 +66,7 @@ def top_case(name, sign, early, en_fall=None):
     if en_fall is not None:
         en = en - np.interp(t, [en_fall - 0.02 * ns, en_fall + 0.02 * ns], [0.0, VDD])
     ready = np.interp(t, [2.78 * ns, 2.82 * ns], [0.0, VDD])
+    opened = np.interp(t, [2.48 * ns, 2.52 * ns], [0.0, VDD])
     kick = pulses(t, [1.5 * ns], high=0.15 * ns)
     bumps = np.interp(t, np.array([1.1, 1.2, 1.28, 1.34, 1.38, 1.42, 1.44, 1.46, 1.48]) * ns,
                       [0.0, 0.2, 0.0, 0.0, 0.08 * sign, 0.0, -0.03 * sign, -0.03 * sign, 0.0])
@@ -76,7 +77,7 @@ def top_case(name, sign, early, en_fall=None):
         wave = released(t, r, 3.0 * ns)
         wave += pulses(t, [rise for phase, rise in early if phase == k])
         phases.append(wave)
-    write(name, t, phases + [ready, en, 0.9 + differential / 2, 0.9 - differential / 2, kick], fmt="%.5g")
+    write(name, t, phases + [ready, en, 0.9 + differential / 2, 0.9 - differential / 2, kick, opened], fmt="%.5g")
 
 
 def main():
