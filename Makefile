@@ -9,12 +9,12 @@ SEQ := build/seq/luzrot_seq.vvp build/seq/luzrot_seq_gates.spice
 FLOW_SPICE := build/flow/luzrot_seq_flow.spice
 DEPS := build/python.stamp
 
-.PHONY: all build deps netlists seq flow layout top test pytest signoff crossings plots clean
+.PHONY: all build deps netlists seq flow layout power top test pytest signoff crossings plots clean
 all: build top
 
 # the flow runs on one core for about 2 minutes, beside the netlists and the tap's layout
 build: deps
-	$(MAKE) -j4 netlists seq flow layout
+	$(MAKE) -j4 netlists seq flow layout power
 
 # the Python packages the scripts, the model and the tests import
 deps: $(DEPS)
@@ -47,6 +47,13 @@ flow: $(FLOW_SPICE)
 $(FLOW_SPICE): rtl/luzrot_seq.sv $(wildcard flow/*) scripts/flow_spice.py scripts/seq_gates.py
 	bash flow/run_flow.sh build/flow
 	python3 scripts/flow_spice.py build/flow $@
+
+# copies of the macro's netlists with a 0 V source in each block's supply,
+# for the power bench (benches/power.sp)
+power: build/power/luzrot_pw.spice
+
+build/power/luzrot_pw.spice: spice/luzrot_analog.spice spice/luzrot_core.spice build/cells/rtwo_buf.spice scripts/power_split.py
+	python3 scripts/power_split.py --out $@
 
 # the tap's layout, drawn by Magic in batch from its Tcl script, and its
 # extracted netlist with the fingers of each device merged for the macro's benches

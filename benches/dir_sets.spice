@@ -22,3 +22,27 @@ x0 d0 ph0 vsw vssa phw
 x2 d2 ph2 vsw vssa phw
 x4 d4 ph4 vsw vssa phw
 .ends
+
+* one forward set whose lines start with the enable the check itself drives
+* (sense_en), through the sense driver of the macro (rtwo_sense) and its
+* line, so the first pulse of each line is cut short when en comes in its
+* high half; ofs shifts the phases against the enable, in periods
+.subckt gset en ph0 ph2 ph4 vsw vssa f=2e9 ofs=0
+.param per={1/f} vh={vdd} t0={(0.5 + ofs)*per}
+* mid is the buffer's inverted phase: low while the phase is high
+vm0 m0 0 pulse({vh} 0 {t0} 20p 20p {0.5*per-20p} {per})
+vm2 m2 0 pulse({vh} 0 {t0 + 0.125*per} 20p 20p {0.5*per-20p} {per})
+vm4 m4 0 pulse({vh} 0 {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
+xs0 m0 en y0 vsw vssa rtwo_sense
+xs2 m2 en y2 vsw vssa rtwo_sense
+xs4 m4 en y4 vsw vssa rtwo_sense
+c0 y0 0 0.24p
+r0 y0 ph0 160
+c0f ph0 0 0.24p
+c2 y2 0 0.24p
+r2 y2 ph2 160
+c2f ph2 0 0.24p
+c4 y4 0 0.24p
+r4 y4 ph4 160
+c4f ph4 0 0.24p
+.ends

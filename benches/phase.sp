@@ -160,7 +160,8 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xb15.m1)={vdd} v(xmac.xcore.xb15.mb1)=0 v(xmac.xcore.xb15.m2)={vdd} v(xmac.xcore.xb15.mb2)=0 v(xmac.xcore.xb15.rst)=0 v(xmac.xcore.xb15.rst_b)={vdd}
 .ic v(xmac.xcore.xb15.any)={vdd} v(xmac.xcore.xb15.any_b)=0 v(xmac.xcore.xb15.diff)=0 v(xmac.xcore.xb15.ckb)={vdd} v(xmac.xcore.xb15.ck)=0
 
-* the ready logic with every gate open: open15 and the ready pin high
+* the ready logic with every gate open: the ready flop set, the ready pin
+* high and the ph15 sense line off
 .ic v(xmac.xcore.opened0)={vdd} v(xmac.xcore.opened0_c)={vdd} v(xmac.xcore.opened1)={vdd} v(xmac.xcore.opened1_c)={vdd}
 .ic v(xmac.xcore.opened2)={vdd} v(xmac.xcore.opened2_c)={vdd} v(xmac.xcore.opened3)={vdd} v(xmac.xcore.opened3_c)={vdd}
 .ic v(xmac.xcore.opened4)={vdd} v(xmac.xcore.opened4_c)={vdd} v(xmac.xcore.opened5)={vdd} v(xmac.xcore.opened5_c)={vdd}
@@ -170,7 +171,10 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.opened12)={vdd} v(xmac.xcore.opened12_c)={vdd} v(xmac.xcore.opened13)={vdd} v(xmac.xcore.opened13_c)={vdd}
 .ic v(xmac.xcore.opened14)={vdd} v(xmac.xcore.opened14_c)={vdd} v(xmac.xcore.opened15)={vdd} v(xmac.xcore.opened15_c)={vdd}
 .ic v(xmac.xcore.xrdy.a0)=0 v(xmac.xcore.xrdy.a1)=0 v(xmac.xcore.xrdy.a2)=0 v(xmac.xcore.xrdy.a3)=0
-.ic v(xmac.xcore.xrdy.all)={vdd} v(xmac.xcore.xrdy.all_n)=0 v(xmac.xcore.open15)={vdd} v(xmac.xcore.open15_far)={vdd}
+.ic v(xmac.xcore.xrdy.all)={vdd} v(xmac.xcore.xrdy.all_n)=0 v(xmac.xcore.xrdy.rq)={vdd} v(xmac.xcore.xrdy.rq_n)=0
+.ic v(xmac.xcore.xrdy.fr_m)={vdd} v(xmac.xcore.xrdy.fr_mn)=0 v(xmac.xcore.xrdy.fr_mf)={vdd} v(xmac.xcore.xrdy.fr_sf)=0
+.ic v(xmac.xcore.xrdy.e_t)={vdd} v(xmac.xcore.xrdy.e0)=0 v(xmac.xcore.xrdy.e0_n)={vdd} v(xmac.xcore.en15)=0 v(xmac.xcore.en15_far)=0
+.ic v(xmac.xcore.sense15)=0 v(xmac.xcore.sense15_far)=0 v(xmac.xcore.xrdy.ck)={vdd} v(xmac.xcore.xrdy.ckb)=0
 .ic v(xmac.xcore.xrdy.rb)=0 v(ready)={vdd}
 
 * The run starts on a state that is not quite a solution of the circuit.

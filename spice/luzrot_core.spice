@@ -56,13 +56,12 @@ ceq eq vssa 800f
 xring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
 + k0 k1 k2 k3 k4 k5 k6 k7 e0 e1 e2 e3 e4 e5 e6 e7 pwr_b bank_on vsw vdda vssa rtwo_ring
 
-* open line round the ring to the first fifteen phase gates, 10 mm of met3 (estimated)
+* open line round the ring to the sixteen phase gates, 10 mm of met3 (estimated)
 cw_open open vssa 750f
 rw_open open open_ring 300
 cw_open_ring open_ring vssa 750f
 
-* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k; the gate of
-* ph15 opens on open15, once the other fifteen are open
+* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k
 xb0 lp0 ph0 mid0 open_ring opened0 pwr_on vsw vdda vssa rtwo_buf
 xb1 lp1 ph1 mid1 open_ring opened1 pwr_on vsw vdda vssa rtwo_buf
 xb2 lp2 ph2 mid2 open_ring opened2 pwr_on vsw vdda vssa rtwo_buf
@@ -78,18 +77,22 @@ xb11 ln3 ph11 mid11 open_ring opened11 pwr_on vsw vdda vssa rtwo_buf
 xb12 ln4 ph12 mid12 open_ring opened12 pwr_on vsw vdda vssa rtwo_buf
 xb13 ln5 ph13 mid13 open_ring opened13 pwr_on vsw vdda vssa rtwo_buf
 xb14 ln6 ph14 mid14 open_ring opened14 pwr_on vsw vdda vssa rtwo_buf
-xb15 ln7 ph15 mid15 open15_far opened15 pwr_on vsw vdda vssa rtwo_buf
+xb15 ln7 ph15 mid15 open_ring opened15 pwr_on vsw vdda vssa rtwo_buf
 
 * sense drivers beside the buffers of ph0, ph2 and ph4, toward the direction check
 xs0 mid0 sense_en sense0 vsw vssa rtwo_sense
 xs2 mid2 sense_en sense2 vsw vssa rtwo_sense
 xs4 mid4 sense_en sense4 vsw vssa rtwo_sense
 
-* ready logic near the ring's centre: each opened line and the open15 line
-* 3.2 mm of met3 (estimated), as the sense lines
+* sense driver beside the buffer of ph15, toward the ready logic; enabled
+* by the ready logic from the internal open signal until ready
+xs15 mid15 en15_far sense15 vsw vssa rtwo_sense
+
+* ready logic near the ring's centre: each opened line, the ph15 sense line
+* and its enable line 3.2 mm of met3 (estimated), as the sense lines
 xrdy opened0_c opened1_c opened2_c opened3_c opened4_c opened5_c opened6_c opened7_c
 + opened8_c opened9_c opened10_c opened11_c opened12_c opened13_c opened14_c opened15_c
-+ open15 ready vdda vssa rtwo_rdy
++ sense15_far ready vdda vssa en15 open rtwo_rdy
 ro0 opened0 opened0_c 160
 ro1 opened1 opened1_c 160
 ro2 opened2 opened2_c 160
@@ -138,9 +141,12 @@ cof12 opened12_c vssa 240f
 cof13 opened13_c vssa 240f
 cof14 opened14_c vssa 240f
 cof15 opened15_c vssa 240f
-r15 open15 open15_far 160
-c15n open15 vssa 240f
-c15f open15_far vssa 240f
+r15 sense15 sense15_far 160
+c15n sense15 vssa 240f
+c15f sense15_far vssa 240f
+re15 en15 en15_far 160
+ce15n en15 vssa 240f
+ce15f en15_far vssa 240f
 
 * the ready pin leaves from the ready logic: 20 fF of pin and wire (estimated)
 cw_ready ready vssa 20f
