@@ -33,6 +33,9 @@ xmac pwr_on kick range arm ready
 * inverter's output, which settles where input and output are equal
 xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
 btrip trip_clk 0 v=v(xtrip.a_27_47#)
+* the run starts from initial values, not an operating point: the replica
+* starts near its trip point and is read from 1.5 to 2.5 ns, once it has settled
+.ic v(xtrip.a_27_47#)={0.45*vdd}
 
 xt0 ph0 vtdc 0 tdc_load
 xt1 ph1 vtdc 0 tdc_load
@@ -192,8 +195,8 @@ run
 * TDC trip point, and that it holds still
 let trip_v = -1
 let trip_span = -1
-meas tran trip_v avg v(trip_clk) from=0.5n to=1n
-meas tran trip_span pp v(trip_clk) from=0.5n to=1n
+meas tran trip_v avg v(trip_clk) from=1.5n to=2.5n
+meas tran trip_span pp v(trip_clk) from=1.5n to=2.5n
 if trip_v < 0 | trip_span < 0 | trip_span > 1m
   echo "error: no steady trip point of the TDC input"
   quit 1
