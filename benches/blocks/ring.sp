@@ -1,7 +1,6 @@
 * Luzrot ring alone: frequency, swing, growth, rotation and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/rtwo_line.spice
-.include ../../spice/rtwo_ring.spice
+.include $ROOT/spice/rtwo_line.spice
+.include $ROOT/spice/rtwo_ring.spice
 
 .param vdd=1.8 range_b=0 line_c=1.0 line_r=1.0
 .param tkick=1n tstep=35p tpulse=150p
@@ -32,8 +31,19 @@ rk5 kd5 k5 200
 rk6 kd6 k6 200
 rk7 kd7 k7 200
 
+* equaliser held on from power-up, released 50 ps before the first kick
+veq eqd 0 pwl(0 {vdd} {tkick-80p} {vdd} {tkick-50p} 0)
+re0 eqd e0 200
+re1 eqd e1 200
+re2 eqd e2 200
+re3 eqd e3 200
+re4 eqd e4 200
+re5 eqd e5 200
+re6 eqd e6 200
+re7 eqd e7 200
+
 xring lp0 ln0 lp1 ln1 lp2 ln2 lp3 ln3 lp4 ln4 lp5 ln5 lp6 ln6 lp7 ln7
-+ k0 k1 k2 k3 k4 k5 k6 k7 pwr_b bank_on vsw vdda 0 rtwo_ring
++ k0 k1 k2 k3 k4 k5 k6 k7 e0 e1 e2 e3 e4 e5 e6 e7 pwr_b bank_on vsw vdda 0 rtwo_ring
 
 * phase buffer inputs, and the detector and direction check at tap 0
 cb0p lp0 0 23f
