@@ -17,19 +17,19 @@ C {iopin.sym} -300 280 0 0 {name=p8 lab=vsw}
 C {iopin.sym} -300 320 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vssa}
 T {CCIP, always-on half} 0 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MP1 L=0.35 W=16.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 2 0 {name=l_MP1_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 0 0 0 {name=l_MP1_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 -30 2 0 {name=l_MP1_S sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 20 0 2 0 {name=l_MP1_B sig_type=std_logic lab=vsw}
-T {always-on half, 16.5/0.35 in 4 fingers: p/n 1.5 puts the trip point mid-rail; alone it gives range A a margin of 1.8 at ss_hot} -40 50 0 0 0.2 0.2 {}
+T {always-on half, 16.4/0.35 in 4 fingers of 4.1: p/n 1.5 puts the trip point mid-rail; alone it gives range A a tap margin of 1.83 at ss_hot (schematic)} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MN1 L=0.35 W=11 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 120 2 0 {name=l_MN1_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 150 0 0 {name=l_MN1_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 180 2 0 {name=l_MN1_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 20 150 2 0 {name=l_MN1_B sig_type=std_logic lab=vssa}
-T {11/0.35 in 4 fingers} -40 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=0.35 W=16.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {11/0.35 in 4 fingers of 2.75} -40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=0.35 W=16.4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 30 2 0 {name=l_MP2_D sig_type=std_logic lab=ln}
 C {lab_pin.sym} 480 0 0 0 {name=l_MP2_G sig_type=std_logic lab=lp}
 C {lab_pin.sym} 520 -30 2 0 {name=l_MP2_S sig_type=std_logic lab=vsw}
@@ -122,43 +122,43 @@ C {lab_pin.sym} 3520 180 2 0 {name=l_MNIE_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 3520 150 2 0 {name=l_MNIE_B sig_type=std_logic lab=vssa}
 T {releases MEP within about 30 ps of eq} 3460 200 0 0 0.2 0.2 {}
 T {CCIP, range-B half: on its own header and footer} 0 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MP3 L=0.35 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MP3 L=0.35 W=19 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 2 0 {name=l_MP3_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 500 0 0 {name=l_MP3_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 470 2 0 {name=l_MP3_S sig_type=std_logic lab=vsb}
 C {lab_pin.sym} 20 500 2 0 {name=l_MP3_B sig_type=std_logic lab=vsw}
-T {18/0.35 in 4 fingers, 9% above the other half: the header and footer drops would otherwise take range B's margin at ss_hot under 1.55} -40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 650 0 0 {name=MN3 L=0.35 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {19/0.35 in 4 fingers of 4.75, 16% above the other half: with the header and footer drops the two halves give range B a tap margin of 1.61 at ss_hot (schematic), against 1.54 at 18/12 um} -40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 650 0 0 {name=MN3 L=0.35 W=12.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 620 2 0 {name=l_MN3_D sig_type=std_logic lab=lp}
 C {lab_pin.sym} -20 650 0 0 {name=l_MN3_G sig_type=std_logic lab=ln}
 C {lab_pin.sym} 20 680 2 0 {name=l_MN3_S sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 20 650 2 0 {name=l_MN3_B sig_type=std_logic lab=vssa}
-T {12/0.35 in 4 fingers; off in range A with its sources floating, so the pair keeps only its capacitance on lp and ln} -40 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 500 0 0 {name=MP4 L=0.35 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {12.8/0.35 in 4 fingers of 3.2; off in range A: vnb settles a threshold under the line's common mode, vsb a threshold over it, through the pair itself, and the pair keeps its capacitance on lp and ln} -40 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 500 0 0 {name=MP4 L=0.35 W=19 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 530 2 0 {name=l_MP4_D sig_type=std_logic lab=ln}
 C {lab_pin.sym} 480 500 0 0 {name=l_MP4_G sig_type=std_logic lab=lp}
 C {lab_pin.sym} 520 470 2 0 {name=l_MP4_S sig_type=std_logic lab=vsb}
 C {lab_pin.sym} 520 500 2 0 {name=l_MP4_B sig_type=std_logic lab=vsw}
 T {mirror of MP3; well on vsw, never on the floating source} 460 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 650 0 0 {name=MN4 L=0.35 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 650 0 0 {name=MN4 L=0.35 W=12.8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 620 2 0 {name=l_MN4_D sig_type=std_logic lab=ln}
 C {lab_pin.sym} 480 650 0 0 {name=l_MN4_G sig_type=std_logic lab=lp}
 C {lab_pin.sym} 520 680 2 0 {name=l_MN4_S sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 520 650 2 0 {name=l_MN4_B sig_type=std_logic lab=vssa}
 T {mirror of MN3} 460 700 0 0 0.2 0.2 {}
 T {Range-B half's header, footer and gate inverter} 1000 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 500 0 0 {name=MHB L=0.15 W=60 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 500 0 0 {name=MHB L=0.15 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1020 530 2 0 {name=l_MHB_D sig_type=std_logic lab=vsb}
 C {lab_pin.sym} 980 500 0 0 {name=l_MHB_G sig_type=std_logic lab=bank_b}
 C {lab_pin.sym} 1020 470 2 0 {name=l_MHB_S sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1020 500 2 0 {name=l_MHB_B sig_type=std_logic lab=vsw}
-T {60 um hvt in 8 fingers, from vsw so that pwr_b still gates it: 36 um put range B's margin under 1.55 at ss_hot} 960 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=MFB L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {80 um hvt in 8 fingers of 10, from vsw so that pwr_b still gates it: 60 um with 18/12 um left range B's margin at 1.54 at ss_hot} 960 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=MFB L=0.15 W=48 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 620 2 0 {name=l_MFB_D sig_type=std_logic lab=vnb}
 C {lab_pin.sym} 980 650 0 0 {name=l_MFB_G sig_type=std_logic lab=bank_on}
 C {lab_pin.sym} 1020 680 2 0 {name=l_MFB_S sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1020 650 2 0 {name=l_MFB_B sig_type=std_logic lab=vssa}
-T {40 um in 8 fingers; gate on bank_on, off in range A} 960 700 0 0 0.2 0.2 {}
+T {48 um in 8 fingers of 6; gate on bank_on, off in range A} 960 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=MPIB L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 530 2 0 {name=l_MPIB_D sig_type=std_logic lab=bank_b}
 C {lab_pin.sym} 1480 500 0 0 {name=l_MPIB_G sig_type=std_logic lab=bank_on}
