@@ -2,9 +2,11 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rtwo_tap.tcl
 # Writes build/layout/rtwo_tap.gds (and the device cells as .mag beside it).
 # Units are um. lp on the left of the axis x = xc, ln on the right.
-# The devices on lp and ln sit in a tight block at the top, around two short
-# m3 spines; header, decap and bank switch lie below, tied only to the
-# supply rails at the sides. lp and ln leave on met4 at the top edge.
+# The devices on lp and ln sit in a block at the top, around two m3 spines:
+# the always-on CCIP strips, the range-B PMOS strip, its header and footer,
+# the range-B NMOS strip, and bank_on's inverter left of the lp spine. The
+# main header, decap and bank switch lie below, tied only to the supply
+# rails at the sides. lp and ln leave on met4 at the top edge.
 
 set out build/layout
 file mkdir $out
@@ -220,6 +222,7 @@ proc gx {g side i} {return [lindex [dict get $g [expr {$side eq "top" ? "gt" : "
 load rtwo_tap
 set xc 21.0
 # rows, bottom to top: bank switch, decap, header, equaliser and kick, CCIP
+# (always-on N and P, range-B P, its header and footer, range-B N)
 set yS 3.5; set yC 12.25; set yH 24.75; set yE 36.3; set yN 43.1; set yP 49.05
 # lp and ln spines (m3), and the met4 pads 40 um apart, one per line
 set xlp [expr {$xc - 8.9}]; set xln [expr {$xc + 8.9}]
@@ -241,15 +244,42 @@ set ylpE [expr {$yE - 1.3}]; set ylnE [expr {$yE + 1.3}]
 
 # ---------------------------------------------------------------- devices
 
-# CCIP: both inverters in one strip each, fingers in pairs about a common
-# centre, ABBA ABBA ABBA. A drives lp (gate ln), B drives ln (gate lp).
-# Drains and gates carry no generator metal: each side of a strip holds one
-# net only, so lp and ln never run side by side.
-set wccip 2.75
-set pairsP {A B B A A B B A A B B A}
-set pairsN {A B B A A B B A}
-set ccp [dev rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt [list w $wccip l 0.35 nf 24 viasrc 0 viadrn 50 viagate 0] $xc $yP]
-set ccn [dev rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt [list w $wccip l 0.35 nf 16 viasrc 0 viadrn 50 viagate 0] $xc $yN]
+# CCIP: four strips, one for each half (always-on, range B) and polarity.
+# In each strip the two inverters' fingers sit in pairs about a common
+# centre, ABBA. A drives lp (gate ln), B drives ln (gate lp). Drains and
+# gates carry no generator metal: each side of a strip holds one net only,
+# so lp and ln never run side by side. Finger widths: always-on 4.1 (P) and
+# 2.75 (N), range B 4.75 (P) and 3.2 (N), four fingers an inverter.
+set pairs {A B B A}
+set ccopt {l 0.35 nf 8 viasrc 0 viadrn 50 viagate 0}
+# place a cell of geometry g0 (drawn at the origin) with its bottom gap above y
+proc above {g0 y gap} {return [expr {$y + $gap - [lindex [dict get $g0 bb] 1]}]}
+proc top {g} {return [lindex [dict get $g bb] 3]}
+set g0 [cell rtwo_tap_ccn sky130_fd_pr__nfet_01v8_lvt [dict merge $ccopt {w 2.75}]]
+set ccn [put rtwo_tap_ccn $xc $yN]
+set g0 [cell rtwo_tap_ccp sky130_fd_pr__pfet_01v8_lvt [dict merge $ccopt {w 4.1}]]
+# 1.8 above the NMOS strip: its supply bus clears the resistors' upper ends at ym4
+set yP [above $g0 [top $ccn] 1.8]
+set ccp [put rtwo_tap_ccp $xc $yP]
+set g0 [cell rtwo_tap_cbp sky130_fd_pr__pfet_01v8_lvt [dict merge $ccopt {w 4.75}]]
+set yPB [above $g0 [top $ccp] 1.4]
+set cbp [put rtwo_tap_cbp $xc $yPB]
+# range-B header (hvt, vsw to vsb) and footer (vnb to vssa), then the range-B NMOS strip on top
+set g0 [cell rtwo_tap_mhb sky130_fd_pr__pfet_01v8_hvt {w 10 l 0.15 nf 8}]
+set yHB [above $g0 [top $cbp] 1.4]
+set mhb [put rtwo_tap_mhb $xc $yHB]
+set g0 [cell rtwo_tap_mfb sky130_fd_pr__nfet_01v8 {w 6 l 0.15 nf 8}]
+set yFB [above $g0 [top $mhb] 1.4]
+set mfb [put rtwo_tap_mfb $xc $yFB]
+set g0 [cell rtwo_tap_cbn sky130_fd_pr__nfet_01v8_lvt [dict merge $ccopt {w 3.2}]]
+set yNB [above $g0 [top $mfb] 1.11]
+set cbn [put rtwo_tap_cbn $xc $yNB]
+# bank_on's inverter for the range-B header, left of the lp spine: the
+# mirror of the equaliser's inverter
+cell rtwo_tap_mpib sky130_fd_pr__pfet_01v8 {w 1 l 0.18 nf 1 botc 0}
+set mpib [put rtwo_tap_mpib [expr {$xc - 10.6}] [expr {$yHB + 3.2}] 1]
+cell rtwo_tap_mnib sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 botc 0}
+set mnib [put rtwo_tap_mnib [expr {$xc - 10.6}] [expr {$yHB - 3.5}] 1]
 
 # equaliser row: MK, MEN, MEP, MKD; kick and dummy mirrored about the axis
 set nomet {viasrc 0 viadrn 0 topc 0 botc 1}
@@ -283,16 +313,18 @@ put rtwo_tap_rb $xrR $yR
 
 # ---------------------------------------------------------------- CCIP
 
-# One strip. Even columns the supply, odd the drain of one finger pair.
-# Side top holds net ttop (gates and drains), the bottom the other net;
-# each side is one m2 plate out to its spine.
-proc ccip {g pairs ttop sup} {
-    global xlp xln xvswL xvswR xvssL xvssR wccip
+# One strip of finger width w. Even columns the supply, odd the drain of
+# one finger pair. Side top holds net ttop (gates and drains), the bottom the
+# other net; each side is one m2 plate out to its spine. The supply bus runs
+# across the middle to the rails (the ring tapped on it), or for a range-B
+# strip to the strap at x = straps (the ring, the body, tied elsewhere).
+proc ccip {g pairs ttop sup w {straps {}}} {
+    global xlp xln xvswL xvswR xvssL xvssR
     set bare {}
     set tbot [expr {$ttop eq "lp" ? "ln" : "lp"}]
     set xs [dict create lp $xlp ln $xln]
     set cy [dict get $g cy]
-    set yst [expr {$cy + $wccip / 2.0 - 0.25}]; set ysb [expr {$cy - $wccip / 2.0 + 0.25}]
+    set yst [expr {$cy + $w / 2.0 - 0.25}]; set ysb [expr {$cy - $w / 2.0 + 0.25}]
     set ext [dict create $ttop [list [dict get $xs $ttop]] $tbot [list [dict get $xs $tbot]]]
     for {set k 0} {$k < [llength $pairs]} {incr k} {
         set dnet [expr {[lindex $pairs $k] eq "A" ? "lp" : "ln"}]
@@ -327,10 +359,15 @@ proc ccip {g pairs ttop sup} {
         R m2 [expr {[lindex $v 0] - 0.25}] $y1 [expr {[lindex $v end] + 0.25}] $y2
         v2 [dict get $xs $n] [expr {($y1 + $y2) / 2.0}]
     }
-    # supply bus across the middle, ring taps at both sides
+    # supply bus across the middle
     set nets {}
     for {set i 0} {$i < [llength [dict get $g cols]]} {incr i} {
         lappend nets [expr {$i % 2 ? "-" : $sup}]
+    }
+    if {$straps ne ""} {
+        sd $g $nets [dict create $sup 0] 0.3 [dict create $sup $straps]
+        foreach x $straps {v2 $x $cy}
+        return $bare
     }
     if {$sup eq "vsw"} {set rails [list $xvswL $xvswR]} else {set rails [list $xvssL $xvssR]}
     sd $g $nets [dict create $sup 0] 0.3 [dict create $sup $rails]
@@ -339,17 +376,16 @@ proc ccip {g pairs ttop sup} {
     return $bare
 }
 
-# Cut the unused gate contact heads of a strip back to the poly end cap:
-# each finger is contacted on its bar's side only.
-proc bare {name g heads} {
-    global wccip
+# Cut the unused gate contact heads of a strip of finger width w back to the
+# poly end cap: each finger is contacted on its bar's side only.
+proc bare {name g heads w} {
     set x0 [dict get $g x]; set y0 [dict get $g y]
     set yt [expr {[dict get $g gty] - $y0}]; set yb [expr {[dict get $g gby] - $y0}]
     load $name
     foreach {side x} $heads {
         set x [expr {$x - $x0}]
-        # fingers wccip wide about y = 0: keep 0.13 of poly past the diffusion
-        set yc [expr {$wccip / 2.0 + 0.13}]
+        # fingers w wide about y = 0: keep 0.13 of poly past the diffusion
+        set yc [expr {$w / 2.0 + 0.13}]
         if {$side eq "top"} {
             set y1 $yc; set y2 [expr {$yt + 0.3}]
         } else {
@@ -362,10 +398,82 @@ proc bare {name g heads} {
     load rtwo_tap
 }
 
-# PMOS strip: ln on top (A gates, B drains); NMOS strip upside down, so
-# that the strips face each other with lp
-bare rtwo_tap_ccp $ccp [ccip $ccp $pairsP ln vsw]
-bare rtwo_tap_ccn $ccn [ccip $ccn $pairsN lp vssa]
+# range-B straps (m3) right of the strips, inside the ln spine: vsb from the
+# PMOS strip up to the header's drains, vnb from the footer's drains up to
+# the NMOS strip
+set xsb [expr {max([lindex [dict get $cbp bb] 2], [lindex [dict get $mhb bb] 2]) + 0.5}]
+set xnb [expr {max([lindex [dict get $cbn bb] 2], [lindex [dict get $mfb bb] 2]) + 0.5}]
+
+# always-on strips face each other with lp (N upside down, lp on top); the
+# range-B PMOS strip faces the always-on one with ln
+bare rtwo_tap_ccn $ccn [ccip $ccn $pairs lp vssa 2.75] 2.75
+bare rtwo_tap_ccp $ccp [ccip $ccp $pairs ln vsw 4.1] 4.1
+bare rtwo_tap_cbp $cbp [ccip $cbp $pairs lp vsb 4.75 $xsb] 4.75
+bare rtwo_tap_cbn $cbn [ccip $cbn $pairs lp vnb 3.2 $xnb] 3.2
+
+# the range-B strips' rings (their bodies): the PMOS one joins the always-on
+# PMOS ring (vsw) in li, the NMOS one the footer's ring (vssa)
+foreach {a b} [list $ccp $cbp $mfb $cbn] {
+    foreach x [dict get $a ring] {
+        R li [expr {$x - 0.085}] [expr {[lindex [dict get $a bb] 3] - 0.3}] [expr {$x + 0.085}] [expr {[lindex [dict get $b bb] 1] + 0.3}]
+    }
+}
+
+# range-B header: even columns vsw (bus to the right rail, ring tapped on it),
+# odd vsb (bus to the strap); gate bar below, out to bank_b on the left
+set n {}
+foreach c [dict get $mhb cols] {lappend n [expr {[llength $n] % 2 ? "vsb" : "vsw"}]}
+sd $mhb $n {vsw 2.5 vsb -2.5} 1.0 [dict create vsw [list {*}[dict get $mhb ring] $xvswR] vsb $xsb]
+v2 $xvswR [by $mhb 2.5]
+v2 $xsb [by $mhb -2.5]
+foreach r [dict get $mhb ring] {ringtap $r [by $mhb 2.5]}
+R m3 [expr {$xsb - 0.2}] [expr {[dict get $cbp cy] - 0.2}] [expr {$xsb + 0.2}] [expr {[by $mhb -2.5] + 0.2}]
+# range-B footer: even columns vssa, odd vnb
+set n {}
+foreach c [dict get $mfb cols] {lappend n [expr {[llength $n] % 2 ? "vnb" : "vssa"}]}
+sd $mfb $n {vnb 1.5 vssa -1.5} 0.8 [dict create vssa [list {*}[dict get $mfb ring] $xvssR] vnb $xnb]
+v2 $xvssR [by $mfb -1.5]
+v2 $xnb [by $mfb 1.5]
+foreach r [dict get $mfb ring] {ringtap $r [by $mfb -1.5]}
+R m3 [expr {$xnb - 0.2}] [expr {[by $mfb 1.5] - 0.2}] [expr {$xnb + 0.2}] [expr {[dict get $cbn cy] + 0.2}]
+
+# bank_on's inverter: column 0 vdda / vssa to the left rails, column 1 bank_b
+set xg [expr {$xc - 12.0}]
+set xib [col $mpib 1]
+# (1 um wide: narrow buses, clear of each other and of the gate bar)
+sd $mpib {vdda bank_b} {bank_b 0.2 vdda -0.35} 0.26 \
+    [dict create bank_b $xib vdda [list $xvddL [lindex [dict get $mpib ring] 0]]]
+v2 $xvddL [by $mpib -0.35]
+sd $mnib {vssa bank_b} {bank_b 0.5 vssa -0.5} 0.4 [dict create bank_b $xib vssa $xvssL]
+v2 $xvssL [by $mnib -0.5]
+ringtap [lindex [dict get $mpib ring] 0] [by $mpib -0.35]
+ringtap [lindex [dict get $mnib ring] 0] [by $mnib -0.5]
+# gates to the bank_on trunk at xg
+set y [gbar $mpib top $xg [gx $mpib top 0]]
+v13 $xg $y -1
+set y [gbar $mnib top $xg [gx $mnib top 0]]
+v13 $xg $y -1
+set ybon_lo [expr {$y - 0.2}]
+# output: m3 at xi from the pair down to the header's gate bar, m2 across to
+# the bar's left end
+# the header's gates alternate top and bottom (L = 0.15): a bar on each side
+# out to x = xlp + 0.8, joined there in m2
+set xbb [expr {$xlp + 0.8}]
+set yhb [gbar $mhb bot $xbb [gx $mhb bot end]]
+set yht [gbar $mhb top $xbb [gx $mhb top end]]
+v1 $xbb $yht
+R m2 [expr {$xbb - 0.18}] $yhb [expr {$xbb + 0.18}] $yht
+v2 $xib [by $mpib 0.2]; v2 $xib [by $mnib 0.5]
+R m3 [expr {$xib - 0.2}] [expr {$yhb - 0.2}] [expr {$xib + 0.2}] [expr {[by $mpib 0.2] + 0.2}]
+v2 $xib $yhb
+R m2 [expr {$xib - 0.2}] [expr {$yhb - 0.14}] [expr {$xlp + 0.8}] [expr {$yhb + 0.14}]
+v1 [expr {$xlp + 0.8}] $yhb
+# footer's gate bar out to the bank_on trunk
+set yfb [gbar $mfb bot $xg [gx $mfb bot end]]
+v13 $xg $yfb -1
+set yft [gbar $mfb top $xg [gx $mfb top end]]
+v13 $xg $yft -1
+set ybon_hi [expr {$yft + 1.2}]
 
 # ---------------------------------------------------------------- equaliser and kick
 
@@ -427,6 +535,7 @@ set yeq_top [expr {$yeqx + 0.2}]
 set yeqbx [expr {$yE - 4.0}]
 set xb [gx $mep bot end]
 set xi [col $mpie 0]
+set xi_eq $xi
 
 # inverter: column 0 eqb, column 1 vdda / vssa
 sd $mpie {eqb vdda} {eqb 0.5 vdda -0.5} 0.4 \
@@ -512,9 +621,9 @@ ringtap [lindex [dict get $mbn ring] 1] [by $mbn -0.22]
 proc trunk {x y1 y2 w} {R m3 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
 # lp and ln: spine from the row buses up to met4, the resistors' upper ends
 # on the way, and a small pad at the top edge over each line
-set ytop [lindex [dict get $ccp bb] 3]
+set ytop [expr {[lindex [dict get $cbn bb] 3] + 0.5}]
 set ytop [expr {max($ytop, $yR + 25.41)}]
-set yspine [expr {max($ym4, [dict get $ccp gty] + 0.36) + 0.2}]
+set yspine [expr {max($ym4, [dict get $cbn gty] + 0.36) + 0.2}]
 trunk $xlp [expr {$ylpE - 0.2}] $yspine 0.5
 trunk $xln [expr {$ylnE - 0.2}] $yspine 0.5
 foreach {x xr xp} [list $xlp $xrL [expr {$xc - $pitch / 2}] $xln $xrR [expr {$xc + $pitch / 2}]] {
@@ -524,9 +633,20 @@ foreach {x xr xp} [list $xlp $xrL [expr {$xc - $pitch / 2}] $xln $xrR [expr {$xc
     R m4 $x [expr {$ym4 - 0.3}] $xp [expr {$ym4 + 0.3}]
     R m4 [expr {$xp - 1.0}] [expr {$ym4 - 0.3}] [expr {$xp + 1.0}] $ytop
 }
-foreach x [list $xvssL $xvssR] {trunk $x 0 [expr {$yN + 0.5}] 1.2}
-foreach x [list $xvswL $xvswR] {trunk $x 0 [expr {$yP + 0.5}] 1.2}
-foreach x [list $xvddL $xvddR] {trunk $x 0 [expr {[by $mpie -0.5] + 0.5}] 1.2}
+trunk $xvssL 0 [expr {[by $mnib -0.5] + 0.5}] 1.2
+trunk $xvssR 0 [expr {[by $mfb -1.5] + 0.5}] 1.2
+trunk $xvswL 0 [expr {$yP + 0.5}] 1.2
+trunk $xvswR 0 [expr {[by $mhb 2.5] + 0.6}] 1.2
+trunk $xvddL 0 [expr {[by $mpib -0.35] + 0.5}] 1.2
+trunk $xvddR 0 [expr {[by $mpie -0.5] + 0.5}] 1.2
+# bank_on up to the range-B footer and the inverter: from the bank switch's
+# trunk on met4 up the middle, across, and down to an m3 trunk at xg
+trunk $xg $ybon_lo $ybon_hi 0.4
+set y4 [expr {$ybon_hi - 0.3}]
+v3 $xg $y4
+v3 $xbank 1.6
+R m4 [expr {$xbank - 0.2}] 1.4 [expr {$xbank + 0.2}] [expr {$y4 + 0.2}]
+R m4 [expr {$xg - 0.2}] [expr {$y4 - 0.2}] [expr {$xbank + 0.2}] [expr {$y4 + 0.2}]
 trunk $xkick 0 [expr {$ykick_top + 0.2}] 0.4
 trunk $xbank 0 [expr {$ybank_top + 0.2}] 0.4
 trunk $xeq 0 $yeq_top 0.4
@@ -538,6 +658,15 @@ proc pin {name layer x1 y1 x2 y2 idx} {
     label $name c $layer
     port make $idx
 }
+# internal nets keep their names in the extracted netlist
+proc tag {name layer x y} {
+    box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $name c $layer
+}
+tag eqb m3 $xi_eq [expr {$yeqbx + 0.1}]
+tag vsb m3 $xsb [expr {[dict get $cbp cy] + 1.0}]
+tag vnb m3 $xnb [expr {[dict get $cbn cy] - 1.0}]
+tag bank_b m3 $xib [expr {[by $mpib 0] - 1.0}]
 set xp [expr {$xc - $pitch / 2}]
 pin lp m4 [expr {$xp - 1.0}] [expr {$ytop - 1.0}] [expr {$xp + 1.0}] $ytop 1
 set xp [expr {$xc + $pitch / 2}]
