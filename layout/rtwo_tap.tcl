@@ -402,7 +402,7 @@ proc bare {name g heads w} {
 # PMOS strip up to the header's drains, vnb from the footer's drains up to
 # the NMOS strip
 set xsb [expr {max([lindex [dict get $cbp bb] 2], [lindex [dict get $mhb bb] 2]) + 0.5}]
-set xnb [expr {max([lindex [dict get $cbn bb] 2], [lindex [dict get $mfb bb] 2]) + 0.5}]
+set xnb [expr {max([lindex [dict get $cbn bb] 2], [lindex [dict get $mfb bb] 2]) + 1.2}]
 
 # always-on strips face each other with lp (N upside down, lp on top); the
 # range-B PMOS strip faces the always-on one with ln
@@ -471,9 +471,9 @@ v1 [expr {$xlp + 0.8}] $yhb
 # footer's gate bar out to the bank_on trunk
 set yfb [gbar $mfb bot $xg [gx $mfb bot end]]
 v13 $xg $yfb -1
-set yft [gbar $mfb top $xg [gx $mfb top end]]
+set yft [gbar $mfb top $xg $xbank]
 v13 $xg $yft -1
-set ybon_hi [expr {$yft + 1.2}]
+set ybon_hi [expr {$yft + 0.2}]
 
 # ---------------------------------------------------------------- equaliser and kick
 
@@ -620,7 +620,8 @@ ringtap [lindex [dict get $mbn ring] 1] [by $mbn -0.22]
 
 proc trunk {x y1 y2 w} {R m3 [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
 # lp and ln: spine from the row buses up to met4, the resistors' upper ends
-# on the way, and a small pad at the top edge over each line
+# on the way, met4 up over the spine to the top edge and out to a small pad
+# over each line (no met4 beside the rails: lp and ln load alike)
 set ytop [expr {[lindex [dict get $cbn bb] 3] + 0.5}]
 set ytop [expr {max($ytop, $yR + 25.41)}]
 set yspine [expr {max($ym4, [dict get $cbn gty] + 0.36) + 0.2}]
@@ -630,8 +631,10 @@ foreach {x xr xp} [list $xlp $xrL [expr {$xc - $pitch / 2}] $xln $xrR [expr {$xc
     v3 $x $ym4
     v1 $xr $ym4; v2 $xr $ym4; v3 $xr $ym4
     sq m3 $xr $ym4 0.6
-    R m4 $x [expr {$ym4 - 0.3}] $xp [expr {$ym4 + 0.3}]
-    R m4 [expr {$xp - 1.0}] [expr {$ym4 - 0.3}] [expr {$xp + 1.0}] $ytop
+    R m4 $x [expr {$ym4 - 0.3}] $xr [expr {$ym4 + 0.3}]
+    R m4 [expr {$x - 0.25}] [expr {$ym4 - 0.3}] [expr {$x + 0.25}] $ytop
+    R m4 $x [expr {$ytop - 1.0}] $xp $ytop
+    R m4 [expr {$xp - 1.0}] [expr {$ytop - 1.0}] [expr {$xp + 1.0}] $ytop
 }
 trunk $xvssL 0 [expr {[by $mnib -0.5] + 0.5}] 1.2
 trunk $xvssR 0 [expr {[by $mfb -1.5] + 0.5}] 1.2
@@ -639,14 +642,15 @@ trunk $xvswL 0 [expr {$yP + 0.5}] 1.2
 trunk $xvswR 0 [expr {[by $mhb 2.5] + 0.6}] 1.2
 trunk $xvddL 0 [expr {[by $mpib -0.35] + 0.5}] 1.2
 trunk $xvddR 0 [expr {[by $mpie -0.5] + 0.5}] 1.2
-# bank_on up to the range-B footer and the inverter: from the bank switch's
-# trunk on met4 up the middle, across, and down to an m3 trunk at xg
+# bank_on up to the range-B footer: from the bank switch's trunk on met4
+# inside the spines, down onto the footer's top gate bar; the bars reach the
+# inverter's gates through an m3 trunk at xg
 trunk $xg $ybon_lo $ybon_hi 0.4
-set y4 [expr {$ybon_hi - 0.3}]
-v3 $xg $y4
 v3 $xbank 1.6
-R m4 [expr {$xbank - 0.2}] 1.4 [expr {$xbank + 0.2}] [expr {$y4 + 0.2}]
-R m4 [expr {$xg - 0.2}] [expr {$y4 - 0.2}] [expr {$xbank + 0.2}] [expr {$y4 + 0.2}]
+v13 $xbank $yft
+R m3 [expr {$xbank - 0.2}] [expr {$yft - 0.2}] [expr {$xbank + 0.2}] [expr {$yft + 0.8}]
+v3 $xbank [expr {$yft + 0.6}]
+R m4 [expr {$xbank - 0.2}] 1.4 [expr {$xbank + 0.2}] [expr {$yft + 0.8}]
 trunk $xkick 0 [expr {$ykick_top + 0.2}] 0.4
 trunk $xbank 0 [expr {$ybank_top + 0.2}] 0.4
 trunk $xeq 0 $yeq_top 0.4
