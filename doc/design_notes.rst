@@ -816,3 +816,117 @@ minutes, the flow's 1.6 minutes on one core the longest part) and the
 pytest cases (10 s). No run was made on a two-core machine; earlier runs
 showed the sum moving by a fifth with the load.
 
+
+Fourth release: range A's ring power
+------------------------------------
+
+The CCIP in two halves
+   The tap's margin over the line loss was 3.66 to 8.21 in range A against
+   1.5 (tap bench, extracted), so range A's ring drive was idle reserve
+   (Luzrot architecture, "Budgets"). The CCIP is now two halves. The
+   always-on half (PMOS 16.4, NMOS 11 um, L 0.35, four fingers each) sits on
+   vsw and vssa as before. The range-B half (19 and 12.8 um) has its own hvt
+   header MHB (80 um, from vsw, so pwr_b still gates it) and footer MFB
+   (48 um), on only while bank_on is high; MHB's gate comes from a local
+   inverter on vdda (MPIB, MNIB). Range B runs both halves, range A the
+   always-on one. The switched-off half keeps its capacitance on lp and ln,
+   so range A's frequency barely moves, where a CCIP of half the width alone
+   ran 14% faster (design review, "Review of the third release", U8).
+
+   Figures, all at tt unless named, from ``signoff sim`` runs; "extracted"
+   is the drawn tap of this change against the drawn tap before it (the
+   same other cells), "schematic" the xschem netlists:
+
+   =================================== ============ ============
+   figure                              before       after
+   =================================== ============ ============
+   tap margin, range A (extracted)     3.66 - 8.21  1.87 - 4.20
+   tap margin, range B (extracted)     1.55 - 3.83  1.68 - 4.10
+   power_mw, top bench, A (extracted)  20.63 mW     18.34 mW
+   wake_mw, top bench, A (extracted)   27.65 mW     24.05 mW
+   t_ready_ns, top bench, A (extr.)    17.18 ns     17.79 ns
+   freq_ghz, top bench, A (extracted)  1.884 GHz    1.874 GHz
+   vdda, start-up copy, A (extracted)  16.52 mW     14.36 mW
+   vdda, start-up copy, A (schematic)  15.86 mW     13.76 mW
+   vdda, start-up copy, B (extracted)  26.39 mW     26.69 mW
+   freq, start-up copy, A (extracted)  1.892 GHz    1.879 GHz
+   freq, start-up copy, A (schematic)  1.969 GHz    1.967 GHz
+   freq, start-up copy, B (extracted)  1.379 GHz    1.364 GHz
+   freq, start-up, A ss_hot (extr.)    1.885 GHz    1.905 GHz
+   freq, start-up, A ff_hot (extr.)    1.876 GHz    1.856 GHz
+   freq, start-up, B ss_hot (extr.)    1.322 GHz    1.309 GHz
+   freq, start-up, B ff_hot (extr.)    1.414 GHz    1.395 GHz
+   swing, A tt (extracted)             1.990 V      1.638 V
+   swing, A ss_cold (extracted)        1.747 V      1.485 V
+   swing, A ss_hot (extracted)         1.534 V      1.087 V
+   swing, A ff_hot (extracted)         2.119 V      1.677 V
+   swing, B tt (extracted)             1.478 V      1.477 V
+   swing, B ss_hot (extracted)         0.919 V      0.947 V
+   off current, ff_hot (extracted)     50.66 uA     50.66 uA
+   =================================== ============ ============
+
+   The tap margins are the eight corners of the tap bench
+   (``signoff run signoff/rtwo_tap.toml``), the worst in each range at
+   ss_hot. Top and off are the project's benches at one corner each (top
+   at tt in range A, off at ff_hot). "Start-up copy" is a copy of
+   ``benches/startup.sp`` that stops at 14 ns and averages vdda's current
+   over 8 to 11 and 11 to 14 ns (the two agree within 0.1% at tt), with the
+   phase gates closed and the sense drivers off; "start-up" is the
+   project's bench. The swing is the peak of lp0 - ln0 over the last 2 ns
+   of either. In range A at tt lp0 now swings from 0.03 to 1.67 V instead
+   of -0.08 to 1.91 V, at ss_cold from 0.03 to 1.52 V instead of -0.05 to
+   1.70 V. Range A's smallest swing, at ss_hot, stays above range B's at
+   ss_hot, the smallest of the macro. The frequencies stay inside their
+   windows (1.8 to 2.2 and 1.25 to 1.55 GHz) and move by at most 1.3%;
+   see the wiring note below for why they fall.
+
+Idle levels of the range-B half's sources
+   In range A MHB and MFB are off, and vsb and vnb are held by the pair
+   itself: the PMOS pair conducts until vsb sits a threshold above the
+   line's common mode, the NMOS pair until vnb sits a threshold below it.
+   Before the kick (start-up copy, tap 3, extracted) vsb is 1.07 V and vnb
+   0.36 V at tt (1.11 and 0.25 V at ss_cold); while the ring runs they ride
+   on the line's peaks, vsb 1.37 to 1.58 V and vnb 0.04 to 0.37 V; with
+   pwr_on low both sit at vssa (at most 0.06 V). No gate hangs on either
+   node. Weak keepers (W 0.42, L 4 um) from vsw to vsb and from vnb to vssa
+   were tried on the schematic: 13.78 against 13.76 mW and the same
+   frequency, swing and levels within 60 mV, so they were not kept.
+
+Range B's margin with the first split
+   With the range-B half at 18/12 um on a 60 um header and a 40 um footer
+   (a half of the CCIP before, plus 9%) range B's margin at ss_hot was 1.54
+   on the schematic: the header's and footer's drops take the half's
+   overdrive. With ideal header and footer it was 1.60. At 19/12.8 um on
+   80 and 48 um it is 1.61 on the schematic and 1.68 extracted (tap bench,
+   ss_hot), above the 1.55 that the tap had before.
+
+Resistor ends shorted to the supply bus
+   LVS first found lp and ln shorted to vsw. The always-on PMOS strip,
+   shorter than the old single strip, put its vsw bus (m2) at y 49.78, and
+   the m2 pads of the bias resistors' upper ends sit at ym4 = 49.7. The
+   strip now sits 1.8 um above the NMOS strip instead of 1.11, with its bus
+   at 50.48.
+
+Gate contacts of the range-B header and footer
+   With topc 0 the kit's generator still drew gate contacts on both sides
+   for L = 0.15 um: it forces alternating contacts when the gate is shorter
+   than its all-contact minimum. Half the fingers were left unconnected and
+   their contact metal failed m1 minimum area. Both devices now have a gate
+   bar on each side, as the main header has.
+
+The 1 um inverter's buses
+   Mirroring the equaliser's inverter (4 um) put the 1 um PMOS's via pad
+   within 0.14 um of its gate bar (m1) and its two buses within 0.14 um of
+   each other (m2). The buses now sit 0.2 above and 0.35 below the middle,
+   0.26 um tall.
+
+Wiring capacitance of the taller cell
+   Six rows on lp and ln instead of two make the cell 42 x 92 um and the
+   spines longer. The first drawing had 37.3 fF of wiring on lp and lp had
+   3.5 fF to vdda against 0.9 fF on ln, because the met4 lines to the pads
+   ran beside the vdda rail now that it reaches the inverter. lp and ln now
+   go up on met4 over their spines and out along the top edge: 33.7 fF on
+   lp and 32.9 fF on ln, against 25.2 fF before this change. That and the
+   range-B half's 7% more width are why range A runs 0.5 to 0.7% slower at tt
+   and range B 1.1% slower (top bench and start-up copy, extracted); at
+   ss_hot range A runs 1.1% faster, its smaller swing loading the line less.
