@@ -930,3 +930,18 @@ Wiring capacitance of the taller cell
    range-B half's 7% more width are why range A runs 0.5 to 0.7% slower at tt
    and range B 1.1% slower (top bench and start-up copy, extracted); at
    ss_hot range A runs 1.1% faster, its smaller swing loading the line less.
+
+Phase bench start in range A
+   The phase bench starts range A from a travelling wave of 0.9 V per
+   conductor, range A's swing before this change, and leaves vsb and vnb
+   at 0 V. With the always-on half alone at ss_hot (about 0.54 V per
+   conductor at lp0 in the start-up bench) the steps still moved by 0.122
+   deg across its last three periods at 3.5 ns, against 0.1 deg, and the
+   post refused the run (``signoff sim`` of the phase bench without
+   mismatch, extracted tap). A scratch copy starting at 0.75 V with vsb and
+   vnb at their running levels moved 0.131 deg, one at 0.55 V 0.334 deg:
+   at 3.5 ns lp0's peak was still falling (1.43, 1.32 and 1.27 V at 0.5,
+   1.5 and 3 ns from 0.75 V), because range A's amplitude now settles on a
+   smaller excess of the pair's conductance over the line loss. The bench
+   itself is not changed here: its range-A start and its stop time belong
+   with the phase measurement.
