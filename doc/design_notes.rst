@@ -945,3 +945,14 @@ Phase bench start in range A
    smaller excess of the pair's conductance over the line loss. The bench
    itself is not changed here: its range-A start and its stop time belong
    with the phase measurement.
+
+The tap's gm bench
+   ``benches/blocks/tap_gm.sp`` had lost step with the cell (no eq port) and
+   its free copy, lp and ln apart with the loss resistor between them,
+   latched in the operating point at ss_cold in both ranges and at tt in
+   range B (1.3 V between lp and ln), so its driven copy sat at a wrong
+   common mode. Its free copy now has lp and ln joined, as the tap bench's,
+   and it counts the range-B half in range B. Per inverter at the trip
+   point (schematic): range B 5.43 mS at ss_hot and 5.82 mS at ss_cold,
+   against 5 mS; range A, the always-on half alone, 2.61 and 2.82 mS, with
+   the tap's margin there 1.71 and 2.81 by this bench's count.

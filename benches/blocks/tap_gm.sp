@@ -1,5 +1,4 @@
 * Luzrot tap: CCIP transconductance and net conductance at its trip point
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param vdd=1.8 range_b=0 line_c=1.0 line_r=1.0
 
@@ -14,18 +13,15 @@ rpwr pwr_drv pwr_b 50
 vbank bank_drv 0 {range_b*vdd}
 rbank bank_drv bank_on 200
 
-* free copy finds the trip point
-xfree lpf lnf bpf bnf 0 pwr_b bank_on vswf vdda 0 rtwo_tap
-xbankf lpf lnf bpf bnf rtwo_bank
-cwpf bpf 0 8f
-cwnf bnf 0 8f
-rlossf lpf lnf {2/g_line} tc1=-3.17e-3 tc2=8.7e-6
+* free copy with lp and ln joined: it settles at the trip point (apart, with
+* the loss resistor between them, the operating point could latch)
+xfree lpf lpf bpf bnf 0 0 pwr_b bank_on vswf vdda 0 rtwo_tap
 ecm cm 0 lpf 0 1
 
 * driven copy with the line loss: odd-mode drive about that common mode
 vp lp cm dc 0 ac 0.5
 vn ln cm dc 0 ac 0.5 180
-xdut lp ln bp bn 0 pwr_b bank_on vsw vdda 0 rtwo_tap
+xdut lp ln bp bn 0 0 pwr_b bank_on vsw vdda 0 rtwo_tap
 xbank lp ln bp bn rtwo_bank
 cwp bp 0 8f
 cwn bn 0 8f
@@ -36,19 +32,19 @@ rloss lp ln {2/g_line} tc1=-3.17e-3 tc2=8.7e-6
 vbon bon 0 {vdd}
 vpon lpon cm dc 0 ac 0.5
 vnon lnon cm dc 0 ac 0.5 180
-xon lpon lnon bpon bnon 0 pwr_b bon vswon vdda 0 rtwo_tap
+xon lpon lnon bpon bnon 0 0 pwr_b bon vswon vdda 0 rtwo_tap
 xbankon lpon lnon bpon bnon rtwo_bank
 cwpon bpon 0 8f
 cwnon bnon 0 8f
 vpoff lpoff cm dc 0 ac 0.5
 vnoff lnoff cm dc 0 ac 0.5 180
-xoff lpoff lnoff bpoff bnoff 0 pwr_b 0 vswoff vdda 0 rtwo_tap
+xoff lpoff lnoff bpoff bnoff 0 0 pwr_b 0 vswoff vdda 0 rtwo_tap
 xbankoff lpoff lnoff bpoff bnoff rtwo_bank
 cwpoff bpoff 0 8f
 cwnoff bnoff 0 8f
 vpb lpb cm dc 0 ac 0.5
 vnb lnb cm dc 0 ac 0.5 180
-xbare lpb lnb bpb bnb 0 pwr_b 0 vswb vdda 0 rtwo_tap
+xbare lpb lnb bpb bnb 0 0 pwr_b 0 vswb vdda 0 rtwo_tap
 
 * a copy of the loss resistor reads its value at temperature
 vl lossn 0 0
@@ -58,11 +54,13 @@ rlossm lossn vdda {2/g_line} tc1=-3.17e-3 tc2=8.7e-6
 set num_threads=1
 op
 let vcm = v(lpf)
-let vsplit_mv = (v(lpf) - v(lnf)) * 1e3
 let drop_mv = (v(vdda) - v(vsw)) * 1e3
+* the always-on half, and in range B the range-B half beside it
 let gmn = @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let gmp = @m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gm_inv_ms = (gmn + gmp) * 1e3
+let gmn3 = @m.xdut.xmn3.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gmp3 = @m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm_inv_ms = (gmn + gmp + v(bank_drv) / v(vdda) * (gmn3 + gmp3)) * 1e3
 let gm_cond_ms = 8 * gm_inv_ms
 let g_line_ms = 8 * 2e3 * i(vl) / v(vdda)
 let rb = v(bank_drv) / v(vdda)
@@ -88,13 +86,12 @@ let on_off = c_bank_on_ff / c_bank_off_ff
 let c_bare_ff = cbare * 1e15
 
 let vcm = op1.vcm
-let vsplit_mv = op1.vsplit_mv
 let drop_mv = op1.drop_mv
 let gm_inv_ms = op1.gm_inv_ms
 let gm_cond_ms = op1.gm_cond_ms
 let gm_budget_ms = op1.gm_budget_ms
 let g_line_ms = op1.g_line_ms
-print f_ghz vcm vsplit_mv drop_mv
+print f_ghz vcm drop_mv
 print gm_inv_ms gm_cond_ms gm_budget_ms g_line_ms
 print g_net_ms c_tap_ff loss_ms ratio
 print c_bare_ff c_bank_on_ff c_bank_off_ff on_off g_bank_on_ms
