@@ -846,6 +846,8 @@ The CCIP in two halves
    wake_mw, top bench, A (extracted)   27.65 mW     24.05 mW
    t_ready_ns, top bench, A (extr.)    17.18 ns     17.79 ns
    freq_ghz, top bench, A (extracted)  1.884 GHz    1.874 GHz
+   t_ready_ns, top, A ss_hot (extr.)   22.03 ns     23.97 ns
+   power_mw, top, A ss_hot (extr.)     18.01 mW     14.93 mW
    vdda, start-up copy, A (extracted)  16.52 mW     14.36 mW
    vdda, start-up copy, A (schematic)  15.86 mW     13.76 mW
    vdda, start-up copy, B (extracted)  26.39 mW     26.69 mW
@@ -878,7 +880,13 @@ The CCIP in two halves
    1.70 V. Range A's smallest swing, at ss_hot, stays above range B's at
    ss_hot, the smallest of the macro. The frequencies stay inside their
    windows (1.8 to 2.2 and 1.25 to 1.55 GHz) and move by at most 1.3%;
-   see the wiring note below for why they fall.
+   see the wiring note below for why they fall. The cost is range A's
+   wake-up at the slow corners: at ss_hot the ring grows more slowly on its
+   smaller excess of conductance, amp and the internal open come 1.6 ns
+   later (t_open_ns 15.56 against 13.97 ns), and ready_a keeps 1.03 ns of
+   its 25 ns instead of 2.97 ns. At ss_cold in range A the top bench gave no
+   ready in its record with either tap (pwr_on rose 12.8 ns after en), so
+   that corner's wake-up was not compared.
 
 Idle levels of the range-B half's sources
    In range A MHB and MFB are off, and vsb and vnb are held by the pair
