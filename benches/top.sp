@@ -8,9 +8,10 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 .include $ROOT/spice/luzrot_seq_pads.spice
 .include $ROOT/benches/tdc_load.spice
 
-* The sequencer is its routed netlist in kit cells on vccd. rst_n is pulsed
-* low before the first clk edge, and the sequencer then holds off for four
-* edges. en leaves 0.3 ns after the edge before the fifth, as from a flop on
+* The sequencer is its routed netlist in kit cells on vccd. rst_n is low at
+* the operating point and rises before the first clk edge, and the sequencer
+* then holds off for four edges (a 0.7 ns pulse was too short at ss_cold: the
+* flow's reset buffers took 0.8 ns and some flops came out of reset wrong). en leaves 0.3 ns after the edge before the fifth, as from a flop on
 * clk, so the sequencer waits almost a whole cycle for it. With shots=2,
 * en falls 18 ns after it rose and comes back after exactly the minimum off
 * time of six clk cycles.
@@ -25,7 +26,7 @@ vtdc vtdc 0 {vdd}
 * stimuli through 50 ohm with 100 ps edges
 vclk clk_s 0 pulse(0 {vccd} 2n 100p 100p 1.9n 4n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 {vccd} 0.2n {vccd} 0.3n 0 1n 0 1.1n {vccd})
+vrst rst_s 0 pwl(0 0 1n 0 1.1n {vccd})
 rrst rst_s rst_n 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd} {t_off} {vccd} {t_off+100p} {shots > 1 ? 0 : vccd}
 + {t_en2} {shots > 1 ? 0 : vccd} {t_en2+100p} {vccd})
