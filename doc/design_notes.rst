@@ -816,3 +816,81 @@ minutes, the flow's 1.6 minutes on one core the longest part) and the
 pytest cases (10 s). No run was made on a two-core machine; earlier runs
 showed the sum moving by a fifth with the load.
 
+
+Phase buffer at the slow corners, fourth release
+------------------------------------------------
+
+All figures here are from the schematic of ``rtwo_buf`` (the tap is not in
+these benches), range A. ``buf_mm`` is ``benches/blocks/buf_mm.sp`` with a
+header of the kit's ``_mm`` section for the corner and ``.option seed=N``;
+its sigma is one seed over sixteen buffers, and "pooled" is the root mean
+square of the per-seed sigmas.
+
+Where the sigma at ss_cold came from
+   The third release's cell gave 0.76 ps at tt and 4.64 ps at ss_cold
+   (``buf_mm``, seed 1), six times more. Two causes were traced, each about
+   half of the variance. The trace puts a 10 mV source in series with the
+   gate of each device of the phase path of one copy (weaker by 10 mV, NMOS
+   gate lower, PMOS gate higher), fourteen copies on one 1.93 GHz sine with
+   no mismatch, and multiplies each delay shift by that device's threshold
+   spread. The spread is the kit's own: sigma(I)/gm of 80 devices of each
+   kind at 0.8 vdd gate drive and vdd/2 drain, at ss_cold, gives 9.1 mV um
+   for the standard NMOS at L 0.15, 5.4 at L 0.5, 5.8 for the standard PMOS
+   at L 0.15, 9.5 for the low-threshold PMOS at L 0.35 and 5.8 for the
+   low-threshold NMOS at L 0.15. The current spread, which is what moves an
+   edge, is another matter: at 1 um, ss_cold and 0.6 vdd of gate drive the
+   standard PMOS spreads its current by 20 %, the low-threshold one at L 0.35
+   by 6 %; at tt they give 5.4 and 3.0 %. This sum estimated 3.40 ps at
+   ss_cold and 1.05 ps at tt, against 4.64 and 0.76 ps from ``buf_mm``.
+
+   First, the untimed edges did not settle. The output was low for only
+   159 ps of the 518 ps period and reached 55 mV at best, g was high for
+   190 ps, so the previous edge's end set where the next timed edge began.
+   MNO (1.0 um) gave 1.90 ps of the sigma at ss_cold, MPG1 (1.2 um) 1.24 ps,
+   MN2 (1.4 um) 0.68 ps and MP1 0.41 ps; at tt each gave under 0.12 ps.
+   Second, the timed edges: MP2 1.42 ps, MPO 1.36 ps, MNG1 1.13 ps and MN1
+   0.78 ps, the two standard PMOS near their 1 V threshold at 1.62 V the
+   largest.
+
+Attempt 1: settle the untimed edges, low-threshold devices on the timed ones
+   MN2 2.0, MPG1 1.6 um at L 0.35 low-threshold, MNO 2.0; MP2 and MPO
+   low-threshold at L 0.35, 4.0 um; MNG1 low-threshold. ``buf_mm`` seed 1:
+   1.54 ps at ss_cold, 0.78 ps at tt; the untimed devices' share fell to
+   0.2 to 0.46 ps each. The sixteen buffers took 7.91 mW at tt (5.75 mW
+   before), because a low-threshold PMOS at L 0.35 carries 2.3 times the
+   gate of a standard one at L 0.15 for the same width.
+
+Attempt 2: the same with less gate
+   MP2 2.4 and MPO 3.0 um low-threshold at L 0.35, MPG1 2.0 um standard,
+   MNO 1.6, MN2 1.8 um. ``buf_mm`` seed 1: 1.49 ps at ss_cold, 0.71 ps at
+   tt, 6.79 mW at tt. Its low-threshold MPO leaks with the gate closed:
+   ``benches/blocks/buf_off.sp`` at ff_hot gave 4.88 against 2.90 uA a
+   buffer, 32 uA more for the macro against 60 uA in all (39.8 measured). A
+   standard header in series with it (6 um, gate en2b) cut the leak to 2.38
+   uA but slowed the timed edge: MPO's share rose from 0.91 to 1.21 ps.
+   Trimming MPG1 to 1.6 and MNO to 1.4 um saved 0.17 mW and brought back
+   0.41 and 0.31 ps from the untimed edges. A smaller flop clock gate (MPC1
+   0.84, MNC1 0.6 um, to save load on n2) left every gate closed at ss_cold:
+   the flop clock gate stays as it is.
+
+Attempt 3: three timed stages from the other conductor
+   The input from the other conductor, stage two dropped: in, n1 (MP1
+   timed), n2 (MN2 timed, low-threshold), then the gate and output as one
+   NOR of n2 and en2b (MPO timed, 5 um low-threshold, under a static 8 um
+   standard PMOS); the mid inverter and the flop clock on n1, which is in
+   phase with out; a second isolation device on n1. The estimate at ss_cold
+   was 1.76 ps and ``buf_mm`` seed 1 at tt 1.13 ps, both worse, at 6.37 mW.
+   The first stage's timed edge becomes the low-threshold MP1's, whose
+   threshold spread (9.6 mV at 2.8 x 0.35 um) is twice MN1's and which now
+   drives the whole n2-side load: it alone gave 1.37 ps. The input
+   capacitance is already 14.96 fF of the 15 fF allowed (``buf.sp``'s first
+   part at tt), so the first stage cannot grow. The connection in the core
+   was not changed.
+
+Chosen cut
+   Attempt 2 with a standard MPO of 4.2 um in two fingers and MP2 2.8 um:
+   the estimate at ss_cold is 1.52 ps (MPO 0.93, MP2 0.80, MNG1 0.63, MN1
+   0.61, every untimed device at most 0.12 ps); the output is low for 207 ps
+   and reaches ground. The sixteen buffers take 6.66 mW at tt (``buf_mm``'s
+   power part), the input 14.60 fF at tt and 12.61 fF at ss_cold, the off
+   current 3.11 uA a buffer at ff_hot (``buf_off.sp``, 2.90 before).
