@@ -894,3 +894,23 @@ Chosen cut
    and reaches ground. The sixteen buffers take 6.66 mW at tt (``buf_mm``'s
    power part), the input 14.60 fF at tt and 12.61 fF at ss_cold, the off
    current 3.11 uA a buffer at ff_hot (``buf_off.sp``, 2.90 before).
+
+   ``buf_mm`` at ss_cold, seeds 1 to 4: 1.16, 2.02, 1.56 and 1.88 ps, 1.69 ps
+   pooled, against the 1.0 ps budget and 4.64 ps (seed 1) before. The
+   estimate from the trace (1.52 ps) reads about a tenth low, as it did for
+   attempt 1 (1.43 against 1.54 ps).
+
+Spacing at ss_cold in range A with the chosen cut
+   ``signoff sim signoff/luzrot.toml phase --corner ss_cold --at range_b=0
+   --samples 8`` could not measure: each of the eight runs stopped at "no
+   steady trip point of the TDC input", with 1.2 to 3.1 mV of peak-to-peak
+   on the trip replica from 0.5 to 1 ns where the deck allows 1 mV (29.5 mV
+   in sample 1). A scratch copy of each run's deck, the replica read from
+   2.5 to 3 ns and allowed 5 mV (1 mV at the edge is about 0.1 ps), with
+   ``benches/phase_post.py`` at 1.62 V, gave spacing_err_deg 1.69, 2.47,
+   3.04, 3.18, 1.96, 2.60, 2.59 and 3.47 deg (worst 3.47 against 4), drift
+   at most 0.015 deg. The same scratch runs with the third release's buffer
+   gave 6.04, 4.33, 4.22, 5.11, 5.58 and 9.38 deg; its samples 1 and 7
+   still had more than 5 mV on the replica. A change of the buffer's device
+   count moves every later mismatch draw, so the two sets are not the same
+   draws. These are schematic buffers with the extracted tap.
