@@ -903,9 +903,9 @@ Chosen cut
 Spacing at ss_cold in range A with the chosen cut
    ``signoff sim signoff/luzrot.toml phase --corner ss_cold --at range_b=0
    --samples 8`` could not measure: each of the eight runs stopped at "no
-   steady trip point of the TDC input", with 1.2 to 3.1 mV of peak-to-peak
-   on the trip replica from 0.5 to 1 ns where the deck allows 1 mV (29.5 mV
-   in sample 1). A scratch copy of each run's deck, the replica read from
+   steady trip point of the TDC input": the trip replica still moved by
+   29.5 mV peak to peak from 0.5 to 1 ns in sample 1, where the deck allows
+   1 mV, and by 0.6 to 3.1 mV from 2.5 to 3 ns in the eight samples. A scratch copy of each run's deck, the replica read from
    2.5 to 3 ns and allowed 5 mV (1 mV at the edge is about 0.1 ps), with
    ``benches/phase_post.py`` at 1.62 V, gave spacing_err_deg 1.69, 2.47,
    3.04, 3.18, 1.96, 2.60, 2.59 and 3.47 deg (worst 3.47 against 4), drift
