@@ -89,14 +89,29 @@ x8 in o8 x8_mid rf8 x8_opened pwr_on vsw vdda 0 rtwo_buf
 cw8 o8 0 20f
 xt8 o8 0 0 0 vtdc vtdc q8 sky130_fd_sc_hd__dfxtp_1
 
-.csparam tstop={tstop}
+.csparam tstop={tstop} tw0={tstop-1n}
+
+* TDC trip point: a kit flop of its own with its clock pin held at its clock
+* inverter's output, which settles where input and output are equal
+xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
+btrip trip_clk 0 v=v(xtrip.a_27_47#)
 
 * record for release_post.py: the sine, then out and the ready source of each copy
 .control
 set num_threads=1
 option numdgt=7
-save in o1 o2 o3 o4 o5 o6 o7 o8 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
+save trip_clk in o1 o2 o3 o4 o5 o6 o7 o8 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8
 tran 1p $&tstop
+* the trip point over the last nanosecond, and that it holds still there
+let trip_v = -1
+let trip_span = -1
+meas tran trip_v avg v(trip_clk) from=$&tw0 to=$&tstop
+meas tran trip_span pp v(trip_clk) from=$&tw0 to=$&tstop
+if trip_v < 0 | trip_span < 0 | trip_span > 1m
+  echo "error: no steady trip point of the TDC input"
+  quit 1
+end
+echo "$&trip_v" > trip.txt
 wrdata release.txt v(in) v(o1) v(o2) v(o3) v(o4) v(o5) v(o6) v(o7) v(o8) v(rs1) v(rs2) v(rs3) v(rs4) v(rs5) v(rs6) v(rs7) v(rs8)
 quit
 .endc

@@ -87,7 +87,7 @@ def copy_figures(t, out, source, vdd, level, per):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, level = phase.bench_supply()
+    vdd, level = phase.bench_supply(folder)
     t, line, outs, sources = read(folder / "release.txt")
     per = period(t, line, 0.5 * vdd)
     figures = []
