@@ -914,3 +914,30 @@ Spacing at ss_cold in range A with the chosen cut
    still had more than 5 mV on the replica. A change of the buffer's device
    count moves every later mismatch draw, so the two sets are not the same
    draws. These are schematic buffers with the extracted tap.
+
+Release, tt and the budget left open
+   ``benches/blocks/release.sp`` with ``release_post.py`` (the chosen cut,
+   no mismatch): no runt pulse, no edge before ready and no sub-trip pulse
+   at tt, ss_cold, ss_hot and ff_hot in range A and at ss_hot in range B;
+   the first pulse is at least 54.8 % of a period wide at the trip point.
+   Its rising edge comes at most 12.9 ps after the steady edge at ss_cold
+   (21.7 ps with the third release's buffer), 5.8 ps at ss_hot, under 1 ps
+   elsewhere. The bench had to measure its own trip point first: its post
+   script called the phase helpers' supply reader without the run's folder.
+   ``buf_mm`` at tt, seeds 1 and 2: 0.59 and 1.16 ps, 0.92 ps pooled, and
+   6.66 mW for the sixteen buffers (1.855 GHz).
+
+   The 1.0 ps a phase at ss_cold is not met: 1.69 ps pooled. What is left is
+   the timed edges' own spread. The first stage's share (MN1 0.61 ps, its
+   threshold against the line's slope) cannot shrink without a larger first
+   stage, and the input is at 14.6 of its 15 fF. The other three timed
+   devices give 0.93 (MPO), 0.80 (MP2) and 0.63 ps (MNG1); for 1.0 ps in all
+   each must come to about 0.45 ps. A self-loaded stage's share falls about
+   as its width to the power -0.5, so each needs three to four times its
+   width: attempt 1, with twice the width on MP2 and MPO, gave 1.54 ps for
+   2.2 mW more at tt, and MP2 3.2 with MPO 3.6 um low-threshold gave an
+   estimate of 1.38 ps. The budget needs about 2 mW more in the buffers,
+   which only the ring's idle margin in range A can give, or a larger line
+   slope at the first stage. The spacing itself, which the budget was set
+   to protect, came to 3.47 deg worst of eight at ss_cold in range A in the
+   scratch phase runs above, under 4 deg.
