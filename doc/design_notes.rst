@@ -941,3 +941,10 @@ Release, tt and the budget left open
    slope at the first stage. The spacing itself, which the budget was set
    to protect, came to 3.47 deg worst of eight at ss_cold in range A in the
    scratch phase runs above, under 4 deg.
+
+   ss_hot in range A, the same way (``signoff sim`` with eight samples, six
+   of which stopped at the trip check with 9 to 19 mV on the replica from
+   0.5 to 1 ns; then the scratch copies with the replica read from 2.5 to
+   3 ns, where it moved by at most 0.64 mV): spacing_err_deg 1.21, 2.03,
+   2.51, 2.51, 2.22, 2.30, 2.38 and 2.33 deg, worst 2.51 against 5.34 deg in
+   the third release; drift at most 0.038 deg.
