@@ -948,3 +948,11 @@ Release, tt and the budget left open
    3 ns, where it moved by at most 0.64 mV): spacing_err_deg 1.21, 2.03,
    2.51, 2.51, 2.22, 2.30, 2.38 and 2.33 deg, worst 2.51 against 5.34 deg in
    the third release; drift at most 0.038 deg.
+
+   ss_hot in range B was not measured. ``signoff sim`` stopped all eight
+   runs at the trip check (0.07 to 19 mV on the replica from 0.5 to 1 ns).
+   In the scratch copies (replica read from 4 to 4.5 ns) ``phase_post.py``
+   then refused every run: the steps still move by 0.54 to 0.64 deg across
+   the last three periods of the 5 ns record. Sample 1 with the third
+   release's buffer moved by 0.60 deg too, so the record is too short for
+   range B at ss_hot whichever buffer is used.
