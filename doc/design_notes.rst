@@ -893,7 +893,10 @@ Chosen cut
    0.61, every untimed device at most 0.12 ps); the output is low for 207 ps
    and reaches ground. The sixteen buffers take 6.66 mW at tt (``buf_mm``'s
    power part), the input 14.60 fF at tt and 12.61 fF at ss_cold, the off
-   current 3.11 uA a buffer at ff_hot (``buf_off.sp``, 2.90 before).
+   current 3.11 uA a buffer at ff_hot (``buf_off.sp``, 2.90 before). With
+   the stronger opened driver (MPOD 16 um) now in the cell it is 4.87 uA,
+   against 4.66 uA for the same cell with the third release's phase path;
+   the release bench at ss_cold gives the same figures as before.
 
    ``buf_mm`` at ss_cold, seeds 1 to 4: 1.16, 2.02, 1.56 and 1.88 ps, 1.69 ps
    pooled, against the 1.0 ps budget and 4.64 ps (seed 1) before. The
