@@ -1,0 +1,81 @@
+Luzrot wake-up with mismatch: start-up circuit with the detector, comparator and direction check, pwr_on to open
+.param vdd=1.8 vccd=1.8 line_c=1 line_r=1 range_b=0
+.include $ROOT/spice/rtwo_line.spice
+.include $ROOT/spice/rtwo_ring.spice
+.include $ROOT/spice/luzrot_core.spice
+.include $ROOT/spice/luzrot_analog.spice
+.include $ROOT/spice/luzrot_seq_pads.spice
+.include $ROOT/benches/tdc_load.spice
+
+* open must rise within 19 ns of pwr_on; the run stops once it has, or a
+* little after that
+.param t_on=1n t_arm={t_on+4n} t_stop={t_on+19.5n}
+
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vtdc vtdc 0 {vdd}
+
+* sequencer levels through the pad buffers: pwr_on and kick on one edge,
+* arm one clk cycle later, range before them
+vpwr pwr_s 0 pwl(0 0 {t_on} 0 {t_on+100p} {vccd})
+rpwr pwr_s pwr_on_q 50
+vkick kick_s 0 pwl(0 0 {t_on} 0 {t_on+100p} {vccd})
+rkick kick_s kick_q 50
+varm arm_s 0 pwl(0 0 {t_arm} 0 {t_arm+100p} {vccd})
+rarm arm_s arm_q 50
+vrange range_s 0 {range_b*vccd}
+rrange range_s range_q 50
+xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 luzrot_seq_pads
+
+xmac pwr_on kick range arm ready
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
+
+* TDC inputs at the taps
+xt0 ph0 vtdc 0 tdc_load
+xt1 ph1 vtdc 0 tdc_load
+xt2 ph2 vtdc 0 tdc_load
+xt3 ph3 vtdc 0 tdc_load
+xt4 ph4 vtdc 0 tdc_load
+xt5 ph5 vtdc 0 tdc_load
+xt6 ph6 vtdc 0 tdc_load
+xt7 ph7 vtdc 0 tdc_load
+xt8 ph8 vtdc 0 tdc_load
+xt9 ph9 vtdc 0 tdc_load
+xt10 ph10 vtdc 0 tdc_load
+xt11 ph11 vtdc 0 tdc_load
+xt12 ph12 vtdc 0 tdc_load
+xt13 ph13 vtdc 0 tdc_load
+xt14 ph14 vtdc 0 tdc_load
+xt15 ph15 vtdc 0 tdc_load
+
+.option method=gear
+.tran 5p {t_stop} 0 4.9p
+.meas tran t_opened when v(xmac.open)={0.5*vdd} rise=1
+
+.control
+set num_threads=1
+set autostop
+save v(pwr_on) v(xmac.open) v(xmac.amp) v(xmac.sense_en) v(xmac.xcore.k0) v(vdda)
+run
+let vhalf = 0.5 * v(vdda)[0]
+let t_end = time[length(time)-1]
+let t_pwr = -1
+let t_open = -1
+let t_amp = -1
+let t_kick = -1
+meas tran t_pwr when v(pwr_on)=vhalf rise=1
+meas tran t_kick when v(xmac.xcore.k0)=vhalf rise=1
+meas tran t_amp when v(xmac.amp)=vhalf rise=1
+meas tran t_open when v(xmac.open)=vhalf rise=1
+if t_pwr < 0 | t_open < 0 | t_open > t_end
+  echo "error: open never rose after pwr_on"
+  quit 1
+end
+let t_open_ns = (t_open - t_pwr) * 1e9
+let t_kick_ns = (t_kick - t_pwr) * 1e9
+let t_amp_ns = (t_amp - t_pwr) * 1e9
+print t_open_ns
+echo "t_kick_ns_info $&t_kick_ns t_amp_ns_info $&t_amp_ns"
+quit
+.endc
+.end
