@@ -70,6 +70,12 @@ bd4 d4 0 v=v(xcore.lp4)-v(xcore.ln4)
 .control
 set num_threads=1
 save v(d0) v(d2) v(d4) v(xcore.k0) v(vdda)
+* the equaliser at every tap: eq drives the NMOS half, the tap's own eqb (a
+* label of the drawn tap) the PMOS half; the kick at the tap's end of its line
+save v(xcore.e0) v(xcore.e1) v(xcore.e2) v(xcore.e3) v(xcore.e4) v(xcore.e5) v(xcore.e6) v(xcore.e7)
+save v(xcore.xring.xtap0.eqb) v(xcore.xring.xtap1.eqb) v(xcore.xring.xtap2.eqb) v(xcore.xring.xtap3.eqb)
+save v(xcore.xring.xtap4.eqb) v(xcore.xring.xtap5.eqb) v(xcore.xring.xtap6.eqb) v(xcore.xring.xtap7.eqb)
+save v(xcore.k1) v(xcore.k2) v(xcore.k3) v(xcore.k4) v(xcore.k5) v(xcore.k6) v(xcore.k7)
 run
 let t_stop = time[length(time)-1]
 let vhalf = 0.5 * v(vdda)[0]
@@ -132,11 +138,41 @@ if t80 < 0
 end
 let t80_ns = (t80 - t_kick) * 1e9
 
+* equaliser lead: at each tap, from both halves off to that tap's first kick.
+* A half counts as off once its gate is a quarter of vdda past the middle
+* toward off: eq below 0.25 vdda, eqb above 0.75 vdda. The line sits near
+* 0.45 vdda before the kick, so either gate is then at least 0.3 V beyond the
+* line's level toward off, and its lvt device is in cutoff. The last such
+* crossing counts, so a half that lets go and comes back is not missed.
+let v_lo = 0.25 * v(vdda)[0]
+let v_hi = 0.75 * v(vdda)[0]
+let eq_lead_ps = 1e6
+foreach k 0 1 2 3 4 5 6 7
+  let t_eq = -1
+  let t_eqb = -1
+  let t_k = -1
+  meas tran t_eq when v(xcore.e$k)=v_lo fall=last
+  meas tran t_eqb when v(xcore.xring.xtap$k.eqb)=v_hi rise=last
+  meas tran t_k when v(xcore.k$k)=vhalf rise=1
+  if t_eq < 0 | t_eqb < 0 | t_k < 0
+    let bad = 1
+  end
+  let t_off = t_eq
+  if t_eqb > t_off
+    let t_off = t_eqb
+  end
+  let lead = (t_k - t_off) * 1e12
+  if lead < eq_lead_ps
+    let eq_lead_ps = lead
+  end
+  echo "eq_lead_tap$k $&lead ps"
+end
+
 if bad > 0
   echo "error: a start-up measure failed"
   quit 1
 end
-print direction prekick_swing_pct freq_ghz t80_ns fin_v lag2 lag4
+print direction prekick_swing_pct freq_ghz t80_ns fin_v lag2 lag4 eq_lead_ps
 quit
 .endc
 .end

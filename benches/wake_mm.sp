@@ -5,7 +5,6 @@ Luzrot wake-up with mismatch: start-up circuit with the detector, comparator and
 .include $ROOT/spice/luzrot_core.spice
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
-.include $ROOT/benches/tdc_load.spice
 
 * open must rise within 19 ns of pwr_on; the run stops once it has, or a
 * little after that
@@ -13,7 +12,6 @@ Luzrot wake-up with mismatch: start-up circuit with the detector, comparator and
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
-vtdc vtdc 0 {vdd}
 
 * sequencer levels through the pad buffers: pwr_on and kick on one edge,
 * arm one clk cycle later, range before them
@@ -30,23 +28,24 @@ xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
 
-* TDC inputs at the taps
-xt0 ph0 vtdc 0 tdc_load
-xt1 ph1 vtdc 0 tdc_load
-xt2 ph2 vtdc 0 tdc_load
-xt3 ph3 vtdc 0 tdc_load
-xt4 ph4 vtdc 0 tdc_load
-xt5 ph5 vtdc 0 tdc_load
-xt6 ph6 vtdc 0 tdc_load
-xt7 ph7 vtdc 0 tdc_load
-xt8 ph8 vtdc 0 tdc_load
-xt9 ph9 vtdc 0 tdc_load
-xt10 ph10 vtdc 0 tdc_load
-xt11 ph11 vtdc 0 tdc_load
-xt12 ph12 vtdc 0 tdc_load
-xt13 ph13 vtdc 0 tdc_load
-xt14 ph14 vtdc 0 tdc_load
-xt15 ph15 vtdc 0 tdc_load
+* TDC inputs: 20 fF of wire and about 2 fF of clock pin. The phase gates stay
+* closed until open rises and the run stops there, so the flops see no edge
+cph0 ph0 0 22f
+cph1 ph1 0 22f
+cph2 ph2 0 22f
+cph3 ph3 0 22f
+cph4 ph4 0 22f
+cph5 ph5 0 22f
+cph6 ph6 0 22f
+cph7 ph7 0 22f
+cph8 ph8 0 22f
+cph9 ph9 0 22f
+cph10 ph10 0 22f
+cph11 ph11 0 22f
+cph12 ph12 0 22f
+cph13 ph13 0 22f
+cph14 ph14 0 22f
+cph15 ph15 0 22f
 
 .option method=gear
 .tran 5p {t_stop} 0 4.9p
@@ -55,7 +54,7 @@ xt15 ph15 vtdc 0 tdc_load
 .control
 set num_threads=1
 set autostop
-save v(pwr_on) v(xmac.open) v(xmac.amp) v(xmac.sense_en) v(xmac.xcore.k0) v(vdda)
+save v(pwr_on) v(xmac.open) v(xmac.amp) v(xmac.sense_en) v(xmac.xcore.k0) v(vdda) v(xmac.det) v(xmac.ref)
 run
 let vhalf = 0.5 * v(vdda)[0]
 let t_end = time[length(time)-1]
@@ -65,16 +64,28 @@ let t_amp = -1
 let t_kick = -1
 meas tran t_pwr when v(pwr_on)=vhalf rise=1
 meas tran t_kick when v(xmac.xcore.k0)=vhalf rise=1
-meas tran t_amp when v(xmac.amp)=vhalf rise=1
+meas tran t_amp when v(xmac.amp)=vhalf rise=last
 meas tran t_open when v(xmac.open)=vhalf rise=1
 if t_pwr < 0 | t_open < 0 | t_open > t_end
   echo "error: open never rose after pwr_on"
   quit 1
 end
+* the detector must not have tripped on a line with no swing: amp is low at
+* the kick
+let amp_k = -10
+meas tran amp_k find v(xmac.amp) at=$&t_kick
+if t_kick < 0 | amp_k < -1 | amp_k > vhalf
+  echo "error: amp high at the kick, before the ring swings"
+  quit 1
+end
 let t_open_ns = (t_open - t_pwr) * 1e9
 let t_kick_ns = (t_kick - t_pwr) * 1e9
 let t_amp_ns = (t_amp - t_pwr) * 1e9
+let dr_k = -1
+let drv = v(xmac.ref) - v(xmac.det)
+meas tran dr_k find drv at=$&t_kick
 print t_open_ns
+echo "ref_less_det_at_kick_info $&dr_k"
 echo "t_kick_ns_info $&t_kick_ns t_amp_ns_info $&t_amp_ns"
 quit
 .endc

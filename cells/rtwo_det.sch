@@ -48,25 +48,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 100 0 0 {name=CH model=cap_mim_m3_1 W=9.0
 C {lab_pin.sym} 1760 70 0 0 {name=l24 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1760 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 T {hold: ripple about 35 mV at 1.4 GHz, settles in about 1.2 ns} 1720 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=132.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=33.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 70 0 0 {name=l26 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 2020 130 0 0 {name=l27 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2000 100 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {offset: pulls vr above the common mode by about 0.12 x (vsw - vcm), the trip amplitude less the followers' own loss; about 5 uA} 1980 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 320 0 0 {name=RA1 L=36.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {offset: pulls vr above the common mode by about 0.14 x (vsw - vcm), the trip amplitude less the followers' own loss; about 20 uA} 1980 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 320 0 0 {name=RA1 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 290 0 0 {name=l29 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 200 350 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 180 320 0 0 {name=l31 sig_type=std_logic lab=vssa}
-T {common mode: lp0 and ln0 averaged through 40 k each; 12 uS across the line} 160 365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 540 0 0 {name=RA2 L=36.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {common mode: lp0 and ln0 averaged through about 10 k each, no capacitor: vr follows the line as it charges at wake-up (0.5 ns), where a 1 ns filter left ref 0.1 V under det at the kick; 50 uS across the line, 0.2% of its loss} 160 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 540 0 0 {name=RA2 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 510 0 0 {name=l42 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 200 570 0 0 {name=l43 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 180 540 0 0 {name=l44 sig_type=std_logic lab=vssa}
 T {as RA1} 160 585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 540 0 0 {name=CV model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
-C {lab_pin.sym} 460 510 0 0 {name=l45 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 460 570 0 0 {name=l46 sig_type=std_logic lab=vssa}
-T {about 60 fF: 0.9 ns with the resistors, so the 2f ripple of the sum is about 10 mV} 420 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 320 0 0 {name=MNR1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 290 0 0 {name=l32 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 480 350 0 0 {name=l33 sig_type=std_logic lab=ref}
