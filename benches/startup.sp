@@ -147,25 +147,141 @@ let t80_ns = (t80 - t_kick) * 1e9
 let v_lo = 0.25 * v(vdda)[0]
 let v_hi = 0.75 * v(vdda)[0]
 let eq_lead_ps = 1e6
-foreach k 0 1 2 3 4 5 6 7
-  let t_eq = -1
-  let t_eqb = -1
-  let t_k = -1
-  meas tran t_eq when v(xcore.e$k)=v_lo fall=last
-  meas tran t_eqb when v(xcore.xring.xtap$k.eqb)=v_hi rise=last
-  meas tran t_k when v(xcore.k$k)=vhalf rise=1
-  if t_eq < 0 | t_eqb < 0 | t_k < 0
-    let bad = 1
-  end
-  let t_off = t_eq
-  if t_eqb > t_off
-    let t_off = t_eqb
-  end
-  let lead = (t_k - t_off) * 1e12
-  if lead < eq_lead_ps
-    let eq_lead_ps = lead
-  end
-  echo "eq_lead_tap$k $&lead ps"
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e0)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap0.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k0)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead0 = (t_k - t_off) * 1e12
+if lead0 < eq_lead_ps
+  let eq_lead_ps = lead0
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e1)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap1.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k1)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead1 = (t_k - t_off) * 1e12
+if lead1 < eq_lead_ps
+  let eq_lead_ps = lead1
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e2)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap2.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k2)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead2 = (t_k - t_off) * 1e12
+if lead2 < eq_lead_ps
+  let eq_lead_ps = lead2
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e3)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap3.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k3)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead3 = (t_k - t_off) * 1e12
+if lead3 < eq_lead_ps
+  let eq_lead_ps = lead3
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e4)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap4.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k4)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead4 = (t_k - t_off) * 1e12
+if lead4 < eq_lead_ps
+  let eq_lead_ps = lead4
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e5)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap5.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k5)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead5 = (t_k - t_off) * 1e12
+if lead5 < eq_lead_ps
+  let eq_lead_ps = lead5
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e6)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap6.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k6)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead6 = (t_k - t_off) * 1e12
+if lead6 < eq_lead_ps
+  let eq_lead_ps = lead6
+end
+let t_eq = -1
+let t_eqb = -1
+let t_k = -1
+meas tran t_eq when v(xcore.e7)=v_lo fall=last
+meas tran t_eqb when v(xcore.xring.xtap7.eqb)=v_hi rise=last
+meas tran t_k when v(xcore.k7)=vhalf rise=1
+if t_eq < 0 | t_eqb < 0 | t_k < 0
+  let bad = 1
+end
+let t_off = t_eq
+if t_eqb > t_off
+  let t_off = t_eqb
+end
+let lead7 = (t_k - t_off) * 1e12
+if lead7 < eq_lead_ps
+  let eq_lead_ps = lead7
 end
 
 if bad > 0
@@ -173,6 +289,7 @@ if bad > 0
   quit 1
 end
 print direction prekick_swing_pct freq_ghz t80_ns fin_v lag2 lag4 eq_lead_ps
+echo "eq_lead_taps_info $&lead0 $&lead1 $&lead2 $&lead3 $&lead4 $&lead5 $&lead6 $&lead7"
 quit
 .endc
 .end

@@ -53,7 +53,7 @@ let t_amp_a = -1
 let t_amp_b = -1
 let t_set_a = -1
 let t_set_b = -1
-meas tran t_trip when v(amp1)=vdd/2 rise=1
+meas tran t_trip when v(amp1)=vdd/2 rise=last
 meas tran t_amp_a when v(amp2)=vdd/2 rise=1
 meas tran t_amp_b when v(amp3)=vdd/2 rise=1
 meas tran amp1_0 max v(amp1) from=6n to=8n
