@@ -48,11 +48,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 100 0 0 {name=CH model=cap_mim_m3_1 W=9.0
 C {lab_pin.sym} 1760 70 0 0 {name=l24 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1760 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 T {hold: ripple about 35 mV at 1.4 GHz, settles in about 1.2 ns} 1720 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=33.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 70 0 0 {name=l26 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 2020 130 0 0 {name=l27 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2000 100 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {offset: pulls vr above the common mode by about 0.14 x (vsw - vcm), the trip amplitude less the followers' own loss; about 20 uA} 1980 145 0 0 0.2 0.2 {}
+T {offset: pulls vr above the common mode by about 0.15 x (vsw - vcm), the trip amplitude less the followers' own loss; about 25 uA} 1980 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 320 0 0 {name=RA1 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 290 0 0 {name=l29 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 200 350 0 0 {name=l30 sig_type=std_logic lab=inp}

@@ -54,8 +54,8 @@ let t_amp_b = -1
 let t_set_a = -1
 let t_set_b = -1
 meas tran t_trip when v(amp1)=vdd/2 rise=last
-meas tran t_amp_a when v(amp2)=vdd/2 rise=1
-meas tran t_amp_b when v(amp3)=vdd/2 rise=1
+meas tran t_amp_a when v(amp2)=vdd/2 rise=last
+meas tran t_amp_b when v(amp3)=vdd/2 rise=last
 meas tran amp1_0 max v(amp1) from=6n to=8n
 meas tran amp2_0 max v(amp2) from=6n to=8n
 meas tran amp3_0 max v(amp3) from=6n to=8n
