@@ -77,3 +77,7 @@ C {lab_pin.sym} 740 320 0 0 {name=l39 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 320 0 0 {name=CR model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 0 {name=l40 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 980 350 0 0 {name=l41 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 320 0 0 {name=CRU model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 290 0 0 {name=l47 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1240 350 0 0 {name=l48 sig_type=std_logic lab=ref}
+T {about 60 fF to vsw: ref wakes about 0.4 V up and settles onto the replica from above in about 2 ns, so the comparator wakes low; with ref from vssa alone 4 of 16 samples at ss_hot woke with amp high and held it} 1200 365 0 0 0.2 0.2 {}
