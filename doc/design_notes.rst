@@ -820,92 +820,133 @@ showed the sum moving by a fifth with the load.
 Fourth release: detector reference, bank plates, equaliser lead
 ===============================================================
 
-Figures below are from ``signoff sim`` runs on this worktree (schematic
-cells, extracted tap in the macro benches), named by bench, corner and range.
-None is from a sign-off run.
+Figures below are from ``signoff sim`` runs of this branch (schematic cells,
+the extracted tap in the macro benches), named by bench, corner, range and
+sample. None is from a sign-off run. Run times were taken with three other
+workers' simulations on the same 8 cores.
 
 Detector reference from the line's common mode
    The third release's reference was a divider, 2/3 of vsw less a follower's
-   Vgs, so the amplitude threshold moved one for one with the CCIP trip point
-   and left no margin at ss_hot in range B. The reference gate vr is now the
-   average of lp0 and ln0 through two res_high_po of about 10 kohm, pulled up
-   toward vsw through a third of about 30 kohm: vr sits about 0.14 x (vsw -
-   vcm) above the common mode, and the replica followers copy it to ref.
-   About 20 uA more, 47 uA in all at ss_hot (``benches/blocks/det.sp``), and
-   50 uS across the line, 0.2% of its loss.
+   Vgs, so the amplitude threshold moved one for one with the CCIP trip point.
+   The reference gate vr is now the average of lp0 and ln0 through two
+   res_high_po of about 10 kohm, pulled toward vsw through a third of about
+   25 kohm, so vr sits about 0.15 x (vsw - vcm) above the common mode; the
+   replica followers copy it to ref. 52 uA in all at ss_hot
+   (``benches/blocks/det.sp``, 16 samples), within 150 uA; 50 uS across the
+   line, 0.2% of its loss.
 
 Failure: reference behind the line at wake-up
    The first cut averaged through 40 kohm into 60 fF. In ``wake_mm`` at
    ss_hot in range B (nominal) the line charged to 0.76 V in 0.5 ns while vr
-   followed with about 1 ns, so ref sat 0.10 V under det at the kick: amp
-   rose 1.5 ns after pwr_on on a line with no swing, and open came from the
+   followed in about 1 ns, and ref sat 0.10 V under det at the kick: amp rose
+   1.5 ns after pwr_on on a line with no swing, and open came from the
    direction check alone (7.7 ns). The capacitor is gone and the resistors
-   are four times smaller: ref is 80 mV above det at the kick (same run,
-   10.7 ns to open). The 2f ripple of lp0 + ln0 reaches det and the replica
-   alike, so no filter is needed. ``wake_mm`` now fails a run whose amp is
-   high at the kick.
+   are four times smaller: ref is 80 mV above det at the kick (same run;
+   open at 10.7 ns). The 2f ripple of lp0 + ln0 reaches det and the replica
+   alike. ``wake_mm`` now fails a run whose amp is high at the kick.
 
-Detector margin and offset (not yet met)
+Failure: comparator waking high
+   With ref held by 170 fF to vssa alone, the detector block bench (supply
+   rising from 0 V, ss_hot, 16 samples) had one of its three detector and
+   comparator pairs wake with amp high and hold it in 6 of 16 samples, with
+   ref 75 to 100 mV above det; ``wake_mm`` at ss_hot in range B had amp high
+   at the kick in 1 of 8 samples (sample 2 with the 33 um offset resistor,
+   sample 3 with 25 um). 60 fF from ref to vsw now lifts ref at wake-up, and
+   it settles onto the replica from above in about 2 ns: no sample of 16
+   woke high (``det`` ss_hot, 16 samples, zero-swing margin ref - det 119 to
+   148 mV).
+
+Detector margin and offset: not met
    ``benches/blocks/det.sp`` ramps the amplitude at 1.4 GHz about 0.466 vdda
    (the top bench's lp0 at ss_hot in range B swings 0.295 to 1.213 V: 0.754 V
-   common mode, 0.459 V amplitude) and reads the amplitude at which amp
-   rises. At ss_hot, 16 samples: the samples that woke low tripped at 0.299
-   to 0.367 V (five of them: mean 0.323 V, sigma 26 mV), 136 mV under the
-   smallest swing. But in 4 of 16 samples one of the three detector and
-   comparator pairs of the bench woke with amp high and stayed high with ref
-   75 to 100 mV above det. The comparator at this input level (0.2 to 0.3 V)
-   has a large offset: ``benches/blocks/cmp.sp`` at ss_hot with vref = 0.3 V,
-   8 samples, gave rising trips of +3 to +49 mV, falling trips of -60 to 0 mV,
-   and two samples with no loop inside +/-100 mV. The margin is therefore not
-   3 sigma of the untrimmed offset yet. Its cause is the comparator's load
-   and mirror devices (1/0.18 um and 1.25/0.25 um lvt, 1/0.15 um P), whose
-   mismatch is not divided by the pair's gain; the fix under way is those
-   devices at four times the area.
+   common mode, 0.459 V amplitude) and reads the amplitude at which amp rises.
+   At ss_hot, 16 samples, with the current cell: 0.114 to 0.409 V, mean
+   0.301 V, sigma 90 mV. The margin at the smallest swing is 158 mV, 1.75
+   sigma, against 3 sigma. The spread is the comparator's: at this input
+   level (det and ref at 0.2 to 0.3 V) ``benches/blocks/cmp.sp`` at ss_hot with
+   vref = 0.3 V, 8 samples, gave rising trips of +3 to +49 mV, falling trips
+   of -60 to 0 mV and two samples with no loop inside +/-100 mV; its rows
+   are judged at 0.55 V. The load and mirror devices at four times the area
+   (scratch copy) cut the centre spread to about 13 mV sigma but took the
+   delay to 1.1 to 1.5 ns against 0.7 ns and the hysteresis to 63 to 73 mV,
+   and still left two samples of 8 without a loop: not kept. What is left
+   to do: a comparator whose offset is small at 0.2 to 0.3 V, or a detector
+   whose outputs sit where the comparator is good. The followers' settling
+   (95% of a 0.85 V step) is 2.36 to 2.69 ns at ss_hot in this bench,
+   against 2.5 ns; the follower and hold devices are those of the third
+   release.
 
 Wake-up with mismatch
    ``benches/wake_mm.sp`` is the start-up circuit (analog macro with its
-   detector, comparator and direction check, TDC inputs as 22 fF since the
-   phase gates stay closed until open) from pwr_on to open, stopping once open
-   has risen. 8 samples at ss_hot in range B: open 9.97 to 12.21 ns after
-   pwr_on in 7 samples; sample 2 failed with amp high at the kick (the
-   comparator offset above). 8 samples at ss_cold in range A: open never
-   rose in 19.5 ns in any sample. A nominal run there showed amp rising at
-   7.07 ns, the sense lines toggling from 9.2 ns, one good sample (q1 at
-   9.81 ns) and the direction check's sampling clock stopping after
-   10.43 ns while the sense lines kept toggling, so forward never set. The
-   third release's divider reference fails the same way there (nominal run),
-   so the detector change is not its cause; it sits in the direction check
-   and its sense path. One run takes 52 to 68 s alone and about 1.7 minutes
-   with other runs on the machine: 16 runs are about 18 to 28 core-minutes.
+   detector, comparator and direction check; the TDC inputs as 22 fF, since
+   the phase gates stay closed until open) from pwr_on to open; it stops once
+   open has risen. Range B at ss_hot: see the table below. Range A at
+   ss_cold: open never rose in 19.5 ns in any of 8 samples (run of commit
+   9a8d510). A nominal run there showed amp rising at 7.07 ns, the sense
+   lines toggling from 9.2 ns, one good sample (q1 at 9.81 ns) and the
+   direction check's sampling clock stopping after 10.43 ns while the sense
+   lines kept toggling, so forward never set. The third release's divider
+   reference fails the same way there (nominal run), so the detector is not
+   its cause: it lies in the direction check or its sense path. One run
+   takes 51 to 77 s at ss_hot in range B and 117 to 141 s at ss_cold in
+   range A (to 19.5 ns without open); 16 runs are about 25 core-minutes.
 
 Planted fault: the divider reference
-   The third release's divider, run through ``wake_mm`` at ss_hot in range B:
-   nominal, open at 15.25 ns (amp at 11.8 ns against about 6 ns with the new
-   reference); with mismatch, sample 1 never opened in 19.5 ns. It fails
-   wake_mm_b and is kept as ``tests/faults/fault_ref_divider.patch``
-   (its 8 reruns cost about 12 core-minutes).
+   The third release's divider through ``wake_mm`` at ss_hot in range B:
+   nominal, open at 15.25 ns (amp at 11.8 ns); with mismatch, sample 1
+   never opened in 19.5 ns. It fails wake_mm_b and is kept as
+   ``tests/faults/fault_ref_divider.patch``; its 8 reruns cost about 10
+   core-minutes.
 
 Bank plates at power-down
    bank_on fell with the header, so the plates, held at 0 V, followed the
    falling line below ground. The bank driver is now bank_on = range_b and
-   (pwr_on or vup), vup from a weak-P, strong-N inverter on vsw (always-on
-   vdda, static CMOS, no floating node; vsw near 0 V when off holds vlo high
-   through the P, so no crowbar). ``benches/pdown.sp`` runs one range-B shot
-   of the start-up circuit, drops kick and then pwr_on, and prints the lowest
-   voltage of bp and bn at taps 0 and 4 from pwr_on's fall to 10 ns after
-   bank_on's. At ss_hot: bank_on held 40.1 ns after pwr_on fell, released at
-   vsw = 0.457 V, plate_min_v = -0.055 V (the review measured -0.203 V with
-   the old driver in the reshot bench). One run takes about 3.7 minutes.
+   (pwr_on or vup), vup from a weak-P, strong-N inverter on vsw on the
+   always-on vdda (static CMOS, no floating node; with vsw near 0 V when off,
+   its P holds vlo high and nothing conducts). ``benches/pdown.sp`` runs one
+   range-B shot of the start-up circuit, drops kick and then pwr_on, and
+   prints the lowest of bp and bn at taps 0 and 4 from pwr_on's fall to
+   10 ns after bank_on's (71 ns in all). plate_min_v: tt -0.117 V (bank_on
+   held 38.1 ns, released at vsw = 0.537 V), ss_hot -0.055 V (39.5 ns,
+   0.456 V), ff_hot -0.125 V (11.7 ns, 0.473 V). At ss_cold bank_on was
+   still held at 71 ns, so the run fails: vsw drains only through leakage,
+   and at -40 C that takes longer than the window. The old driver in the
+   same bench at ss_hot: -0.188 V (released 1.7 ns after pwr_on, vsw at
+   1.58 V); the review measured -0.203 V in the reshot bench. One run takes
+   about 4 minutes. Left to do: a switch in rtwo_ctl that pulls vsw to
+   vssa while pwr_on is low, so that the hold ends within a few ns at every
+   corner and the bench stays short.
 
 Equaliser lead
-   The start-up bench prints eq_lead_ps, the least over the eight taps of the
-   time from both halves off (eq below 0.25 vdda, the tap's eqb above 0.75
-   vdda) to that tap's first kick. With the third release's driver, at tt,
-   the kick at tap 0 came 55 ps before eq alone had reached 0.25 vdda (and
-   16.5 ps before, at tap 1). The kick path now starts from the equaliser's
-   own node: two inverters on eq (1 um P and N, then 4/2 um) drive the start
-   buffer, so no kick can leave before the release, at any corner. A first
+   The start-up bench prints eq_lead_ps, the least over the eight taps of
+   the time from both halves off (eq below 0.25 vdda, the tap's eqb above
+   0.75 vdda) to that tap's first kick. With the third release's driver at
+   tt the kick at tap 0 came 55 ps before eq alone had reached 0.25 vdda
+   (16.5 ps before, at tap 1). The kick path now starts from the
+   equaliser's own node: two inverters on eq (1 um P and N, then 4/2 um)
+   drive the start buffer, so no kick leaves before the release. A first
    try with a 0.42/0.5 um P put the kick 1.3 ns after the release at tt.
-   With 1 um devices: eq_lead_ps 444 and 448 ps at tt (A, B), 690 and 692 ps
-   at ss_cold; the pre-kick swing 0.18 and 0.15% at tt, 0.55 and 0.05% at
-   ss_cold; forward at each.
+   Start-up bench, every corner and range (forward, pre-kick swing, lead):
+
+   ======== ===== ======= =============== ============ ===========
+   corner   range forward pre-kick swing  freq         eq_lead
+   ======== ===== ======= =============== ============ ===========
+   tt       A     1       0.18 %          1.892 GHz    444 ps
+   tt       B     1       0.15 %          1.379 GHz    448 ps
+   ss_cold  A     1       0.55 %          1.927 GHz    690 ps
+   ss_cold  B     1       0.05 %          1.356 GHz    692 ps
+   ss_hot   A     1       0.10 %          1.885 GHz    618 ps
+   ss_hot   B     1       0.10 %          1.322 GHz    623 ps
+   ff_hot   A     1       0.57 %          1.876 GHz    310 ps
+   ff_hot   B     1       0.45 %          1.414 GHz    314 ps
+   ======== ===== ======= =============== ============ ===========
+
+   These runs took 72 to 141 s each (the bench saves the equaliser nodes of
+   all eight taps now). They were made before the detector's 60 fF and
+   25 um changes, which do not touch the start-up circuit's kick path.
+
+Top bench with the new detector
+   ``top`` at tt in range A, one run (commit e063af0): ready reached, t_ready
+   17.2 ns, 16 phases in order, 1.884 GHz, prekick 0.21%; power 20.71 mW and
+   wake power 28.0 mW, above their rows (the detector adds about 20 uA);
+   edges_before_ready was not printed by the top post. 5.4 minutes.
