@@ -7,7 +7,7 @@ Luzrot power-down: ring, taps, banks, control, phase buffers; one shot, then pwr
 
 * pwr_on and kick rise on one edge; kick falls one clk cycle (4 ns) before
 * pwr_on, as arm does when en falls; the ring has run for 10 ns by then
-.param t_on=1n t_kf=7n t_off=11n t_stop=41n
+.param t_on=1n t_kf=7n t_off=11n t_stop=51n
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}

@@ -880,7 +880,11 @@ Wake-up with mismatch
    ``benches/wake_mm.sp`` is the start-up circuit (analog macro with its
    detector, comparator and direction check; the TDC inputs as 22 fF, since
    the phase gates stay closed until open) from pwr_on to open; it stops once
-   open has risen. Range B at ss_hot: see the table below. Range A at
+   open has risen. Range B at ss_hot, 8 samples, with the current
+   detector: open 10.74, 11.50, 12.27, 12.26, 12.29, 12.26, 12.98 and
+   11.52 ns after pwr_on (samples 1 to 8; samples 6 to 8 ran with the vsw
+   discharge switch in rtwo_ctl, which acts only while pwr_on is low), all
+   within 19 ns, amp low at the kick in each. Range A at
    ss_cold: open never rose in 19.5 ns in any of 8 samples (run of commit
    9a8d510). A nominal run there showed amp rising at 7.07 ns, the sense
    lines toggling from 9.2 ns, one good sample (q1 at 9.81 ns) and the
@@ -902,20 +906,41 @@ Bank plates at power-down
    bank_on fell with the header, so the plates, held at 0 V, followed the
    falling line below ground. The bank driver is now bank_on = range_b and
    (pwr_on or vup), vup from a weak-P, strong-N inverter on vsw on the
-   always-on vdda (static CMOS, no floating node; with vsw near 0 V when off,
-   its P holds vlo high and nothing conducts). ``benches/pdown.sp`` runs one
-   range-B shot of the start-up circuit, drops kick and then pwr_on, and
-   prints the lowest of bp and bn at taps 0 and 4 from pwr_on's fall to
-   10 ns after bank_on's (71 ns in all). plate_min_v: tt -0.117 V (bank_on
-   held 38.1 ns, released at vsw = 0.537 V), ss_hot -0.055 V (39.5 ns,
-   0.456 V), ff_hot -0.125 V (11.7 ns, 0.473 V). At ss_cold bank_on was
-   still held at 71 ns, so the run fails: vsw drains only through leakage,
-   and at -40 C that takes longer than the window. The old driver in the
-   same bench at ss_hot: -0.188 V (released 1.7 ns after pwr_on, vsw at
-   1.58 V); the review measured -0.203 V in the reshot bench. One run takes
-   about 4 minutes. Left to do: a switch in rtwo_ctl that pulls vsw to
-   vssa while pwr_on is low, so that the hold ends within a few ns at every
-   corner and the bench stays short.
+   always-on vdda (static CMOS, no floating node). ``benches/pdown.sp`` runs
+   one range-B shot of the start-up circuit, drops kick and then pwr_on, and
+   prints the lowest of bp and bn at taps 0 and 4 from pwr_on's fall to the
+   end of the run, 10 ns or more after bank_on's fall.
+
+Failure: vsw draining through leakage alone
+   With the hold alone (71 ns runs, commit e063af0 with the earlier
+   detector), bank_on was held 38.1 ns at tt (released at vsw = 0.537 V,
+   plate_min_v -0.117 V), 39.5 ns at ss_hot (0.456 V, -0.055 V) and 11.7 ns
+   at ff_hot (0.473 V, -0.125 V), and at ss_cold it was still held at 71 ns:
+   vsw drained only through leakage, and the bench failed. An NMOS in
+   rtwo_ctl now pulls vsw to vssa while pwr_on is low (gate pon_b, off
+   before the header turns on), so vsw is also defined when off, and the
+   bench is shorter. At 8/0.15 um it brought the line down so fast that
+   the plates reached -0.209 V at ff_hot (bank_on held 5.95 ns), against
+   -0.098 V at ss_cold, -0.082 V at ss_hot and -0.117 V at tt; at 2/0.15 um
+   ff_hot gives -0.151 V (held 7.95 ns, released at vsw = 0.31 V). The old
+   driver in the 71 ns bench at ss_hot: -0.188 V (released 1.7 ns after
+   pwr_on, vsw at 1.58 V); the review measured -0.203 V in the reshot bench.
+   The off bench at ff_hot with the 8 um switch: 50.7 uA against 60 (the
+   2 um switch leaks less; not rerun).
+
+   ======== ============= ============ ==============
+   corner   plate_min_v   bank hold    vsw at release
+   ======== ============= ============ ==============
+   tt       -0.117 V      12.0 ns      0.206 V
+   ss_cold  SSCOLD
+   ss_hot   -0.077 V      16.6 ns      0.201 V
+   ff_hot   -0.151 V      7.95 ns      0.314 V
+   ======== ============= ============ ==============
+
+   Range B, ``pdown`` with the 2 um switch (schematic cells, extracted tap).
+   tt, ss_hot and ff_hot ran to 41 ns (147 to 360 s a run with other
+   workers' runs on the machine). At ss_cold bank_on had not fallen by
+   31 ns, so the bench now runs to 51 ns.
 
 Equaliser lead
    The start-up bench prints eq_lead_ps, the least over the eight taps of
