@@ -932,7 +932,7 @@ Failure: vsw draining through leakage alone
    corner   plate_min_v   bank hold    vsw at release
    ======== ============= ============ ==============
    tt       -0.117 V      12.0 ns      0.206 V
-   ss_cold  SSCOLD
+   ss_cold  -0.097 V      19.8 ns      0.069 V
    ss_hot   -0.077 V      16.6 ns      0.201 V
    ff_hot   -0.151 V      7.95 ns      0.314 V
    ======== ============= ============ ==============
@@ -940,7 +940,8 @@ Failure: vsw draining through leakage alone
    Range B, ``pdown`` with the 2 um switch (schematic cells, extracted tap).
    tt, ss_hot and ff_hot ran to 41 ns (147 to 360 s a run with other
    workers' runs on the machine). At ss_cold bank_on had not fallen by
-   31 ns, so the bench now runs to 51 ns.
+   31 ns, so the bench now runs to 51 ns; the ss_cold figure is from a
+   51 ns run (about 3 minutes).
 
 Equaliser lead
    The start-up bench prints eq_lead_ps, the least over the eight taps of
