@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rtwo_det: peak detector on tap 0 and its zero-swing replica} 20 -200 0 0 0.35 0.35 {}
+T {rtwo_det: peak detector on tap 0, and its replica on the line's common mode plus a set offset} 20 -200 0 0 0.35 0.35 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=inn}
 C {opin.sym} -80 180 0 0 {name=p3 lab=det}
@@ -48,15 +48,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 100 0 0 {name=CH model=cap_mim_m3_1 W=9.0
 C {lab_pin.sym} 1760 70 0 0 {name=l24 sig_type=std_logic lab=det}
 C {lab_pin.sym} 1760 130 0 0 {name=l25 sig_type=std_logic lab=vssa}
 T {hold: ripple about 35 mV at 1.4 GHz, settles in about 1.2 ns} 1720 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=20.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2020 100 0 0 {name=RT L=25.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 70 0 0 {name=l26 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 2020 130 0 0 {name=l27 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 2000 100 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {replica gate: vsw x RB / (RT + RB), above vsw / 2 by the trip amplitude} 1980 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 320 0 0 {name=RBT L=40.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {offset: pulls vr above the common mode by about 0.15 x (vsw - vcm), the trip amplitude less the followers' own loss; about 25 uA} 1980 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 320 0 0 {name=RA1 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 290 0 0 {name=l29 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 200 350 0 0 {name=l30 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 200 350 0 0 {name=l30 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 180 320 0 0 {name=l31 sig_type=std_logic lab=vssa}
+T {common mode: lp0 and ln0 averaged through about 10 k each, no capacitor: vr follows the line as it charges at wake-up (0.5 ns), where a 1 ns filter left ref 0.1 V under det at the kick; 50 uS across the line, 0.2% of its loss} 160 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 540 0 0 {name=RA2 L=9.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 510 0 0 {name=l42 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 200 570 0 0 {name=l43 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 180 540 0 0 {name=l44 sig_type=std_logic lab=vssa}
+T {as RA1} 160 585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 320 0 0 {name=MNR1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 290 0 0 {name=l32 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 480 350 0 0 {name=l33 sig_type=std_logic lab=ref}
@@ -71,3 +77,7 @@ C {lab_pin.sym} 740 320 0 0 {name=l39 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 320 0 0 {name=CR model=cap_mim_m3_1 W=9.0 L=9.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 0 {name=l40 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 980 350 0 0 {name=l41 sig_type=std_logic lab=vssa}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 320 0 0 {name=CRU model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 290 0 0 {name=l47 sig_type=std_logic lab=vsw}
+C {lab_pin.sym} 1240 350 0 0 {name=l48 sig_type=std_logic lab=ref}
+T {about 60 fF to vsw: ref wakes about 0.4 V up and settles onto the replica from above in about 2 ns, so the comparator wakes low; with ref from vssa alone 4 of 16 samples at ss_hot woke with amp high and held it} 1200 365 0 0 0.2 0.2 {}
