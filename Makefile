@@ -49,7 +49,7 @@ $(FLOW_SPICE): rtl/luzrot_seq.sv $(wildcard flow/*) scripts/flow_spice.py script
 	python3 scripts/flow_spice.py build/flow $@
 
 # copies of the macro's netlists with a 0 V source in each block's supply,
-# for the power bench (benches/power.sp)
+# which the top bench simulates to split its power by block
 power: build/power/luzrot_pw.spice
 
 build/power/luzrot_pw.spice: spice/luzrot_analog.spice spice/luzrot_core.spice build/cells/rtwo_buf.spice scripts/power_split.py

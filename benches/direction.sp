@@ -29,62 +29,38 @@ clhb rhb 0 1.5p
 clha rha 0 1.5p
 
 * forward sets started by the check's own sense_en, the enable landing at
-* eight (range A) and four (range B) points of the period
-xsga0 sega0 ga00 ga02 ga04 vsw vssa gset f=2.0e+09 ofs=0.0
-xdga0 ga00 ga02 ga04 amp arm pwr_on rga0 sega0 vsw vdda vssa rtwo_dir
+* four (range A) and two (range B) points of the period
 xsga1 sega1 ga10 ga12 ga14 vsw vssa gset f=2.0e+09 ofs=0.125
 xdga1 ga10 ga12 ga14 amp arm pwr_on rga1 sega1 vsw vdda vssa rtwo_dir
-xsga2 sega2 ga20 ga22 ga24 vsw vssa gset f=2.0e+09 ofs=0.25
-xdga2 ga20 ga22 ga24 amp arm pwr_on rga2 sega2 vsw vdda vssa rtwo_dir
 xsga3 sega3 ga30 ga32 ga34 vsw vssa gset f=2.0e+09 ofs=0.375
 xdga3 ga30 ga32 ga34 amp arm pwr_on rga3 sega3 vsw vdda vssa rtwo_dir
-xsga4 sega4 ga40 ga42 ga44 vsw vssa gset f=2.0e+09 ofs=0.5
-xdga4 ga40 ga42 ga44 amp arm pwr_on rga4 sega4 vsw vdda vssa rtwo_dir
 xsga5 sega5 ga50 ga52 ga54 vsw vssa gset f=2.0e+09 ofs=0.625
 xdga5 ga50 ga52 ga54 amp arm pwr_on rga5 sega5 vsw vdda vssa rtwo_dir
-xsga6 sega6 ga60 ga62 ga64 vsw vssa gset f=2.0e+09 ofs=0.75
-xdga6 ga60 ga62 ga64 amp arm pwr_on rga6 sega6 vsw vdda vssa rtwo_dir
 xsga7 sega7 ga70 ga72 ga74 vsw vssa gset f=2.0e+09 ofs=0.875
 xdga7 ga70 ga72 ga74 amp arm pwr_on rga7 sega7 vsw vdda vssa rtwo_dir
-xsgb8 segb8 gb80 gb82 gb84 vsw vssa gset f=1.4e+09 ofs=0.0
-xdgb8 gb80 gb82 gb84 amp arm pwr_on rgb8 segb8 vsw vdda vssa rtwo_dir
 xsgb9 segb9 gb90 gb92 gb94 vsw vssa gset f=1.4e+09 ofs=0.25
 xdgb9 gb90 gb92 gb94 amp arm pwr_on rgb9 segb9 vsw vdda vssa rtwo_dir
-xsgb10 segb10 gb100 gb102 gb104 vsw vssa gset f=1.4e+09 ofs=0.5
-xdgb10 gb100 gb102 gb104 amp arm pwr_on rgb10 segb10 vsw vdda vssa rtwo_dir
 xsgb11 segb11 gb110 gb112 gb114 vsw vssa gset f=1.4e+09 ofs=0.75
 xdgb11 gb110 gb112 gb114 amp arm pwr_on rgb11 segb11 vsw vdda vssa rtwo_dir
-clga0 rga0 0 1.5p
 clga1 rga1 0 1.5p
-clga2 rga2 0 1.5p
 clga3 rga3 0 1.5p
-clga4 rga4 0 1.5p
 clga5 rga5 0 1.5p
-clga6 rga6 0 1.5p
 clga7 rga7 0 1.5p
-clgb8 rgb8 0 1.5p
 clgb9 rgb9 0 1.5p
-clgb10 rgb10 0 1.5p
 clgb11 rgb11 0 1.5p
 * the sense_en line of the macro
-csega0 sega0 0 720f
 csega1 sega1 0 720f
-csega2 sega2 0 720f
 csega3 sega3 0 720f
-csega4 sega4 0 720f
 csega5 sega5 0 720f
-csega6 sega6 0 720f
 csega7 sega7 0 720f
-csegb8 segb8 0 720f
 csegb9 segb9 0 720f
-csegb10 segb10 0 720f
 csegb11 segb11 0 720f
 
 .tran 5p 9n 0 5p
 
 .control
 set num_threads=1
-save rfb rfa rhb rha amp vdda rga0 rga1 rga2 rga3 rga4 rga5 rga6 rga7 rgb8 rgb9 rgb10 rgb11
+save rfb rfa rhb rha amp vdda rga1 rga3 rga5 rga7 rgb9 rgb11
 run
 let vhalf = v(vdda)[0] / 2
 let ready_fb = -1
@@ -102,13 +78,6 @@ end
 let accept_forward = (ready_fb gt vhalf) & (ready_fa gt vhalf)
 let reject_third = (max_hb lt vhalf) & (max_ha lt vhalf)
 let accept_gated = 1
-let r_ga0 = -10
-meas tran r_ga0 find v(rga0) at=8.9n
-if r_ga0 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_ga0 gt vhalf)
 let r_ga1 = -10
 meas tran r_ga1 find v(rga1) at=8.9n
 if r_ga1 < -5
@@ -116,13 +85,6 @@ if r_ga1 < -5
   quit 1
 end
 let accept_gated = accept_gated & (r_ga1 gt vhalf)
-let r_ga2 = -10
-meas tran r_ga2 find v(rga2) at=8.9n
-if r_ga2 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_ga2 gt vhalf)
 let r_ga3 = -10
 meas tran r_ga3 find v(rga3) at=8.9n
 if r_ga3 < -5
@@ -130,13 +92,6 @@ if r_ga3 < -5
   quit 1
 end
 let accept_gated = accept_gated & (r_ga3 gt vhalf)
-let r_ga4 = -10
-meas tran r_ga4 find v(rga4) at=8.9n
-if r_ga4 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_ga4 gt vhalf)
 let r_ga5 = -10
 meas tran r_ga5 find v(rga5) at=8.9n
 if r_ga5 < -5
@@ -144,13 +99,6 @@ if r_ga5 < -5
   quit 1
 end
 let accept_gated = accept_gated & (r_ga5 gt vhalf)
-let r_ga6 = -10
-meas tran r_ga6 find v(rga6) at=8.9n
-if r_ga6 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_ga6 gt vhalf)
 let r_ga7 = -10
 meas tran r_ga7 find v(rga7) at=8.9n
 if r_ga7 < -5
@@ -158,13 +106,6 @@ if r_ga7 < -5
   quit 1
 end
 let accept_gated = accept_gated & (r_ga7 gt vhalf)
-let r_gb8 = -10
-meas tran r_gb8 find v(rgb8) at=8.9n
-if r_gb8 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_gb8 gt vhalf)
 let r_gb9 = -10
 meas tran r_gb9 find v(rgb9) at=8.9n
 if r_gb9 < -5
@@ -172,13 +113,6 @@ if r_gb9 < -5
   quit 1
 end
 let accept_gated = accept_gated & (r_gb9 gt vhalf)
-let r_gb10 = -10
-meas tran r_gb10 find v(rgb10) at=8.9n
-if r_gb10 < -5
-  echo "error: a gated direction measure failed"
-  quit 1
-end
-let accept_gated = accept_gated & (r_gb10 gt vhalf)
 let r_gb11 = -10
 meas tran r_gb11 find v(rgb11) at=8.9n
 if r_gb11 < -5

@@ -10,7 +10,7 @@ Luzrot phase spacing: analog macro released on a travelling wave, at the TDC loa
 * wave near its settled swing (range A: 0.82 V a conductor at tt, 0.54 V at
 * ss_hot; range B: 0.74 and 0.47 V) and speed; 0.39270 rad is one tap step (22.5 deg)
 .param line_ic_amp={range_b ? 0.6 : 0.7} line_ic_vcm=0.86 line_ic_z={range_b ? 39 : 56} line_ic_ph=0
-.param t_stop={range_b ? 6n : 4n}
+.param t_stop={range_b ? 8n : 4.8n}
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
