@@ -49,7 +49,8 @@ $(FLOW_SPICE): rtl/luzrot_seq.sv $(wildcard flow/*) scripts/flow_spice.py script
 	python3 scripts/flow_spice.py build/flow $@
 
 # copies of the macro's netlists with a 0 V source in each block's supply,
-# which the top bench simulates to split its power by block
+# for the power split (benches/power.sp, run by hand: the sources leave the
+# operating point unsolved at ss_cold, so the top bench keeps the plain netlist)
 power: build/power/luzrot_pw.spice
 
 build/power/luzrot_pw.spice: spice/luzrot_analog.spice spice/luzrot_core.spice build/cells/rtwo_buf.spice scripts/power_split.py

@@ -10,13 +10,13 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=sense}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vsw}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vssa}
 T {sense driver toward the direction check: mid gated by en, tapered into its line} 0 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 6000 0 0 {name=MPX L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 6000 0 0 {name=MPX L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 5970 0 0 {name=lq1 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 20 6030 0 0 {name=lq2 sig_type=std_logic lab=x}
 C {lab_pin.sym} -20 6000 0 0 {name=lq3 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 6000 0 0 {name=lq4 sig_type=std_logic lab=vsw}
 T {MPX: x = not mid, in phase with n2; minimum, off the phase path} 60 5960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 6000 0 0 {name=MNX L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 6000 0 0 {name=MNX L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 5970 0 0 {name=lq5 sig_type=std_logic lab=x}
 C {lab_pin.sym} 920 6030 0 0 {name=lq6 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 880 6000 0 0 {name=lq7 sig_type=std_logic lab=mid}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 920 6330 0 0 {name=lq14 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 880 6300 0 0 {name=lq15 sig_type=std_logic lab=en}
 C {lab_pin.sym} 920 6300 0 0 {name=lq16 sig_type=std_logic lab=vsw}
 T {MPS2: en holds sa high: the line rests low} 960 6260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 6460 0 0 {name=MNS1 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 6460 0 0 {name=MNS1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 6430 0 0 {name=lq17 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 6490 0 0 {name=lq18 sig_type=std_logic lab=sx}
 C {lab_pin.sym} -20 6460 0 0 {name=lq19 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 6460 0 0 {name=lq20 sig_type=std_logic lab=vssa}
 T {MNS1: sense NAND} 60 6420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 6460 0 0 {name=MNS2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 6460 0 0 {name=MNS2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 6430 0 0 {name=lq21 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 920 6490 0 0 {name=lq22 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 880 6460 0 0 {name=lq23 sig_type=std_logic lab=en}

@@ -28,7 +28,7 @@ PN_TARGET_DBC = -105.0
 
 # top bench record: sixteen phases, then these
 PHASES = 16
-TOP_COLUMNS = ("ready", "en", "lp0", "ln0", "k0")
+TOP_COLUMNS = ("ready", "en", "lp0", "ln0", "k0", "open")
 WAKE_CORNER = "tt"
 PRE_ENABLE = 1e-9
 

@@ -5,7 +5,7 @@ Writes build/power/luzrot_pw.spice: luzrot_analog_pw, luzrot_core_pw and
 rtwo_buf_pw, the same circuits as luzrot_analog, luzrot_core and rtwo_buf
 with every instance's (and, in the buffer, every stage's) vdda and vsw
 terminals moved onto a node of their own that a 0 V source ties back to the
-rail. The top bench (benches/top.sp) averages those sources' currents.
+rail. The power bench (benches/power.sp) averages those sources' currents.
 Nothing else changes: the product netlists stay as they are.
 """
 import argparse
