@@ -1265,3 +1265,190 @@ Top bench with the new detector
    17.2 ns, 16 phases in order, 1.884 GHz, prekick 0.21%; power 20.71 mW and
    wake power 28.0 mW, above their rows (the detector adds about 20 uA);
    edges_before_ready was not printed by the top post. 5.4 minutes.
+
+Fourth release
+--------------
+
+Ready pin and the phase gates
+   The ready pin now rises once all sixteen phase gates are open. The first
+   cut opened the gate of ph15 on the AND of the other fifteen gates' opened
+   outputs and drove the pin from ph15's own opened output. The top bench at
+   tt in range A (schematic cells, extracted tap, commit baf75a6 with the
+   sense lines gated) gave enable to ready 17.2 ns: open rose 10.7 ns after
+   en, the first fifteen phases followed 1.5 to 2.0 ns later, ph15 3.4 ns
+   after them and the pin 1.0 ns after ph15. Two causes: the opened and
+   open15 drivers (4 um) took about 0.8 ns to drive their 3.2 mm lines
+   (160 ohm, 0.48 pF), not the 0.2 ns their notes claimed, and the second
+   pair of flops in ph15's gate added 1.5 to 2.5 periods. Fix: 16 um drivers;
+   every gate opens on open; the ready logic takes the AND of all sixteen
+   opened outputs into a flop clocked on ph15's falling edge, which comes on a
+   line from a fourth sense driver beside ph15's buffer (rtwo_sense, enabled
+   by the ready logic from open until ready). The pin then rises at most half
+   a period, less the line's and the flop's delay, before ph15's next rising
+   edge. A scratch copy of the start-up deck with open forced high at 8 ns
+   (tt, range A) gave all gates open at 10.41 ns, ready at 11.18 ns and ph15's
+   next edge at 11.28 ns. An intermediate cut enabled ph15's sense driver
+   only once all gates were open: its enable line took 0.64 ns and the pin
+   came 1.9 ns after the last gate; enabling it from open removed that.
+
+Sense lines started by amp
+   The sense drivers toward the direction check now toggle only while
+   sense_en (amp and not yet forward) is high, so the first pulse of each
+   line can be cut short and the check's first clock edge can come at any
+   point of the period. The direction bench now also runs forward sets whose
+   lines start through rtwo_sense from the check's own sense_en, at eight
+   points of the period in range A and four in range B (row
+   dir_forward_gated). Runs: all twelve raise ready at tt and at ss_hot
+   (direction bench, schematic). A first fix counted amp two ph0 edges late
+   through two more flops; the check without them accepted all twelve cases at
+   tt (the clock path is shorter than the data path when all three lines
+   start together), so it was not kept: it cost two periods of wake-up. At
+   ss_hot the gated sets had not raised ready 3.9 ns after amp: the sense
+   enable's 8 um driver left the 0.72 pF enable line about 1.5 ns late; it is
+   now 24 um, with its predriver at 2 um. The gated sets were first driven by
+   behavioural sources with a tanh gate: ngspice stopped on "timestep too
+   small" inside the check and ran five times slower; the sets now use
+   rtwo_sense itself.
+
+The TDC input's trip point
+   Each bench that reads phases measures the trip point of the kit flop's
+   clock input in its own deck: a sky130_fd_sc_hd__dfxtp_1 whose clock is tied
+   to the output of its own first clock inverter settles at its trip point,
+   and the bench averages it from 0.5 to 1 ns and fails if it moves by more
+   than 1 mV. At tt it reads 0.80699 V, where the constant of the third
+   release was 0.807 V. A slow ramp on the clock pin, read where the
+   internal node crossed half the supply, gave 0.96 V rising and 0.63 V
+   falling: the inverter lags the ramp, so ramps were not used.
+
+The phase bench's window
+   The window now starts at the first three-period window in which no
+   adjacent step moves by more than 0.1 deg, and the post prints drift_deg
+   and fails above 0.1 deg (row phase_drift). With the range-B half of the
+   CCIP off in range A the ring's swing there at ss_hot fell to 0.54 V a
+   conductor, and the run started at 0.9 V no longer settled within 3.5 ns
+   (drift 0.159 deg at ss_hot in range A, 0.481 deg in range B at 6 ns, with
+   mismatch). The steps settle by about half each period, so the start is now
+   0.7 V a conductor in range A and 0.6 V in range B, and the records run
+   4.8 ns and 8 ns (ss_hot without mismatch: drift 0.068 deg over a window
+   from 2.27 ns in range A, 0.076 deg from 5.49 ns in range B).
+   The trip replica of the phase bench starts from initial values, not from
+   an operating point; read from 0.5 to 1 ns it still moved by up to 30 mV at
+   ss_cold with mismatch and every run failed. It now starts near its trip
+   point and is read from 1.5 to 2.5 ns (tt, eight samples: at most 0.16 mV
+   of movement).
+
+The sequencer's reset in the top bench
+   With the sequencer as its routed netlist, the top bench at ss_cold raised
+   pwr_on 12.8 ns after en instead of 4.4 ns. The bench pulsed rst_n low for
+   0.7 ns; the flow's reset buffers took 0.8 ns at ss_cold, the pulse reached
+   some flops too short, and the state machine came out of reset in an
+   illegal state, whose default branch restarted the four-cycle hold-off.
+   rst_n held low at the operating point left the operating point unsolved
+   at tt; a 0.9 ns pulse gives pwr_on 4.7 to 4.8 ns after en at ss_cold and
+   ss_hot (the sequencer alone in a scratch deck).
+
+The power split
+   A copy of the netlists with a 0 V source in each block's supply and in
+   each buffer stage's (scripts/power_split.py) splits the supply power.
+   Folded into the top bench it left the operating point unsolved at ss_cold
+   (a scratch run without the sources solved it), so the split is a deck of
+   its own, benches/power.sp, run by hand at tt in range A; it checks that
+   the blocks add up to the bench's supply power.
+
+Sense drivers at the slow corners
+   At ss_hot in range A the sense lines reached only 1.16 V at the direction
+   check and its clock pulses were runts, so forward was never confirmed and
+   the top bench gave no ready (a scratch copy of benches/wake_mm.sp,
+   nominal). The NAND's series pull-down (0.6 and 1.0 um against a 0.84 um
+   pull-up) narrowed the line's high pulses; at 1.5 um each, with the input
+   inverter at 1.2/0.6 um, the line swings to 1.52 V and open rises 9.45 ns
+   after pwr_on. At ss_cold with mismatch the taper after the NAND still
+   loses the narrow pulses in 5 of 8 seeds (row wake_mm_a, pending).
+
+Drivers that sit off on vdda
+   The 16 um opened drivers raised the off current by 1.8 uA a buffer at
+   ff_hot (benches/blocks/buf_off.sp). They, the ready logic's enable driver
+   and the ready pin driver are now hvt PMOS: the off bench at ff_hot gives
+   43.6 uA against 60.
+
+Wake-up power
+   From pwr_on's rise to ready the macro takes 27.4 mW at tt in range A (top
+   bench, row wake_power, 20 mW). The power split of that window shows where
+   it goes (table below): the ring takes more than in steady rotation, since
+   the line charges to its common mode and the CCIP conducts at its trip
+   point until the kick, and the sixteen opened lines and the sense lines add
+   their charge. The two levers tried were the sense lines gated from amp
+   until forward (the third release's lines toggled from power-up) and the
+   range-B half of the CCIP off in range A. What is left is mostly charge
+   that one shot must move; the row stays open.
+
+Where the power goes
+   benches/power.sp at tt in range A (schematic cells, extracted tap, commit
+   653eb92; run through `signoff sim` with the bench added to a scratch copy
+   of the configuration, since it has no row), in mW. Steady: the last 2 ns
+   of the shot, all gates open. Wake-up: from pwr_on's rise to ready. Each
+   block's vsw current is counted at vdda, since the header feeds it; the
+   ring's share is what the taps draw less what the other blocks take from
+   vsw. The blocks add up to the bench's supply power.
+
+   ======================================= ======== ========
+   block                                   steady   wake-up
+   ======================================= ======== ========
+   ring (taps, CCIP, headers, banks)       11.75    15.25
+   buffers, first stage (vsw)              1.53     1.22
+   buffers, second stage (vsw)             1.56     0.94
+   buffers, gate (vdda)                    1.14     0.18
+   buffers, output into the TDC loads      2.52     0.44
+   buffers, mid inverter (vsw)             0.15     0.10
+   buffers, opened drivers                 0.00     2.71
+   buffers, release logic                  0.00     0.53
+   sense drivers (ph0, ph2, ph4, ph15)     0.06     3.11
+   ready logic                             0.00     0.20
+   detector                                0.13     0.15
+   comparator                              0.11     0.21
+   direction check                         0.00     1.08
+   control                                 0.06     1.04
+   sequencer (vccd)                        0.16     0.25
+   sequencer's output buffers (vccd)       0.00     0.01
+   total                                   19.17    27.44
+   ======================================= ======== ========
+
+   Power at tt in range A is 19.17 mW here and 19.25 mW in the top bench
+   (row power, 20 mW; the release's target was 18 mW).
+
+Sense drivers against the duty of their input
+   The sense path is n2, the buffer's mid inverter, rtwo_sense's input
+   inverter, its NAND with en and a taper of three into the 0.48 pF line. The
+   duty of n2 moves with the corner and with mismatch, and a narrow pulse is
+   lost in the taper, which leaves the line stuck and the direction check (or
+   the ready flop, at ph15) without edges. Three sizings were run in scratch
+   copies of benches/wake_mm.sp (ss_cold in range A, nominal and seed 1;
+   ss_hot in range A, nominal):
+
+   - NAND pull-down 0.6/1.0 um, pull-up 0.84 um, taper 2.5/1.0, 12/4.5,
+     40/14 um (the first cut): the line reached 1.16 V at ss_hot, no open.
+   - NAND pull-down 1.5/1.5 um, input inverter 1.2/0.6 um (commit 653eb92):
+     open 9.45 ns after pwr_on at ss_hot nominal, but at ss_cold seed 1 the
+     line of ph0 rose once and stayed high; in the top bench of a
+     clean-clone run of 653eb92, stopped before its end, ready never rose at ss_cold and ss_hot in
+     range A.
+   - pull-down of the first taper stage at 2.0 um, pull-up of the NAND
+     1.2 um, last stage's pull-down 20 um: open at ss_cold (nominal and seed
+     1, 12.5 ns), none at ss_hot (line at 1.21 V). With the first stage's
+     pull-up at 5 um and the second at 16/6 um: open at ss_hot, none at
+     ss_cold.
+
+   No single sizing of this chain held both slow corners. The sense path
+   needs to pass both edges whatever the duty, for example a gate driven from
+   n2 itself rather than through two more minimum inverters, or each line
+   regenerated from its phase's rising edge; that is not yet done.
+
+   A middle sizing (first taper stage 3.5/2.0 um, second 12/6 um, last
+   40/20 um, NAND 1.2 um up and 1.5/1.5 um down) is in the cell now: in the
+   scratch wake-up deck it opens at ss_cold nominal (12.5 ns) and in seed 2
+   (13.0 ns) but not in seed 1, and at ss_hot nominal (10.0 ns after
+   pwr_on). The top bench with it (signoff sim, this commit's cells) gives
+   enable to ready 14.07 ns, 19.26 mW and sixteen phases in order at tt in
+   range A, but still no ready in its record at ss_cold and ss_hot in range
+   A; that is not yet traced (the ph15 sense line into the ready flop is the
+   first suspect, since it shares the same taper).

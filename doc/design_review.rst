@@ -231,3 +231,86 @@ and the waveforms of a sign-off run. Each finding and what covers it now:
        absolute swing bound; the frequency over the ordered run only; the
        order decided apart from the spacing window
      - pytest cases in tests/test_phase.py and tests/test_posts.py
+
+Review of the third release
+---------------------------
+
+The third release was read as at a design review (Luzrot design review,
+"Review of the third release"). Each finding, what was done, and the test or
+run that covers it now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - the detector's threshold did not follow the line's common mode, and
+       no bench woke the macro with mismatch
+     - high
+     - the reference is the average of lp0 and ln0 plus a set offset toward
+       vsw; its margin at the smallest swing is 1.75 sigma of its offset, not
+       3 (open, signoff/pending: det_margin); the old divider is kept as a
+       planted fault
+     - wake_mm bench, 8 seeds at ss_hot in range B and ss_cold in range A
+       (rows wake_mm_b, wake_mm_a; wake_mm_a open); fault_ref_divider
+   * - U2
+     - the power figures left out the sequencer and the wake-up surge
+     - high
+     - the top bench simulates the sequencer's routed netlist in kit cells;
+       wake power from pwr_on's rise to ready with its energy; the sense
+       lines toggle only from amp until forward; the range-B half of the CCIP
+       is off in range A
+     - top bench (rows power, wake_power; wake_power open); the power split
+       of benches/power.sp in the design notes
+   * - U3
+     - the ready pin rose before the phases it announced
+     - medium
+     - the ready pin rises from a flop clocked on ph15's falling edge once
+       all sixteen gates are open; t_ready runs to ph15's first edge of the
+       ordered run
+     - top bench: ready_a, ready_b, and the project's ready_lead (at most half
+       a period) and edges_before_open
+   * - U4
+     - the bank plates were let go at power-down while the line still stood
+     - medium
+     - bank_on holds until vsw has fallen, and vsw is pulled down while
+       pwr_on is low
+     - power-down bench, range B, every corner (row plate_min, at least
+       -0.2 V)
+   * - U5
+     - the equaliser's PMOS half could let go after the first kick
+     - medium
+     - the kick train starts from the equaliser's own release
+     - start-up bench, eq_lead_ps over the eight taps with eqb, every corner
+       in both ranges (row eq_lead)
+   * - U6
+     - the TDC trip levels came from no deck
+     - medium
+     - each bench that reads phases measures the trip point of a kit flop's
+       clock input in its own deck; the constants are gone
+     - top, phase and release benches print trip_v; pytest cases of the
+       level reader
+   * - U7
+     - the phase bench's window was not in steady state at ss_hot in range B
+     - medium
+     - the window starts once the steps hold still; the post fails above
+       0.1 deg; a start nearer the settled swing and longer records
+     - phase bench (row phase_drift, 8 seeds, every corner, both ranges)
+   * - U8
+     - the spacing row was not shown out of reach
+     - high
+     - the buffer's untimed edges settled at ss_cold, low-threshold devices
+       on the timed edges; three recorded attempts; still open at ss_hot
+     - phase bench (row spacing, open); benches/blocks/buf_mm.sp
+       (buf_sigma, open)
+   * - U9
+     - rtwo_buf_sense was a copy of rtwo_buf
+     - low
+     - one buffer for all sixteen phases; rtwo_sense a leaf of its own at
+       ph0, ph2, ph4 and ph15
+     - the cell list of signoff/luzrot.toml; the phase bench

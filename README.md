@@ -24,7 +24,35 @@ rotation, and a detector, a comparator and a direction check raise ready.
  ring: tap0 -seg0- tap1 - ... - tap7 -seg7 (crossing)- tap0, each segment a four-section RLC line model
 ```
 
-## Results
+## State of the fourth release
+
+The fourth release changes the tap (a range-B half of the CCIP, off in range
+A), the phase buffer, the sense drivers (a leaf of their own, running only
+from amp until forward), the ready logic (the pin rises once all sixteen
+gates are open), the detector's reference, the bank hold at power-down and
+the benches. It has no complete sign-off run yet: a clean-clone run of commit
+653eb92 was stopped before its end, once its top bench had shown no ready at
+ss_cold and ss_hot in range A, and the sense drivers were changed after it.
+Figures of this release (schematic cells with the extracted tap):
+
+- top bench in the stopped clean-clone run of 653eb92, at tt in range A: enable to ready 14.1 ns, 1.874 GHz, power
+  19.25 mW, wake-up power from pwr_on 27.5 mW (row wake_power, 20 mW: open);
+  range B at tt 15.6 ns, ss_hot 20.3 ns, ss_cold 23.0 ns, ff_hot 13.1 ns;
+- off bench at ff_hot (commit 2a15d0a's cells): 43.6 uA; tap margin 1.87 to 4.20 in range A and
+  1.68 to 4.10 in range B (rtwo_tap.toml);
+- a sign-off run of commit 47ca1e5, stopped before its end (the phase,
+  power-down, start-up and wake-up benches below): phase spacing, worst of
+  the samples run: 2.10 deg at tt and 1.72 at ff_hot
+  in range A, 1.61 and 1.36 in range B; 5.74 deg at ss_hot in range A and
+  4.11 in range B (open);
+- power-down, range B: plates at -0.066 to -0.127 V (row plate_min, at
+  least -0.2 V); equaliser lead 309 to 692 ps (row eq_lead);
+- wake-up with mismatch: open 11.0 to 13.4 ns after pwr_on in all 8 seeds
+  at ss_hot in range B; at ss_cold in range A 3 of 8 seeds (open).
+
+The tables below are those of the third release.
+
+## Results of the third release
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
 test` on a clean clone (signoff 1.6c, 8 cores, commit ddfe263), on the
@@ -68,24 +96,26 @@ below.
 
 | cell | contents | ports |
 |---|---|---|
-| rtwo_tap | CCIP (low-threshold, 33/22 um, L = 0.35 um), equaliser (low-threshold transmission gate across lp and ln, held on until the kick), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap; drawn in Magic | lp ln bp bn kick eq pwr_b bank_on vsw vdda vssa |
+| rtwo_tap | CCIP (low-threshold, L = 0.35 um) in two halves: an always-on half (16.4/11 um) and a range-B half (19/12.8 um) on its own hvt header and footer, switched from bank_on; equaliser (low-threshold transmission gate across lp and ln, held on until the kick), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap; drawn in Magic | lp ln bp bn kick eq pwr_b bank_on vsw vdda vssa |
 | rtwo_bank | two equal 16.9 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
-| rtwo_buf | first inverter (L = 0.5 um), inverter on vsw, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; the first gate of the sense chain as a matched load | in out ready pwr_on vsw vdda vssa |
-| rtwo_buf_sense | rtwo_buf with the sense driver toward the direction check, for ph0, ph2 and ph4 | in out sense ready pwr_on vsw vdda vssa |
-| rtwo_det | peak detector on tap 0 and its zero-swing replica | inp inn det ref vsw vssa |
+| rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; mid, an inverted copy of the phase for a sense driver; opened, high once its gate is open | in out mid open opened pwr_on vsw vdda vssa |
+| rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: mid gated by en and tapered into a 3.2 mm line, which rests low while en is low | mid en sense vsw vssa |
+| rtwo_rdy | ready logic: the AND of the sixteen opened outputs into a flop clocked on ph15's falling edge, which drives the ready pin; enables ph15's sense driver from open until ready | o0..o15 ck15 ready vdda vssa en15 open |
+| rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw | inp inn det ref vsw vssa |
 | rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
-| rtwo_dir | samples ph2 and ph4 on ph0's rising edge, cleared while arm is low; ready = amp, forward and arm | ph0 ph2 ph4 amp arm pwr_on ready vsw vdda vssa |
-| rtwo_ctl | header driver, vsw_good, bank driver, kick one-shot with an RC stagger, equaliser driver | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
+| rtwo_dir | samples ph2 and ph4 on ph0's rising edge, cleared while arm is low; open = amp, forward and arm; sense_en = amp and not yet forward | ph0 ph2 ph4 amp arm pwr_on ready sense_en vsw vdda vssa |
+| rtwo_ctl | header driver, vsw_good, bank driver holding bank_on until vsw has fallen, vsw pull-down while pwr_on is low, equaliser driver, kick one-shot with an RC stagger started from the equaliser's release | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
 
-Five port lists differ from the plan. rtwo_tap takes eq, and rtwo_ctl drives
-it, because the equaliser holds the ring still until the kick. rtwo_buf takes
-pwr_on for its clear, and the sense output is in a cell of its own. rtwo_dir
-takes ph2 as well, to reject a backward third harmonic. rtwo_ctl takes vsw,
-which vsw_good watches. The line (`spice/rtwo_line.spice`) is a model, not a
-cell. `spice/luzrot_core.spice` holds the control, the ring and the buffers,
-which the start-up bench shares with the analog macro.
+Two port lists differ from the plan, and one cell is not in it. rtwo_tap
+takes eq, and rtwo_ctl drives it, because the equaliser holds the ring still
+until the kick. rtwo_dir drives sense_en as well, the enable of the sense
+drivers; its ready output is the internal open signal. rtwo_rdy, the ready
+logic, is a leaf of its own. The line (`spice/rtwo_line.spice`) is a model,
+not a cell. `spice/luzrot_core.spice` holds the control, the ring, the
+buffers, the sense drivers and the ready logic, which the start-up bench
+shares with the analog macro.
 
-Only rtwo_tap is drawn (`layout/rtwo_tap.tcl`, 42 x 51.6 um). It has a
+Only rtwo_tap is drawn (`layout/rtwo_tap.tcl`, 42 x 91.96 um). It has a
 configuration of its own, `signoff/rtwo_tap.toml`, with DRC, LVS and its
 margin over the line loss; every bench of the macro simulates its extracted
 netlist eight times, with the fingers Magic writes one by one merged
@@ -97,8 +127,8 @@ netlist eight times, with the fingers Magic writes one by one merged
 
 `rtl/luzrot_seq.sv` is the wake-up sequencer in SystemVerilog, on vccd at
 250 MHz, with its clock stopped by the kit's sky130_fd_sc_hd__dlclkp_1 while
-idle. It appears in three views. The top bench runs the RTL itself in Icarus
-through ngspice's d_cosim. `benches/seq/` holds a self-checking SystemVerilog
+idle. It appears in three views. The top bench, like the off bench, simulates the
+flow's routed netlist in kit cells on vccd, so its supply current counts. `benches/seq/` holds a self-checking SystemVerilog
 bench around a behavioural model of the macro and a reset test that counts
 unknown outputs after reset, both in Icarus (the `seq` bench). `flow/` runs the
 kit's stock OpenROAD flow on sky130hd and times the routed block at the slow
@@ -148,10 +178,11 @@ Python 3 with numpy, scipy and matplotlib, on the SKY130 kit under
 `$PDK_ROOT`.
 
 The phase extractor reads every phase at one level, the trip point of the
-TDC input (the CLK pin of sky130_fd_sc_hd__dfxtp_1), measured by a DC sweep of
-the kit cell at each corner: 0.807 V at tt (1.8 V, 27 C), 0.703 V at ss_cold
-(1.62 V, -40 C), 0.774 V at ss_hot (1.62 V, 125 C) and 0.894 V at ff_hot
-(1.98 V, 125 C). A phase must also swing at least 80% of the supply.
+TDC input (the CLK pin of sky130_fd_sc_hd__dfxtp_1). Each bench that reads
+phases measures it in its own deck, at its own corner, from a kit flop whose
+clock pin is held at its own clock inverter's output (0.807 V at tt), and the
+post script reads it from the run folder. A phase must also swing at least
+80% of the supply.
 
 ## Ports
 
@@ -162,7 +193,7 @@ the kit cell at each corner: 0.807 V at tt (1.8 V, 27 C), 0.703 V at ss_cold
 | rst_n | in | vccd | reset, active low |
 | range_b | in | vccd | 0 selects range A, 1 range B; latched at power-up |
 | ph[15:0] | out | vdda | phases; ph[k] lags ph[0] by k x 22.5 deg; low until released |
-| ready | out | vdda | oscillating, forward and armed; taken at the far end of the ready line, where the last phase gate sees it; each phase's first whole pulse follows within 1.3 to 2.5 ns |
+| ready | out | vdda | all sixteen phase gates open (oscillating, forward and armed); it rises on ph15's first falling edge after the last gate opened, so at most half a period before ph15's next rising edge, and every phase's pulses after it are whole |
 | valid | out | vccd | ready seen by the sequencer, two cycles later |
 | fault | out | vccd | no ready after one retry; high until en falls |
 | vdda, vssa, vccd, vssd | supply | | 1.62 to 1.98 V |
@@ -200,17 +231,11 @@ datasheet (`doc/datasheet.rst`) gives the timing.
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which
-`signoff run` prints and CI shows. In short:
-
-- Phase spacing at the slow corners: 7.39 deg at ss_cold and 5.34 deg at
-  ss_hot in range A, 4.23 deg at ss_hot in range B, against 4 deg. Without
-  mismatch it is at most 1.13 deg there, so the rest is the buffers' mismatch
-  at ss (2.8 to 4.5 ps sigma a phase at ss_cold against the 0.65 ps of the
-  plan), and power at tt leaves no room for wider stages.
-- A phase's first whole pulse comes 1.7 to 2.7 ns after ready rises (top
-  bench), against 0.8 ns budgeted. Two release flops on the phase's own
-  falling edges need 1.5 to 2.5 periods; in range B no gate that passes only
-  whole pulses can meet 0.8 ns (one period plus the buffer's own delay). At
-  ss in range A the first pulse is whole but 22 ps late.
+`signoff run` prints and CI shows. In short: the phase spacing at ss_hot, the
+wake-up power from pwr_on, the wake-up with mismatch at ss_cold in range A,
+the detector's margin against its offset and the buffer's sigma budget. The
+sense drivers do not yet pass every duty of their input at both slow corners
+(design notes, fourth release), which the top bench at ss_cold and ss_hot in
+range A and the wake-up bench with mismatch show.
 
 `make crossings` writes `doc/crossings.rst`.
