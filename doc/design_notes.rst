@@ -1452,3 +1452,12 @@ Sense drivers against the duty of their input
    range A, but still no ready in its record at ss_cold and ss_hot in range
    A; that is not yet traced (the ph15 sense line into the ready flop is the
    first suspect, since it shares the same taper).
+
+   Cause found on rereading the change against the third release: there
+   the sense NAND sat on n2 itself, with the same taper, and held every
+   corner. Splitting the sense driver out of the buffer put two minimum
+   inverters in front of it (the buffer's mid inverter and rtwo_sense's
+   input inverter), and each moves the duty at the slow corners; the taper
+   sizings above only traded one corner for the other. The fix belongs at
+   that depth: the NAND back on n2 (mid carrying n2, with the matched load
+   kept in every buffer), not a further taper sizing. Not yet made.
