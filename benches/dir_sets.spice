@@ -24,18 +24,30 @@ x4 d4 ph4 vsw vssa phw
 .ends
 
 * one forward set whose lines start with the enable the check itself drives
-* (sense_en), through the sense driver of the macro (rtwo_sense) and its
-* line, so the first pulse of each line is cut short when en comes in its
-* high half; ofs shifts the phases against the enable, in periods
+* (sense_en), through the macro's own sense path: for each line the phase
+* buffer and the buffer of the opposite phase (rtwo_buf, their gates closed)
+* and the sense driver's latch (rtwo_sense) with its line, so the first pulse
+* of each line may be cut short when en comes in its high half; ofs shifts
+* the phases against the enable, in periods
 .subckt gset en ph0 ph2 ph4 vsw vssa f=2e9 ofs=0
 .param per={1/f} vh={vdd} t0={(0.5 + ofs)*per}
-* mid is the buffer's inverted phase: low while the phase is high
-vm0 m0 0 pulse({vh} 0 {t0} 20p 20p {0.5*per-20p} {per})
-vm2 m2 0 pulse({vh} 0 {t0 + 0.125*per} 20p 20p {0.5*per-20p} {per})
-vm4 m4 0 pulse({vh} 0 {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
-xs0 m0 en y0 vsw vssa rtwo_sense
-xs2 m2 en y2 vsw vssa rtwo_sense
-xs4 m4 en y4 vsw vssa rtwo_sense
+* square waves into the buffers, high while the set's phase is high, and
+* their opposites
+vq0 q0 0 pulse(0 {vh} {t0} 20p 20p {0.5*per-20p} {per})
+vq2 q2 0 pulse(0 {vh} {t0 + 0.125*per} 20p 20p {0.5*per-20p} {per})
+vq4 q4 0 pulse(0 {vh} {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
+vr0 r0 0 pulse({vh} 0 {t0} 20p 20p {0.5*per-20p} {per})
+vr2 r2 0 pulse({vh} 0 {t0 + 0.125*per} 20p 20p {0.5*per-20p} {per})
+vr4 r4 0 pulse({vh} 0 {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
+xb0 q0 o0 s0 en n0 m0 vssa od0 vsw vsw vsw vssa rtwo_buf
+xb8 r0 o8 s8 en m0 n0 vssa od8 vsw vsw vsw vssa rtwo_buf
+xb2 q2 o2 s2 en n2 m2 vssa od2 vsw vsw vsw vssa rtwo_buf
+xb10 r2 o10 s10 en m2 n2 vssa od10 vsw vsw vsw vssa rtwo_buf
+xb4 q4 o4 s4 en n4 m4 vssa od4 vsw vsw vsw vssa rtwo_buf
+xb12 r4 o12 s12 en m4 n4 vssa od12 vsw vsw vsw vssa rtwo_buf
+xs0 s0 s8 en y0 vsw vssa rtwo_sense
+xs2 s2 s10 en y2 vsw vssa rtwo_sense
+xs4 s4 s12 en y4 vsw vssa rtwo_sense
 c0 y0 0 0.24p
 r0 y0 ph0 160
 c0f ph0 0 0.24p

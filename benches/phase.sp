@@ -181,6 +181,17 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.sense15)=0 v(xmac.xcore.sense15_far)=0 v(xmac.xcore.xrdy.ck)={vdd} v(xmac.xcore.xrdy.ckb)=0
 .ic v(xmac.xcore.xrdy.rb)=0 v(ready)={vdd}
 
+* every sense gate held off (sense_en and en15 low): set_n high, the latches
+* and the sense lines low
+.ic v(xmac.xcore.set_n0)={vdd} v(xmac.xcore.set_n1)={vdd} v(xmac.xcore.set_n2)={vdd} v(xmac.xcore.set_n3)={vdd}
+.ic v(xmac.xcore.set_n4)={vdd} v(xmac.xcore.set_n5)={vdd} v(xmac.xcore.set_n6)={vdd} v(xmac.xcore.set_n7)={vdd}
+.ic v(xmac.xcore.set_n8)={vdd} v(xmac.xcore.set_n9)={vdd} v(xmac.xcore.set_n10)={vdd} v(xmac.xcore.set_n11)={vdd}
+.ic v(xmac.xcore.set_n12)={vdd} v(xmac.xcore.set_n13)={vdd} v(xmac.xcore.set_n14)={vdd} v(xmac.xcore.set_n15)={vdd}
+.ic v(xmac.xcore.xs0.rst)={vdd} v(xmac.xcore.xs0.q)=0 v(xmac.xcore.xs0.qn)={vdd} v(xmac.xcore.xs0.sa)={vdd} v(xmac.xcore.xs0.sb)=0 v(xmac.xcore.xs0.sc)={vdd} v(xmac.sense0)=0
+.ic v(xmac.xcore.xs2.rst)={vdd} v(xmac.xcore.xs2.q)=0 v(xmac.xcore.xs2.qn)={vdd} v(xmac.xcore.xs2.sa)={vdd} v(xmac.xcore.xs2.sb)=0 v(xmac.xcore.xs2.sc)={vdd} v(xmac.sense2)=0
+.ic v(xmac.xcore.xs4.rst)={vdd} v(xmac.xcore.xs4.q)=0 v(xmac.xcore.xs4.qn)={vdd} v(xmac.xcore.xs4.sa)={vdd} v(xmac.xcore.xs4.sb)=0 v(xmac.xcore.xs4.sc)={vdd} v(xmac.sense4)=0
+.ic v(xmac.xcore.xs15.rst)={vdd} v(xmac.xcore.xs15.q)=0 v(xmac.xcore.xs15.qn)={vdd} v(xmac.xcore.xs15.sa)={vdd} v(xmac.xcore.xs15.sb)=0 v(xmac.xcore.xs15.sc)={vdd} v(xmac.xcore.sense15)=0
+
 * The run starts on a state that is not quite a solution of the circuit.
 * The trapezoidal rule rang on that jump and some mismatch draws stopped on
 * the first step, with a 5 ps first step at every slow corner and with 0.1 ps

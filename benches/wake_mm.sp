@@ -49,6 +49,7 @@ cph15 ph15 0 22f
 
 .option method=gear
 .tran 5p {t_stop} 0 4.9p
+.csparam t_stop={t_stop}
 .meas tran t_opened when v(xmac.open)={0.5*vdd} rise=1
 
 .control
@@ -64,11 +65,29 @@ let t_amp = -1
 let t_kick = -1
 meas tran t_pwr when v(pwr_on)=vhalf rise=1
 meas tran t_kick when v(xmac.xcore.k0)=vhalf rise=1
-meas tran t_amp when v(xmac.amp)=vhalf rise=last
-meas tran t_open when v(xmac.open)=vhalf rise=1
-if t_pwr < 0 | t_open < 0 | t_open > t_end
-  echo "error: open never rose after pwr_on"
+* amp and open are measured only where they cross (a failed measure voids the run)
+if vecmax(v(xmac.amp)) > vhalf
+  meas tran t_amp when v(xmac.amp)=vhalf rise=last
+end
+if vecmax(v(xmac.open)) > vhalf
+  meas tran t_open when v(xmac.open)=vhalf rise=1
+end
+if t_pwr < 0
+  echo "error: pwr_on never rose"
   quit 1
+end
+* open that has not risen by the end of the record (19.5 ns after pwr_on)
+* is printed as the record's length after pwr_on, a lower bound that fails
+* the row; the record must then have run to its stop time
+let t_last = $&t_stop - 10e-12
+let open_rose = 1
+if t_open < 0 | t_open > t_end
+  if t_end < t_last
+    echo "error: the record ended at $&t_end s, before its stop time, with open still low"
+    quit 1
+  end
+  let t_open = t_end
+  let open_rose = 0
 end
 * the detector must not have tripped on a line with no swing: amp is low at
 * the kick
@@ -86,7 +105,7 @@ let drv = v(xmac.ref) - v(xmac.det)
 meas tran dr_k find drv at=$&t_kick
 print t_open_ns
 echo "ref_less_det_at_kick_info $&dr_k"
-echo "t_kick_ns_info $&t_kick_ns t_amp_ns_info $&t_amp_ns"
+echo "t_kick_ns_info $&t_kick_ns t_amp_ns_info $&t_amp_ns open_rose_info $&open_rose"
 quit
 .endc
 .end

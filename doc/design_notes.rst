@@ -1460,4 +1460,47 @@ Sense drivers against the duty of their input
    input inverter), and each moves the duty at the slow corners; the taper
    sizings above only traded one corner for the other. The fix belongs at
    that depth: the NAND back on n2 (mid carrying n2, with the matched load
-   kept in every buffer), not a further taper sizing. Not yet made.
+   kept in every buffer), not a further taper sizing.
+
+Sense line from a latch between opposite phases
+   The NAND went back into every buffer (set_n = not (n2 and sense_en)),
+   with the third release's taper. In a scratch copy of benches/wake_mm.sp
+   (this branch's cells, nominal) open rose at ss_cold in range A, and
+   wake_mm_a held in all 8 seeds (11.2 to 13.0 ns), but at ss_hot in range A
+   the line of ph0 peaked at 0.92 V and the direction check never clocked.
+   The cause is the buffer's n2: its high time is 0.41 of the period at
+   ss_hot (0.49 to 0.50 at tt and ss_cold, 0.47 at ff_hot), since the
+   buffer's first stage trips below the line's common mode there; the line
+   driver cannot swing 0.48 pF in that 0.21 ns. The NAND on n1 instead
+   (high 0.47 to 0.58) lost the low pulses at ss_hot the same way, and a
+   taper twice as strong with the same NAND left its output at 0.74 of the
+   supply (the NAND could not drive the larger first stage).
+
+   The duty of one buffer's node does not hold over the corners, but the
+   rising edges of two opposite buffers on the same tap (ph0 on lp0, ph8 on
+   ln0) are half a period apart whatever it is. Each buffer now has a set
+   gate, set_n = not (n2 and pair and sense_en), pair being the opposite
+   buffer's n1; rtwo_sense sets its line on its phase's set_n and resets it
+   on the opposite's. Block runs of the two buffers and the driver on lp0
+   and ln0 recorded in the wake-up deck (five corners): a NAND latch lost
+   the reset at ss_hot, where the opposite's set_n pulse is 0.15 ns and the
+   latch's second gate had not flipped when it ended; q driven directly
+   (a 2 um PMOS from set_n, a 1.5 um NMOS from not (rst_n and en), a weak
+   keeper) swings the far end of the line from under 0.05 to over 0.97 of
+   the supply at all five, its high time 0.48 to 0.61 of the period (the
+   reset path is one gate longer). The last stage went from 40/14 um to
+   80/30 um: 40 um reached 0.85 of the supply at ss_cold. Every buffer has
+   the set gate and every n1 loads its opposite's, so the sixteen buffers
+   still carry one load.
+
+   With this driver the scratch wake-up deck opens at ss_hot (10.0 ns after
+   pwr_on) and ss_cold (11.3 ns) in range A, and benches/direction.sp (its
+   gated sets now built from two rtwo_buf and one rtwo_sense a line) passes
+   at ss_hot and ss_cold.
+
+Ready flop's clock at ss_cold
+   With the line's high time at about 0.55 to 0.6 of the period, its low
+   half at ss_cold is about 0.2 ns. The minimum clock inverter of the ready
+   flop reached 1.28 V in it, the slave never captured and ready never rose
+   (top bench, ss_cold, range A, scratch copy saving the ready logic's
+   nodes). The clock inverters are now 2.5/1.2 um.

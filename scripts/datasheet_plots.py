@@ -156,7 +156,8 @@ def load_wakeup(run, table):
     path = run / "spec/top" / f"{WAKE_CORNER}_range_b_0" / "phases.txt"
     t, v = phase.read_wrdata(path, PHASES + len(TOP_COLUMNS))
     named = dict(zip(TOP_COLUMNS, v[PHASES:]))
-    vdd = phase.TDC_TRIP[WAKE_CORNER][0]
+    # the corner's supply: the high level of en, a logic output on it
+    vdd = float(np.max(named["en"]))
     half = 0.5 * vdd
     rises = phase.crossings(t, named["en"], half, True)
     if not len(rises):

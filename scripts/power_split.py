@@ -18,7 +18,7 @@ RAILS = ("vdda", "vsw")
 # the buffer's stages, by the device on the positive rail that feeds each one
 BUF_STAGES = {
     "MP1": "s1", "MP2": "s2", "MPG1": "gate", "MPG2": "gate",
-    "MPO": "out", "MPM": "mid", "MPOD": "opened",
+    "MPO": "out", "MPS1": "sense_gate", "MPS2": "sense_gate", "MPS3": "sense_gate", "MPOD": "opened",
 }
 
 

@@ -61,32 +61,37 @@ cw_open open vssa 750f
 rw_open open open_ring 300
 cw_open_ring open_ring vssa 750f
 
-* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k
-xb0 lp0 ph0 mid0 open_ring opened0 pwr_on vsw vdda vssa rtwo_buf
-xb1 lp1 ph1 mid1 open_ring opened1 pwr_on vsw vdda vssa rtwo_buf
-xb2 lp2 ph2 mid2 open_ring opened2 pwr_on vsw vdda vssa rtwo_buf
-xb3 lp3 ph3 mid3 open_ring opened3 pwr_on vsw vdda vssa rtwo_buf
-xb4 lp4 ph4 mid4 open_ring opened4 pwr_on vsw vdda vssa rtwo_buf
-xb5 lp5 ph5 mid5 open_ring opened5 pwr_on vsw vdda vssa rtwo_buf
-xb6 lp6 ph6 mid6 open_ring opened6 pwr_on vsw vdda vssa rtwo_buf
-xb7 lp7 ph7 mid7 open_ring opened7 pwr_on vsw vdda vssa rtwo_buf
-xb8 ln0 ph8 mid8 open_ring opened8 pwr_on vsw vdda vssa rtwo_buf
-xb9 ln1 ph9 mid9 open_ring opened9 pwr_on vsw vdda vssa rtwo_buf
-xb10 ln2 ph10 mid10 open_ring opened10 pwr_on vsw vdda vssa rtwo_buf
-xb11 ln3 ph11 mid11 open_ring opened11 pwr_on vsw vdda vssa rtwo_buf
-xb12 ln4 ph12 mid12 open_ring opened12 pwr_on vsw vdda vssa rtwo_buf
-xb13 ln5 ph13 mid13 open_ring opened13 pwr_on vsw vdda vssa rtwo_buf
-xb14 ln6 ph14 mid14 open_ring opened14 pwr_on vsw vdda vssa rtwo_buf
-xb15 ln7 ph15 mid15 open_ring opened15 pwr_on vsw vdda vssa rtwo_buf
+* phase buffers: ph[k] on lp of tap k, ph[k+8] on ln of tap k. Each holds
+* the set gate of a sense latch on its n2 and the n1 of the buffer on the other
+* conductor of its tap (pair), so all sixteen carry one load; the gate is
+* enabled by sense_en in the pairs of ph0, ph2 and ph4, by en15 in that of
+* ph15, and tied low in the others
+xb0 lp0 ph0 set_n0 sense_en n1_0 n1_8 open_ring opened0 pwr_on vsw vdda vssa rtwo_buf
+xb1 lp1 ph1 set_n1 vssa n1_1 n1_9 open_ring opened1 pwr_on vsw vdda vssa rtwo_buf
+xb2 lp2 ph2 set_n2 sense_en n1_2 n1_10 open_ring opened2 pwr_on vsw vdda vssa rtwo_buf
+xb3 lp3 ph3 set_n3 vssa n1_3 n1_11 open_ring opened3 pwr_on vsw vdda vssa rtwo_buf
+xb4 lp4 ph4 set_n4 sense_en n1_4 n1_12 open_ring opened4 pwr_on vsw vdda vssa rtwo_buf
+xb5 lp5 ph5 set_n5 vssa n1_5 n1_13 open_ring opened5 pwr_on vsw vdda vssa rtwo_buf
+xb6 lp6 ph6 set_n6 vssa n1_6 n1_14 open_ring opened6 pwr_on vsw vdda vssa rtwo_buf
+xb7 lp7 ph7 set_n7 en15_far n1_7 n1_15 open_ring opened7 pwr_on vsw vdda vssa rtwo_buf
+xb8 ln0 ph8 set_n8 sense_en n1_8 n1_0 open_ring opened8 pwr_on vsw vdda vssa rtwo_buf
+xb9 ln1 ph9 set_n9 vssa n1_9 n1_1 open_ring opened9 pwr_on vsw vdda vssa rtwo_buf
+xb10 ln2 ph10 set_n10 sense_en n1_10 n1_2 open_ring opened10 pwr_on vsw vdda vssa rtwo_buf
+xb11 ln3 ph11 set_n11 vssa n1_11 n1_3 open_ring opened11 pwr_on vsw vdda vssa rtwo_buf
+xb12 ln4 ph12 set_n12 sense_en n1_12 n1_4 open_ring opened12 pwr_on vsw vdda vssa rtwo_buf
+xb13 ln5 ph13 set_n13 vssa n1_13 n1_5 open_ring opened13 pwr_on vsw vdda vssa rtwo_buf
+xb14 ln6 ph14 set_n14 vssa n1_14 n1_6 open_ring opened14 pwr_on vsw vdda vssa rtwo_buf
+xb15 ln7 ph15 set_n15 en15_far n1_15 n1_7 open_ring opened15 pwr_on vsw vdda vssa rtwo_buf
 
-* sense drivers beside the buffers of ph0, ph2 and ph4, toward the direction check
-xs0 mid0 sense_en sense0 vsw vssa rtwo_sense
-xs2 mid2 sense_en sense2 vsw vssa rtwo_sense
-xs4 mid4 sense_en sense4 vsw vssa rtwo_sense
+* sense drivers beside the buffers of ph0, ph2 and ph4, toward the direction
+* check: each latches its phase's set_n against the opposite phase's
+xs0 set_n0 set_n8 sense_en sense0 vsw vssa rtwo_sense
+xs2 set_n2 set_n10 sense_en sense2 vsw vssa rtwo_sense
+xs4 set_n4 set_n12 sense_en sense4 vsw vssa rtwo_sense
 
-* sense driver beside the buffer of ph15, toward the ready logic; enabled
-* by the ready logic from the internal open signal until ready
-xs15 mid15 en15_far sense15 vsw vssa rtwo_sense
+* sense driver beside the buffer of ph15, toward the ready logic; enabled by
+* the ready logic from the internal open signal until ready
+xs15 set_n15 set_n7 en15_far sense15 vsw vssa rtwo_sense
 
 * ready logic near the ring's centre: each opened line, the ph15 sense line
 * and its enable line 3.2 mm of met3 (estimated), as the sense lines

@@ -1,5 +1,5 @@
 * rtwo_buf bench: release, sense copy and the ready sweep
-* the header gives the kit corner, rtwo_buf_sense, and .param vdd fin (.temp as needed)
+* the header gives the kit corner, rtwo_buf, rtwo_sense, and .param vdd fin (.temp as needed)
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=gear
@@ -22,8 +22,14 @@ vcin in_s in 0
 vrdy rsrc 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tf} {vdd} {tf+50p} 0)
 rrdy rsrc ready 300
 
-x1 in out mid ready opened pwr_on vsw vdda 0 rtwo_buf
-xs1 mid vsw sense vsw 0 rtwo_sense
+* the buffer on the opposite conductor, for the sense latch's reset
+vring2 src2 0 sin({vcm} {-amp} {fin} 0 0 0)
+rring2 src2 in2 40
+
+x1 in out sn vsw n1 n1b ready opened pwr_on vsw vdda 0 rtwo_buf
+x2 in2 out2 snb vsw n1b n1 ready opened2 pwr_on vsw vdda 0 rtwo_buf
+cwire2 out2 0 20f
+xs1 sn snb vsw sense vsw 0 rtwo_sense
 
 * TDC input: CLK of a flop and 20 fF of wire
 cwire out 0 20f

@@ -23,52 +23,52 @@ rrdy rsrc ready 300
 * one ring conductor for all, so only mismatch separates the edges
 vring in 0 sin({vcm} {amp} {fin} 0 0 0)
 
-x1 in o1 x1_mid ready x1_opened pwr_on vsw vdda 0 rtwo_buf
+x1 in o1 x1_sn 0 x1_n1 x1_n1 ready x1_opened pwr_on vsw vdda 0 rtwo_buf
 cw1 o1 0 20f
 xt1 o1 0 0 0 vtdc vtdc q1 sky130_fd_sc_hd__dfxtp_1
-x2 in o2 x2_mid ready x2_opened pwr_on vsw vdda 0 rtwo_buf
+x2 in o2 x2_sn 0 x2_n1 x2_n1 ready x2_opened pwr_on vsw vdda 0 rtwo_buf
 cw2 o2 0 20f
 xt2 o2 0 0 0 vtdc vtdc q2 sky130_fd_sc_hd__dfxtp_1
-x3 in o3 x3_mid ready x3_opened pwr_on vsw vdda 0 rtwo_buf
+x3 in o3 x3_sn 0 x3_n1 x3_n1 ready x3_opened pwr_on vsw vdda 0 rtwo_buf
 cw3 o3 0 20f
 xt3 o3 0 0 0 vtdc vtdc q3 sky130_fd_sc_hd__dfxtp_1
-x4 in o4 x4_mid ready x4_opened pwr_on vsw vdda 0 rtwo_buf
+x4 in o4 x4_sn 0 x4_n1 x4_n1 ready x4_opened pwr_on vsw vdda 0 rtwo_buf
 cw4 o4 0 20f
 xt4 o4 0 0 0 vtdc vtdc q4 sky130_fd_sc_hd__dfxtp_1
-x5 in o5 x5_mid ready x5_opened pwr_on vsw vdda 0 rtwo_buf
+x5 in o5 x5_sn 0 x5_n1 x5_n1 ready x5_opened pwr_on vsw vdda 0 rtwo_buf
 cw5 o5 0 20f
 xt5 o5 0 0 0 vtdc vtdc q5 sky130_fd_sc_hd__dfxtp_1
-x6 in o6 x6_mid ready x6_opened pwr_on vsw vdda 0 rtwo_buf
+x6 in o6 x6_sn 0 x6_n1 x6_n1 ready x6_opened pwr_on vsw vdda 0 rtwo_buf
 cw6 o6 0 20f
 xt6 o6 0 0 0 vtdc vtdc q6 sky130_fd_sc_hd__dfxtp_1
-x7 in o7 x7_mid ready x7_opened pwr_on vsw vdda 0 rtwo_buf
+x7 in o7 x7_sn 0 x7_n1 x7_n1 ready x7_opened pwr_on vsw vdda 0 rtwo_buf
 cw7 o7 0 20f
 xt7 o7 0 0 0 vtdc vtdc q7 sky130_fd_sc_hd__dfxtp_1
-x8 in o8 x8_mid ready x8_opened pwr_on vsw vdda 0 rtwo_buf
+x8 in o8 x8_sn 0 x8_n1 x8_n1 ready x8_opened pwr_on vsw vdda 0 rtwo_buf
 cw8 o8 0 20f
 xt8 o8 0 0 0 vtdc vtdc q8 sky130_fd_sc_hd__dfxtp_1
-x9 in o9 x9_mid ready x9_opened pwr_on vsw vdda 0 rtwo_buf
+x9 in o9 x9_sn 0 x9_n1 x9_n1 ready x9_opened pwr_on vsw vdda 0 rtwo_buf
 cw9 o9 0 20f
 xt9 o9 0 0 0 vtdc vtdc q9 sky130_fd_sc_hd__dfxtp_1
-x10 in o10 x10_mid ready x10_opened pwr_on vsw vdda 0 rtwo_buf
+x10 in o10 x10_sn 0 x10_n1 x10_n1 ready x10_opened pwr_on vsw vdda 0 rtwo_buf
 cw10 o10 0 20f
 xt10 o10 0 0 0 vtdc vtdc q10 sky130_fd_sc_hd__dfxtp_1
-x11 in o11 x11_mid ready x11_opened pwr_on vsw vdda 0 rtwo_buf
+x11 in o11 x11_sn 0 x11_n1 x11_n1 ready x11_opened pwr_on vsw vdda 0 rtwo_buf
 cw11 o11 0 20f
 xt11 o11 0 0 0 vtdc vtdc q11 sky130_fd_sc_hd__dfxtp_1
-x12 in o12 x12_mid ready x12_opened pwr_on vsw vdda 0 rtwo_buf
+x12 in o12 x12_sn 0 x12_n1 x12_n1 ready x12_opened pwr_on vsw vdda 0 rtwo_buf
 cw12 o12 0 20f
 xt12 o12 0 0 0 vtdc vtdc q12 sky130_fd_sc_hd__dfxtp_1
-x13 in o13 x13_mid ready x13_opened pwr_on vsw vdda 0 rtwo_buf
+x13 in o13 x13_sn 0 x13_n1 x13_n1 ready x13_opened pwr_on vsw vdda 0 rtwo_buf
 cw13 o13 0 20f
 xt13 o13 0 0 0 vtdc vtdc q13 sky130_fd_sc_hd__dfxtp_1
-x14 in o14 x14_mid ready x14_opened pwr_on vsw vdda 0 rtwo_buf
+x14 in o14 x14_sn 0 x14_n1 x14_n1 ready x14_opened pwr_on vsw vdda 0 rtwo_buf
 cw14 o14 0 20f
 xt14 o14 0 0 0 vtdc vtdc q14 sky130_fd_sc_hd__dfxtp_1
-x15 in o15 x15_mid ready x15_opened pwr_on vsw vdda 0 rtwo_buf
+x15 in o15 x15_sn 0 x15_n1 x15_n1 ready x15_opened pwr_on vsw vdda 0 rtwo_buf
 cw15 o15 0 20f
 xt15 o15 0 0 0 vtdc vtdc q15 sky130_fd_sc_hd__dfxtp_1
-x16 in o16 x16_mid ready x16_opened pwr_on vsw vdda 0 rtwo_buf
+x16 in o16 x16_sn 0 x16_n1 x16_n1 ready x16_opened pwr_on vsw vdda 0 rtwo_buf
 cw16 o16 0 20f
 xt16 o16 0 0 0 vtdc vtdc q16 sky130_fd_sc_hd__dfxtp_1
 

@@ -1,5 +1,5 @@
 * rtwo_buf off state: pwr_on low, vsw collapsed, ready low, vdda on
-* the header gives the kit corner, rtwo_buf_sense, and .param vdd (.temp as needed)
+* the header gives the kit corner, rtwo_buf, rtwo_sense, and .param vdd (.temp as needed)
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .option method=gear
@@ -14,8 +14,10 @@ rin in 0 40
 rrdy ready 0 300
 rpwr pwr_on 0 300
 
-x1 in out mid ready opened pwr_on vsw vdda 0 rtwo_buf
-xs1 mid vsw sense vsw 0 rtwo_sense
+* the buffer and its sense driver; the latch's reset input from an opposite
+* buffer is held high (its set gate off), so only this buffer's leakage counts
+x1 in out sn vsw n1 n1 ready opened pwr_on vsw vdda 0 rtwo_buf
+xs1 sn vsw vsw sense vsw 0 rtwo_sense
 cwire out 0 20f
 xtdc out 0 0 0 vtdc vtdc q_tdc sky130_fd_sc_hd__dfxtp_1
 cs1 sense 0 0.24p

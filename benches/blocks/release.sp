@@ -29,7 +29,7 @@ vr1 rs1 0 pwl(0 0 {t_rdy+0*per/8} 0 {t_rdy+0*per/8+50p} {vdd})
 cn1 rs1 0 750f
 rl1 rs1 rf1 300
 cf1 rf1 0 750f
-x1 in o1 x1_mid rf1 x1_opened pwr_on vsw vdda 0 rtwo_buf
+x1 in o1 x1_sn 0 x1_n1 x1_n1 rf1 x1_opened pwr_on vsw vdda 0 rtwo_buf
 cw1 o1 0 20f
 xt1 o1 0 0 0 vtdc vtdc q1 sky130_fd_sc_hd__dfxtp_1
 
@@ -37,7 +37,7 @@ vr2 rs2 0 pwl(0 0 {t_rdy+1*per/8} 0 {t_rdy+1*per/8+50p} {vdd})
 cn2 rs2 0 750f
 rl2 rs2 rf2 300
 cf2 rf2 0 750f
-x2 in o2 x2_mid rf2 x2_opened pwr_on vsw vdda 0 rtwo_buf
+x2 in o2 x2_sn 0 x2_n1 x2_n1 rf2 x2_opened pwr_on vsw vdda 0 rtwo_buf
 cw2 o2 0 20f
 xt2 o2 0 0 0 vtdc vtdc q2 sky130_fd_sc_hd__dfxtp_1
 
@@ -45,7 +45,7 @@ vr3 rs3 0 pwl(0 0 {t_rdy+2*per/8} 0 {t_rdy+2*per/8+50p} {vdd})
 cn3 rs3 0 750f
 rl3 rs3 rf3 300
 cf3 rf3 0 750f
-x3 in o3 x3_mid rf3 x3_opened pwr_on vsw vdda 0 rtwo_buf
+x3 in o3 x3_sn 0 x3_n1 x3_n1 rf3 x3_opened pwr_on vsw vdda 0 rtwo_buf
 cw3 o3 0 20f
 xt3 o3 0 0 0 vtdc vtdc q3 sky130_fd_sc_hd__dfxtp_1
 
@@ -53,7 +53,7 @@ vr4 rs4 0 pwl(0 0 {t_rdy+3*per/8} 0 {t_rdy+3*per/8+50p} {vdd})
 cn4 rs4 0 750f
 rl4 rs4 rf4 300
 cf4 rf4 0 750f
-x4 in o4 x4_mid rf4 x4_opened pwr_on vsw vdda 0 rtwo_buf
+x4 in o4 x4_sn 0 x4_n1 x4_n1 rf4 x4_opened pwr_on vsw vdda 0 rtwo_buf
 cw4 o4 0 20f
 xt4 o4 0 0 0 vtdc vtdc q4 sky130_fd_sc_hd__dfxtp_1
 
@@ -61,7 +61,7 @@ vr5 rs5 0 pwl(0 0 {t_rdy+4*per/8} 0 {t_rdy+4*per/8+50p} {vdd})
 cn5 rs5 0 750f
 rl5 rs5 rf5 300
 cf5 rf5 0 750f
-x5 in o5 x5_mid rf5 x5_opened pwr_on vsw vdda 0 rtwo_buf
+x5 in o5 x5_sn 0 x5_n1 x5_n1 rf5 x5_opened pwr_on vsw vdda 0 rtwo_buf
 cw5 o5 0 20f
 xt5 o5 0 0 0 vtdc vtdc q5 sky130_fd_sc_hd__dfxtp_1
 
@@ -69,7 +69,7 @@ vr6 rs6 0 pwl(0 0 {t_rdy+5*per/8} 0 {t_rdy+5*per/8+50p} {vdd})
 cn6 rs6 0 750f
 rl6 rs6 rf6 300
 cf6 rf6 0 750f
-x6 in o6 x6_mid rf6 x6_opened pwr_on vsw vdda 0 rtwo_buf
+x6 in o6 x6_sn 0 x6_n1 x6_n1 rf6 x6_opened pwr_on vsw vdda 0 rtwo_buf
 cw6 o6 0 20f
 xt6 o6 0 0 0 vtdc vtdc q6 sky130_fd_sc_hd__dfxtp_1
 
@@ -77,7 +77,7 @@ vr7 rs7 0 pwl(0 0 {t_rdy+6*per/8} 0 {t_rdy+6*per/8+50p} {vdd})
 cn7 rs7 0 750f
 rl7 rs7 rf7 300
 cf7 rf7 0 750f
-x7 in o7 x7_mid rf7 x7_opened pwr_on vsw vdda 0 rtwo_buf
+x7 in o7 x7_sn 0 x7_n1 x7_n1 rf7 x7_opened pwr_on vsw vdda 0 rtwo_buf
 cw7 o7 0 20f
 xt7 o7 0 0 0 vtdc vtdc q7 sky130_fd_sc_hd__dfxtp_1
 
@@ -85,7 +85,7 @@ vr8 rs8 0 pwl(0 0 {t_rdy+7*per/8} 0 {t_rdy+7*per/8+50p} {vdd})
 cn8 rs8 0 750f
 rl8 rs8 rf8 300
 cf8 rf8 0 750f
-x8 in o8 x8_mid rf8 x8_opened pwr_on vsw vdda 0 rtwo_buf
+x8 in o8 x8_sn 0 x8_n1 x8_n1 rf8 x8_opened pwr_on vsw vdda 0 rtwo_buf
 cw8 o8 0 20f
 xt8 o8 0 0 0 vtdc vtdc q8 sky130_fd_sc_hd__dfxtp_1
 

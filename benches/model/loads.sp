@@ -29,10 +29,10 @@ xbank lp ln bp bn rtwo_bank
 cwp bp 0 8f
 cwn bn 0 8f
 vbuf lp bin 0
-xbuf bin bout xbuf_mid ready xbuf_opened pwr_on vsw vdda 0 rtwo_buf
+xbuf bin bout xbuf_sn 0 xbuf_n1 xbuf_n1 ready xbuf_opened pwr_on vsw vdda 0 rtwo_buf
 cwb bout 0 22f
 vbufn ln binn 0
-xbufn binn boutn xbufn_mid ready xbufn_opened pwr_on vsw vdda 0 rtwo_buf
+xbufn binn boutn xbufn_sn 0 xbufn_n1 xbufn_n1 ready xbufn_opened pwr_on vsw vdda 0 rtwo_buf
 cwbn boutn 0 22f
 vdetp lp dinp 0
 vdetn ln dinn 0

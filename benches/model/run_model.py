@@ -191,10 +191,18 @@ def direction(corner, key, freq):
     return model.block_figure(figures, "dir_delay")
 
 
-def phase_buffers(corner, key, freq, vcm, amplitude, level):
-    """Release latency of the last phase and the buffers' delay sigma, with mismatch."""
-    _, folder = simulate(corner, f"phases_{key}", "phases.sp",
-                         {"f_drive": f"{freq:.6g}", "cm": f"{vcm:.4g}", "amp": f"{amplitude:.4g}"})
+def phase_buffers(corner, key, freq, vcm, amplitude):
+    """Release latency of the last phase and the buffers' delay sigma, with mismatch.
+
+    Every phase is read where it crosses the TDC input's trip point, which the
+    deck measures on a kit flop of its own at the corner.
+    """
+    figures, folder = simulate(corner, f"phases_{key}", "phases.sp",
+                               {"f_drive": f"{freq:.6g}", "cm": f"{vcm:.4g}", "amp": f"{amplitude:.4g}"},
+                               kit_cells=True)
+    level = model.block_figure(figures, "trip_v")
+    if not 0.25 * corner.vdd < level < 0.75 * corner.vdd:
+        raise BenchError(f"trip point {level:.4g} V is outside a quarter to three quarters of {corner.vdd} V")
     t, v = read_record(folder, "phases.txt", 1 + model.PHASES)
     ready, outs = v[0], v[1:]
     rises = phase.crossings(t, ready, 0.5 * corner.vdd, True)
@@ -216,7 +224,7 @@ def phase_buffers(corner, key, freq, vcm, amplitude, level):
     return max(first), float(np.std(residual, ddof=1))
 
 
-def one_range(corner, key, level):
+def one_range(corner, key):
     """Model figures of one range, and the transistor ring's frequency."""
     lt, clt, r = model.line_values(corner.line_c, corner.line_r, corner.temp)
     small = tap_small_signal(corner, key, NOMINAL_HZ[key])
@@ -256,7 +264,7 @@ def one_range(corner, key, level):
     tau = model.growth_time_constant(ct, -model.TAPS * g_small, g_loss + model.TAPS * g_buf_small)
     threshold, det_delay = detection(corner, key, f_model, vcm, amplitude)
     dir_delay = direction(corner, key, f_model)
-    release, sigma = phase_buffers(corner, key, f_model, vcm, amplitude, level)
+    release, sigma = phase_buffers(corner, key, f_model, vcm, amplitude)
     startup = model.startup_time({
         "en to the sampling edge": EN_TO_EDGE,
         "edge to the last kick pulse": steps["kick_last_end"],
@@ -290,10 +298,9 @@ def one_range(corner, key, level):
 
 def main():
     corner = Corner()
-    level = phase.tdc_level(corner.name, corner.vdd)
     results = {}
     for key in RANGES:
-        results[key] = one_range(corner, key, level)
+        results[key] = one_range(corner, key)
         for name, value in results[key][0].items():
             print(f"{key}_{name} = {value:.6g}")
 

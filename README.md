@@ -98,8 +98,8 @@ below.
 |---|---|---|
 | rtwo_tap | CCIP (low-threshold, L = 0.35 um) in two halves: an always-on half (16.4/11 um) and a range-B half (19/12.8 um) on its own hvt header and footer, switched from bank_on; equaliser (low-threshold transmission gate across lp and ln, held on until the kick), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap; drawn in Magic | lp ln bp bn kick eq pwr_b bank_on vsw vdda vssa |
 | rtwo_bank | two equal 16.9 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
-| rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; mid, an inverted copy of the phase for a sense driver; opened, high once its gate is open | in out mid open opened pwr_on vsw vdda vssa |
-| rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: mid gated by en and tapered into a 3.2 mm line, which rests low while en is low | mid en sense vsw vssa |
+| rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; sense_b, a NAND of n2 and sense_en for a sense driver (sense_en tied low where none sits, so n2 carries the same load in all sixteen); opened, high once its gate is open | in out sense_b sense_en open opened pwr_on vsw vdda vssa |
+| rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: its buffer's sense_b tapered into a 3.2 mm line, which rests low while that buffer's sense_en is low | sense_b sense vsw vssa |
 | rtwo_rdy | ready logic: the AND of the sixteen opened outputs into a flop clocked on ph15's falling edge, which drives the ready pin; enables ph15's sense driver from open until ready | o0..o15 ck15 ready vdda vssa en15 open |
 | rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw | inp inn det ref vsw vssa |
 | rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
