@@ -33,7 +33,11 @@ xmac pwr_on kick range arm ready
 * TDC trip point: a kit flop of its own with its clock pin held at its clock
 * inverter's output, which settles where input and output are equal
 xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
-btrip trip_clk 0 v=v(xtrip.a_27_47#)
+* the loop closes through 1 kohm and 20 fF (a 20 ps pole): with the bare
+* source the clock node rang by 14 mV in some phase-bench runs
+btrip trip_x 0 v=v(xtrip.a_27_47#)
+rtrip trip_x trip_clk 1k
+ctrip trip_clk 0 20f
 * the run starts from initial values, not an operating point: the replica
 * starts near its trip point and is read from 1.5 to 2.5 ns, once it has settled
 .ic v(xtrip.a_27_47#)={0.45*vdd}

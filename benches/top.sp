@@ -70,7 +70,11 @@ xt15 ph15 vtdc 0 tdc_load
 * TDC trip point: a kit flop of its own with its clock pin held at its clock
 * inverter's output, which settles where input and output are equal
 xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
-btrip trip_clk 0 v=v(xtrip.a_27_47#)
+* the loop closes through 1 kohm and 20 fF (a 20 ps pole): with the bare
+* source the clock node rang by 14 mV in some phase-bench runs
+btrip trip_x 0 v=v(xtrip.a_27_47#)
+rtrip trip_x trip_clk 1k
+ctrip trip_clk 0 20f
 
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)

@@ -23,7 +23,11 @@ cw_pin ready 0 750f
 * TDC trip point: the kit flop's clock inverter with its output tied to its
 * input settles where input and output are equal
 xtrip trip_clk 0 0 0 vdda vdda trip_q sky130_fd_sc_hd__dfxtp_1
-btrip trip_clk 0 v=v(xtrip.a_27_47#)
+* the loop closes through 1 kohm and 20 fF (a 20 ps pole): with the bare
+* source the clock node rang by 14 mV in some phase-bench runs
+btrip trip_x 0 v=v(xtrip.a_27_47#)
+rtrip trip_x trip_clk 1k
+ctrip trip_clk 0 20f
 .ic v(xtrip.a_27_47#)={0.45*vdd}
 
 vin0 in0 0 sin({cm} {amp} {f_drive} 0 0 -0.0)
