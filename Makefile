@@ -80,10 +80,15 @@ test: build pytest signoff
 pytest: deps
 	python3 -m pytest -q tests
 
+# parallel runs: one a core, but at most one for each 3.5 GB of available
+# memory (a top-bench run holds 2.8 GB, a direction-bench run 4 GB; eight at
+# once were killed for memory on a 24 GB machine)
+JOBS ?= $(shell awk -v n=$$(nproc) '/MemAvailable/ {j = int($$2 / 3500000); if (j < 1) j = 1; if (j > n) j = n; print j}' /proc/meminfo)
+
 signoff: build
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "signoff run $$config -j $(JOBS)"; signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 # each block's shortest bench at the crossings, outside CI

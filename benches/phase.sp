@@ -30,17 +30,19 @@ xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
 
-* TDC trip point: a kit flop of its own with its clock pin held at its clock
-* inverter's output, which settles where input and output are equal
-xtrip trip_clk 0 0 0 vtdc vtdc trip_q sky130_fd_sc_hd__dfxtp_1
-* the loop closes through 1 kohm and 20 fF (a 20 ps pole): with the bare
-* source the clock node rang by 14 mV in some phase-bench runs
-btrip trip_x 0 v=v(xtrip.a_27_47#)
-rtrip trip_x trip_clk 1k
-ctrip trip_clk 0 20f
-* the run starts from initial values, not an operating point: the replica
-* starts near its trip point and is read from 1.5 to 2.5 ns, once it has settled
-.ic v(xtrip.a_27_47#)={0.45*vdd}
+* TDC trip point: the clock input of the kit flop (sky130_fd_sc_hd__dfxtp_1)
+* is an inverter of an hvt PMOS 0.64/0.15 um and an NMOS 0.42/0.15 um (its X19
+* and X18); its trip point is where that inverter's output equals its input,
+* so the same two devices with input tied to output. A whole kit flop with
+* its clock held at its clock inverter's output left the latches inside half
+* open, and their kickback moved the node by up to 33 mV in some mismatch
+* draws at ss_cold.
+xtripp trip_clk trip_clk vtdc vtdc sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+xtripn trip_clk trip_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* the transient starts from initial values, not an operating point, and
+* near its trip point the replica settles with a time constant of a
+* nanosecond or more at ss_cold; so its level is read from an operating
+* point of the deck, solved before the transient
 
 xt0 ph0 vtdc 0 tdc_load
 xt1 ph1 vtdc 0 tdc_load
@@ -205,16 +207,15 @@ xt15 ph15 vtdc 0 tdc_load
 
 .control
 set num_threads=1
+* the TDC trip point from an operating point of the whole deck
+op
+let trip_op = v(trip_clk)
 save v(trip_clk) v(ready) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
 run
 
-* TDC trip point, and that it holds still
-let trip_v = -1
-let trip_span = -1
-meas tran trip_v avg v(trip_clk) from=1.5n to=2.5n
-meas tran trip_span pp v(trip_clk) from=1.5n to=2.5n
-if trip_v < 0 | trip_span < 0 | trip_span > 1m
-  echo "error: no steady trip point of the TDC input"
+let trip_v = op1.trip_op
+if trip_v < 0.1 | trip_v > 1.8
+  echo "error: no trip point of the TDC input from the operating point"
   quit 1
 end
 echo "$&trip_v" > trip.txt

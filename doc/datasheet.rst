@@ -56,9 +56,10 @@ flops are expected on a supply of their own, which the power figures leave
 out. valid and fault drive kit buffers on vccd and were simulated into 20 fF.
 
 The TDC should take each phase at its own input's trip point. The benches
-measure every phase at the trip point of the dfxtp_1 clock pin on the
-corner's supply (0.807 V at tt, 0.703 V at ss_cold, 0.774 V at ss_hot and
-0.894 V at ff_hot, from a DC sweep of the kit cell).
+measure every phase at the trip point of the dfxtp_1 clock pin, which each
+deck measures on a replica of the cell's clock inverter at its own corner
+(0.807 V at tt in the phase bench without mismatch; with mismatch the
+replica draws its own offset).
 
 Operating conditions
 --------------------

@@ -1312,10 +1312,14 @@ Sense lines started by amp
 
 The TDC input's trip point
    Each bench that reads phases measures the trip point of the kit flop's
-   clock input in its own deck: a sky130_fd_sc_hd__dfxtp_1 whose clock is tied
-   to the output of its own first clock inverter settles at its trip point,
-   and the bench averages it from 0.5 to 1 ns and fails if it moves by more
-   than 1 mV. At tt it reads 0.80699 V, where the constant of the third
+   clock input in its own deck. The first cut was a sky130_fd_sc_hd__dfxtp_1
+   whose clock is tied to the output of its own first clock inverter; it is
+   now that inverter alone (see the clean-clone run of commit 481f7dc
+   below). The top bench averages it from 0.5 to 1 ns after its operating
+   point and the model's phase-buffer deck from 1.5 to 2.5 ns after its
+   operating point, each failing if it moves by more than 1 mV; the phase
+   bench, whose transient starts from initial values, reads it from an
+   operating point of the whole deck solved before the transient. At tt it reads 0.80699 V, where the constant of the third
    release was 0.807 V. A slow ramp on the clock pin, read where the
    internal node crossed half the supply, gave 0.96 V rising and 0.63 V
    falling: the inverter lags the ramp, so ramps were not used.
@@ -1498,9 +1502,60 @@ Sense line from a latch between opposite phases
    gated sets now built from two rtwo_buf and one rtwo_sense a line) passes
    at ss_hot and ss_cold.
 
+Direction check with mismatch at ss_cold
+   With the latch, wake_mm at ss_cold in range A opened in 7 of 8 seeds
+   (10.8 to 13.6 ns after pwr_on). In seed 2 (a scratch copy of
+   benches/wake_mm.sp saving the check's flops) amp rose 8.2 ns after pwr_on
+   and the first flop took the forward sample, but the second never set:
+   the check's clock was low for only 0.12 to 0.15 ns in the first periods
+   of the lines, and the second flop's master rose to 0.94 V before it
+   closed and lost the sample. The sense line is high for 0.54 to 0.6 of the
+   period there, since the latch's reset path (a NAND of rst_n and en, then
+   the pull-down) is one gate longer than its set path. Block runs with the
+   reset from an inverter on rst_n and en's clamp on its own pull-down gave
+   0.50 to 0.52 at ss_cold and 0.58 at ss_hot; not yet in the cell, and the
+   check's flops have not been sized for the short half. Row wake_mm_a stays
+   open.
+
 Ready flop's clock at ss_cold
    With the line's high time at about 0.55 to 0.6 of the period, its low
    half at ss_cold is about 0.2 ns. The minimum clock inverter of the ready
    flop reached 1.28 V in it, the slave never captured and ready never rose
    (top bench, ss_cold, range A, scratch copy saving the ready logic's
    nodes). The clock inverters are now 2.5/1.2 um.
+
+Clean-clone run of commit 481f7dc
+   ``bash .ci/run`` on a clean clone with an empty HOME, stopped in its
+   planted faults after 44 minutes. Three causes of lost runs:
+
+   - memory: the eight top-bench runs started at once and each holds 2.8 GB
+     (the sequencer's gate netlist in kit cells with the macro; the memory
+     is taken at set-up and does not grow), a direction-bench run 4 GB
+     (its gated sets now hold six buffers each); the kernel killed the top
+     bench at ss_cold in both ranges and the direction bench at ss_cold on
+     the 24 GB machine, with three scratch runs of this work beside them.
+     ``make signoff`` now passes ``-j`` as the smaller of the cores and one
+     run for each 3.5 GB of available memory (six here).
+   - the TDC trip replica: a whole kit flop with its clock held at its
+     clock inverter's output leaves both latches inside half open; in 19 of
+     64 phase runs (the same mismatch draws in both ranges, most at
+     ss_cold) the clock node moved by 1.3 to 33 mV across its read window
+     and the deck stopped. The replica is now the flop's clock inverter
+     alone (the kit cell's X19, hvt PMOS 0.64/0.15 um, and X18, NMOS
+     0.42/0.15 um) with input tied to output, which is the clock pin's trip
+     point; the 1 kohm, 20 fF filter added before it is gone. In the phase
+     bench's transient (initial values, no operating point) that inverter
+     still crept by up to 3 mV over the record's last nanosecond at ss_cold
+     with mismatch: near its trip point its currents are small and it
+     settles with a time constant of a nanosecond or more. The phase bench
+     therefore reads it from an operating point of the whole deck, solved
+     before the transient.
+   - the model bench at ss_cold ran past its 12 minutes with the machine
+     loaded; it has 20.
+
+   Run times from its run folders (core-minutes, runs killed or stopped
+   count what they ran): phase 80 (64 runs, 2.7 at most), top 40 (8, 10.4 at
+   most), reshot 34 (2), wake_mm 29 (16), direction 28 (4, 9.5 at most),
+   pdown 16, model 13 before its time-out, start-up 12, off 6, flow 2,
+   planted faults 40 before the stop; about 300 in all against the budget
+   of 180 (pending ci_time).

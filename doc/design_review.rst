@@ -293,8 +293,8 @@ run that covers it now:
      - medium
      - each bench that reads phases measures the trip point of a kit flop's
        clock input in its own deck; the constants are gone
-     - top, phase and release benches print trip_v; pytest cases of the
-       level reader
+     - top, phase and release benches and the model's phase-buffer deck
+       print trip_v; pytest cases of the level reader
    * - U7
      - the phase bench's window was not in steady state at ss_hot in range B
      - medium
@@ -311,6 +311,8 @@ run that covers it now:
    * - U9
      - rtwo_buf_sense was a copy of rtwo_buf
      - low
-     - one buffer for all sixteen phases; rtwo_sense a leaf of its own at
-       ph0, ph2, ph4 and ph15
+     - one buffer for all sixteen phases, each with the set gate of a sense
+       latch on its n2 and the opposite buffer's n1; rtwo_sense (the latch
+       and its taper into the line) a leaf of its own at ph0, ph2, ph4 and
+       ph15
      - the cell list of signoff/luzrot.toml; the phase bench

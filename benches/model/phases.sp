@@ -3,7 +3,7 @@
 * Every buffer gets its own mismatch draw from the run's fixed seed. Phase k
 * lags ph0 by k x 22.5 deg. Each output carries 20 fF of wire and 2 fF for the
 * TDC flop's clock pin; the kit flops and the sense drivers of ph0, ph2 and ph4
-* would triple the run time. One kit flop of its own gives the TDC input's
+* would triple the run time. A replica of the kit flop's clock inverter gives the TDC input's
 * trip point at this corner, read as the crossing level of every phase.
 .param MC_MM_SWITCH=1
 .param per={1/f_drive} t_on={0.1*per} t_rdy={2.3*per} t_stop={t_rdy+8*per}
@@ -20,15 +20,15 @@ cw_drv ready_drv 0 750f
 rw ready_drv ready 300
 cw_pin ready 0 750f
 
-* TDC trip point: the kit flop's clock inverter with its output tied to its
-* input settles where input and output are equal
-xtrip trip_clk 0 0 0 vdda vdda trip_q sky130_fd_sc_hd__dfxtp_1
-* the loop closes through 1 kohm and 20 fF (a 20 ps pole): with the bare
-* source the clock node rang by 14 mV in some phase-bench runs
-btrip trip_x 0 v=v(xtrip.a_27_47#)
-rtrip trip_x trip_clk 1k
-ctrip trip_clk 0 20f
-.ic v(xtrip.a_27_47#)={0.45*vdd}
+* TDC trip point: the clock input of the kit flop (sky130_fd_sc_hd__dfxtp_1)
+* is an inverter of an hvt PMOS 0.64/0.15 um and an NMOS 0.42/0.15 um (its X19
+* and X18); its trip point is where that inverter's output equals its input,
+* so the same two devices with input tied to output. A whole kit flop with
+* its clock held at its clock inverter's output left the latches inside half
+* open, and their kickback moved the node by up to 33 mV in some mismatch
+* draws at ss_cold.
+xtripp trip_clk trip_clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+xtripn trip_clk trip_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 vin0 in0 0 sin({cm} {amp} {f_drive} 0 0 -0.0)
 xb0 in0 ph0 xb0_sn 0 xb0_n1 xb0_n1 ready xb0_opened pwr_on vsw vdda 0 rtwo_buf

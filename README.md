@@ -27,28 +27,34 @@ rotation, and a detector, a comparator and a direction check raise ready.
 ## State of the fourth release
 
 The fourth release changes the tap (a range-B half of the CCIP, off in range
-A), the phase buffer, the sense drivers (a leaf of their own, running only
-from amp until forward), the ready logic (the pin rises once all sixteen
-gates are open), the detector's reference, the bank hold at power-down and
-the benches. It has no complete sign-off run yet: a clean-clone run of commit
-653eb92 was stopped before its end, once its top bench had shown no ready at
-ss_cold and ss_hot in range A, and the sense drivers were changed after it.
-Figures of this release (schematic cells with the extracted tap):
+A), the phase buffer, the sense drivers (a leaf of their own, a latch between
+opposite phases that runs only from amp until forward), the ready logic (the
+pin rises once all sixteen gates are open), the detector's reference, the
+bank hold at power-down and the benches. It has no complete sign-off run
+yet: the clean-clone run of commit 481f7dc was stopped in its planted faults;
+in it, eight runs at once ran the machine out of memory (a top-bench run
+holds 2.8 GB), which killed the top bench at ss_cold, and its trip replica
+did not settle in some mismatch draws of the phase bench. Both are changed
+since (`make signoff` runs at most one run a 3.5 GB of memory; the replica is
+the kit flop's clock inverter on its own). Figures of this release
+(schematic cells with the extracted tap):
 
-- top bench in the stopped clean-clone run of 653eb92, at tt in range A: enable to ready 14.1 ns, 1.874 GHz, power
-  19.25 mW, wake-up power from pwr_on 27.5 mW (row wake_power, 20 mW: open);
-  range B at tt 15.6 ns, ss_hot 20.3 ns, ss_cold 23.0 ns, ff_hot 13.1 ns;
-- off bench at ff_hot (commit 2a15d0a's cells): 43.6 uA; tap margin 1.87 to 4.20 in range A and
-  1.68 to 4.10 in range B (rtwo_tap.toml);
-- a sign-off run of commit 47ca1e5, stopped before its end (the phase,
-  power-down, start-up and wake-up benches below): phase spacing, worst of
-  the samples run: 2.10 deg at tt and 1.72 at ff_hot
-  in range A, 1.61 and 1.36 in range B; 5.74 deg at ss_hot in range A and
-  4.11 in range B (open);
-- power-down, range B: plates at -0.066 to -0.127 V (row plate_min, at
-  least -0.2 V); equaliser lead 309 to 692 ps (row eq_lead);
-- wake-up with mismatch: open 11.0 to 13.4 ns after pwr_on in all 8 seeds
-  at ss_hot in range B; at ss_cold in range A 3 of 8 seeds (open).
+- top bench in that run at tt in range A: enable to ready 14.1 ns,
+  1.874 GHz, power 19.13 mW (target 18 mW not reached), wake-up power from
+  pwr_on 28.7 mW (row wake_power, 20 mW: open); `signoff sim` runs of the
+  same cells: range A at ss_cold 20.4 ns, ss_hot 19.7 ns, ff_hot 12.8 ns;
+  range B at ss_cold 22.8 ns, ss_hot 20.3 ns; second shot 12.0 to 18.7 ns
+  (row reshot_b);
+- phase spacing in that run, worst of the samples that ran: 2.35 deg at tt,
+  1.78 at ff_hot and 3.49 at ss_cold in range A, 1.70, 1.16 and 2.70 in
+  range B; 6.00 deg at ss_hot in range A and 4.77 in range B, and 4.79 at
+  ss_cold in range A over 8 samples in a later `signoff sim` run (open);
+- off current at ff_hot 43.9 uA; power-down plates -0.066 to -0.127 V (row
+  plate_min); equaliser lead 309 to 692 ps (row eq_lead);
+- wake-up with mismatch: open 10.3 to 12.0 ns after pwr_on in all 8 seeds
+  at ss_hot in range B; 10.8 to 13.6 ns in 7 of 8 seeds at ss_cold in range
+  A (open: the direction check's second flop misses a short clock half in
+  seed 2).
 
 The tables below are those of the third release.
 
@@ -232,10 +238,8 @@ datasheet (`doc/datasheet.rst`) gives the timing.
 
 Everything that is not met or not built stands in `signoff/pending`, which
 `signoff run` prints and CI shows. In short: the phase spacing at ss_hot, the
-wake-up power from pwr_on, the wake-up with mismatch at ss_cold in range A,
-the detector's margin against its offset and the buffer's sigma budget. The
-sense drivers do not yet pass every duty of their input at both slow corners
-(design notes, fourth release), which the top bench at ss_cold and ss_hot in
-range A and the wake-up bench with mismatch show.
+wake-up power from pwr_on, the wake-up with mismatch at ss_cold in range A
+(one seed of eight), the detector's margin against its offset, the buffer's
+sigma budget and the time CI takes.
 
 `make crossings` writes `doc/crossings.rst`.
