@@ -1559,3 +1559,28 @@ Clean-clone run of commit 481f7dc
    pdown 16, model 13 before its time-out, start-up 12, off 6, flow 2,
    planted faults 40 before the stop; about 300 in all against the budget
    of 180 (pending ci_time).
+
+Clean-clone run of commit e629106
+   ``bash .ci/run`` on a clean clone with an empty HOME, six runs at a time
+   (the memory rule above), no run killed. Its spec check ended in errors:
+
+   - the phase bench at ff_hot in range B stopped on "timestep too small" at
+     its first step (about 2 fs, on a buffer's en2b node) in samples 2, 3, 6
+     and 7; the clean-clone run of 481f7dc stopped the same way in samples
+     1, 2, 6 and 7, so the trip replica's change is not its cause. The
+     bench's start from initial values (uic) is the suspect; not yet fixed.
+   - the model bench at ss_cold: its loads deck (taps, banks, buffers and
+     detector on driven lines) found no operating point by gmin or source
+     stepping, and the transient operating point ran past the runner's
+     15 minutes. The model had not run at ss_cold in this release before
+     (it stopped on the removed trip constants); not yet traced. At ss_hot
+     its phase-buffer deck ended with fewer than three edges of ph0 after
+     ready in its eight periods; not yet traced either.
+
+   Spacing, worst of 8 samples: tt 2.33 / 1.71 deg (range A / B), ff_hot
+   1.79 / 1.35 (4 samples in range B), ss_cold 4.79 / 3.49, ss_hot 5.92 /
+   4.72. Run times in pending ci_time.
+
+   Rows that it did judge: ready, frequency, function, power, off current,
+   reshot, start-up, direction, comparator, wake_mm, plate_min and eq_lead
+   met except the pending wake_power (28.66 mW) and wake_mm_a (seed 2).

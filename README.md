@@ -31,26 +31,29 @@ A), the phase buffer, the sense drivers (a leaf of their own, a latch between
 opposite phases that runs only from amp until forward), the ready logic (the
 pin rises once all sixteen gates are open), the detector's reference, the
 bank hold at power-down and the benches. It has no complete sign-off run
-yet: the clean-clone run of commit 481f7dc was stopped in its planted faults;
-in it, eight runs at once ran the machine out of memory (a top-bench run
-holds 2.8 GB), which killed the top bench at ss_cold, and its trip replica
-did not settle in some mismatch draws of the phase bench. Both are changed
-since (`make signoff` runs at most one run a 3.5 GB of memory; the replica is
-the kit flop's clock inverter on its own). Figures of this release
+yet. The clean-clone run of commit 481f7dc was stopped in its planted
+faults: eight runs at once ran the machine out of memory (a top-bench run
+holds 2.8 GB), and its trip replica did not settle in some mismatch draws of
+the phase bench; both are changed since (`make signoff` runs at most one run
+a 3.5 GB of memory; the replica is the kit flop's clock inverter on its own).
+The clean-clone run of commit e629106 then ended its spec check in errors:
+the phase bench at ff_hot in range B stopped at its first step in 4 of 8
+samples, and the model bench found no operating point at ss_cold and too few
+released edges at ss_hot (design notes, fourth release). Figures of this release
 (schematic cells with the extracted tap):
 
-- top bench in that run at tt in range A: enable to ready 14.1 ns,
-  1.874 GHz, power 19.13 mW (target 18 mW not reached), wake-up power from
-  pwr_on 28.7 mW (row wake_power, 20 mW: open); `signoff sim` runs of the
-  same cells: range A at ss_cold 20.4 ns, ss_hot 19.7 ns, ff_hot 12.8 ns;
-  range B at ss_cold 22.8 ns, ss_hot 20.3 ns; second shot 12.0 to 18.7 ns
-  (row reshot_b);
-- phase spacing in that run, worst of the samples that ran: 2.35 deg at tt,
-  1.78 at ff_hot and 3.49 at ss_cold in range A, 1.70, 1.16 and 2.70 in
-  range B; 6.00 deg at ss_hot in range A and 4.77 in range B, and 4.79 at
-  ss_cold in range A over 8 samples in a later `signoff sim` run (open);
-- off current at ff_hot 43.9 uA; power-down plates -0.066 to -0.127 V (row
-  plate_min); equaliser lead 309 to 692 ps (row eq_lead);
+- top bench in the run of e629106: enable to ready in range A 14.1 ns at
+  tt, 20.4 at ss_cold, 19.7 at ss_hot, 12.8 at ff_hot (1.852 to 1.928 GHz);
+  in range B 15.6, 22.8, 20.3 and 13.1 ns (1.312 to 1.393 GHz); power at
+  tt in range A 19.13 mW (target 18 mW not reached), wake-up power from
+  pwr_on 28.66 mW (row wake_power, 20 mW: open); second shot 12.0 ns at tt
+  and 18.7 ns at ss_cold (row reshot_b);
+- phase spacing in the run of e629106, worst of 8 samples: 2.33 deg at tt
+  and 1.79 at ff_hot in range A, 1.71 and 1.35 (4 samples) in range B;
+  4.79 and 3.49 at ss_cold; 5.92 and 4.72 at ss_hot (open);
+- in the same run: off current at ff_hot 43.9 uA; power-down plates
+  -0.066 to -0.127 V (row plate_min); equaliser lead 309 to 692 ps (row
+  eq_lead);
 - wake-up with mismatch: open 10.3 to 12.0 ns after pwr_on in all 8 seeds
   at ss_hot in range B; 10.8 to 13.6 ns in 7 of 8 seeds at ss_cold in range
   A (open: the direction check's second flop misses a short clock half in
