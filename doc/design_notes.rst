@@ -1581,6 +1581,11 @@ Clean-clone run of commit e629106
    1.79 / 1.35 (4 samples in range B), ss_cold 4.79 / 3.49, ss_hot 5.92 /
    4.72. Run times in pending ci_time.
 
+   The run ended with exit code 2 after 79 minutes. Planted faults: 4 of 5
+   caught (fault_ref_divider among them); fault_bank_half_model could catch
+   nothing, since model_freq_b gave no value at ss_cold and ss_hot without
+   the fault too.
+
    Rows that it did judge: ready, frequency, function, power, off current,
    reshot, start-up, direction, comparator, wake_mm, plate_min and eq_lead
    met except the pending wake_power (28.66 mW) and wake_mm_a (seed 2).
