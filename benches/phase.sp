@@ -30,15 +30,8 @@ xpad pwr_on_q kick_q arm_q range_q 0 0 pwr_on kick arm range valid fault vccd 0 
 xmac pwr_on kick range arm ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 luzrot_analog
 
-* TDC trip point: the clock input of the kit flop (sky130_fd_sc_hd__dfxtp_1)
-* is an inverter of an hvt PMOS 0.64/0.15 um and an NMOS 0.42/0.15 um (its X19
-* and X18); its trip point is where that inverter's output equals its input,
-* so the same two devices with input tied to output. A whole kit flop with
-* its clock held at its clock inverter's output left the latches inside half
-* open, and their kickback moved the node by up to 33 mV in some mismatch
-* draws at ss_cold.
-xtripp trip_clk trip_clk vtdc vtdc sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-xtripn trip_clk trip_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* TDC trip point: a replica of the kit flop's clock input (benches/tdc_load.spice)
+xtrip trip_clk vtdc 0 tdc_trip
 * the transient starts from initial values, not an operating point, and
 * near its trip point the replica settles with a time constant of a
 * nanosecond or more at ss_cold; so its level is read from an operating

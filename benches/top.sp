@@ -67,15 +67,8 @@ xt15 ph15 vtdc 0 tdc_load
 * whichever fast node was switching then, with and without KLU; gear runs through.
 .option method=gear
 
-* TDC trip point: the clock input of the kit flop (sky130_fd_sc_hd__dfxtp_1)
-* is an inverter of an hvt PMOS 0.64/0.15 um and an NMOS 0.42/0.15 um (its X19
-* and X18); its trip point is where that inverter's output equals its input,
-* so the same two devices with input tied to output. A whole kit flop with
-* its clock held at its clock inverter's output left the latches inside half
-* open, and their kickback moved the node by up to 33 mV in some mismatch
-* draws at ss_cold.
-xtripp trip_clk trip_clk vtdc vtdc sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-xtripn trip_clk trip_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* TDC trip point: a replica of the kit flop's clock input (benches/tdc_load.spice)
+xtrip trip_clk vtdc 0 tdc_trip
 
 * header drop
 bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)

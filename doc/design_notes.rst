@@ -1589,3 +1589,21 @@ Clean-clone run of commit e629106
    Rows that it did judge: ready, frequency, function, power, off current,
    reshot, start-up, direction, comparator, wake_mm, plate_min and eq_lead
    met except the pending wake_power (28.66 mW) and wake_mm_a (seed 2).
+
+Model bench on the removed trip constants
+   The model bench still called the TDC trip constants that the fourth
+   release removed from luzrot/phase.py, so it stopped at every corner in
+   the submitted CI run, and model_freq_b and fault_bank_half_model failed
+   with it. It now measures the trip point in its own phase-buffer deck, on
+   the same replica of the kit flop's clock input as the top and phase
+   benches (benches/tdc_load.spice).
+
+Wake-up bench under the planted divider reference
+   With the divider reference, open never rose in some seeds and the deck
+   stopped with an error, so wake_mm_b gave no value and fault_ref_divider
+   could not be counted as caught. The deck now prints, when open has not
+   risen, the record's length after pwr_on (19.3 ns) as a lower bound that
+   fails the row, once it has checked that the record ran to its stop time;
+   amp and open are measured only where they cross. On a patched copy at
+   ss_hot in range B, 2 of 8 seeds then failed the row; the clean-clone run
+   of e629106 counted the fault as caught.

@@ -1,4 +1,5 @@
 * Model block: the sixteen phase buffers on ideal phases of the line, with mismatch, released by ready
+.include $ROOT/benches/tdc_load.spice
 * the runner adds the corner, the cells and .param f_drive amp cm
 * Every buffer gets its own mismatch draw from the run's fixed seed. Phase k
 * lags ph0 by k x 22.5 deg. Each output carries 20 fF of wire and 2 fF for the
@@ -20,15 +21,8 @@ cw_drv ready_drv 0 750f
 rw ready_drv ready 300
 cw_pin ready 0 750f
 
-* TDC trip point: the clock input of the kit flop (sky130_fd_sc_hd__dfxtp_1)
-* is an inverter of an hvt PMOS 0.64/0.15 um and an NMOS 0.42/0.15 um (its X19
-* and X18); its trip point is where that inverter's output equals its input,
-* so the same two devices with input tied to output. A whole kit flop with
-* its clock held at its clock inverter's output left the latches inside half
-* open, and their kickback moved the node by up to 33 mV in some mismatch
-* draws at ss_cold.
-xtripp trip_clk trip_clk vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-xtripn trip_clk trip_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* TDC trip point: a replica of the kit flop's clock input (benches/tdc_load.spice)
+xtrip trip_clk vdda 0 tdc_trip
 
 vin0 in0 0 sin({cm} {amp} {f_drive} 0 0 -0.0)
 xb0 in0 ph0 xb0_sn 0 xb0_n1 xb0_n1 ready xb0_opened pwr_on vsw vdda 0 rtwo_buf

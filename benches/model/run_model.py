@@ -195,11 +195,10 @@ def phase_buffers(corner, key, freq, vcm, amplitude):
     """Release latency of the last phase and the buffers' delay sigma, with mismatch.
 
     Every phase is read where it crosses the TDC input's trip point, which the
-    deck measures on a kit flop of its own at the corner.
+    deck measures on a replica of the kit flop's clock input at the corner.
     """
     figures, folder = simulate(corner, f"phases_{key}", "phases.sp",
-                               {"f_drive": f"{freq:.6g}", "cm": f"{vcm:.4g}", "amp": f"{amplitude:.4g}"},
-                               kit_cells=True)
+                               {"f_drive": f"{freq:.6g}", "cm": f"{vcm:.4g}", "amp": f"{amplitude:.4g}"})
     level = model.block_figure(figures, "trip_v")
     if not 0.25 * corner.vdd < level < 0.75 * corner.vdd:
         raise BenchError(f"trip point {level:.4g} V is outside a quarter to three quarters of {corner.vdd} V")
