@@ -191,12 +191,19 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xs4.rst)={vdd} v(xmac.xcore.xs4.q)=0 v(xmac.xcore.xs4.qn)={vdd} v(xmac.xcore.xs4.sa)={vdd} v(xmac.xcore.xs4.sb)=0 v(xmac.xcore.xs4.sc)={vdd} v(xmac.sense4)=0
 .ic v(xmac.xcore.xs15.rst)={vdd} v(xmac.xcore.xs15.q)=0 v(xmac.xcore.xs15.qn)={vdd} v(xmac.xcore.xs15.sa)={vdd} v(xmac.xcore.xs15.sb)=0 v(xmac.xcore.xs15.sc)={vdd} v(xmac.xcore.sense15)=0
 
-* The run starts on a state that is not quite a solution of the circuit.
-* The trapezoidal rule rang on that jump and some mismatch draws stopped on
-* the first step, with a 5 ps first step at every slow corner and with 0.1 ps
-* at ss_cold; gear with a short first step runs through, as in the top bench.
+* The run starts on a state that is not quite a solution of the circuit:
+* the nodes without a value start at 0 V, the internal body nodes of every
+* PMOS among them (the kit's models have body resistors). The trapezoidal
+* rule rang on that jump and some mismatch draws stopped on the first step,
+* with a 5 ps first step at every slow corner and with 0.1 ps at ss_cold.
+* Gear with a 0.1 ps step stopped at about 2 fs at ff_hot in range B in 4 of
+* 8 draws (on a PMOS body node or a node beside one) and ran through at every
+* other corner; a 1 ps step ran through at ff_hot, tt and ss_hot but hung at
+* its first step at ss_cold in 4 of 16 draws. So the step is 1 ps at the
+* fast corner (1.98 V) and 0.1 ps at the others.
+.param t_first={vdd > 1.9 ? 1p : 0.1p}
 .option method=gear
-.tran 0.1p {t_stop} 0 5p uic
+.tran {t_first} {t_stop} 0 5p uic
 
 .control
 set num_threads=1

@@ -39,7 +39,7 @@ clk      in     vccd     250 MHz reference
 rst_n    in     vccd     reset, active low, asynchronous assertion
 range_b  in     vccd     0 selects range A, 1 range B; latched when the macro powers up
 ph[15:0] out    vdda     phases; low until released, then each starts with a whole pulse
-ready    out    vdda     oscillating, forward and armed; the phases are released with it
+ready    out    vdda     all sixteen phase gates open; at most half a period before ph15's next rising edge
 valid    out    vccd     ready seen by the sequencer through a two-flop synchroniser
 fault    out    vccd     no ready after one retry; high until en falls
 vdda     supply          analog supply, 1.62 to 1.98 V
@@ -82,17 +82,23 @@ The sequencer samples en on a clk edge (K0), raises pwr_on and kick and
 latches range_b on that edge, and raises arm on the next (K1). The analog
 control waits for the header's rail and the line's common mode, fires the
 kick train, and the ring grows until the detector, the comparator and the
-direction check raise ready. ready opens every phase's gate at that phase's
-next low, and valid follows two clk edges after the synchroniser's first flop
-sees ready. Enable to ready is counted from en's rise to the later of ready
-and the first time the sixteen phases at the TDC inputs rotate in order.
+direction check raise the internal open signal. open opens every phase's
+gate through two flops clocked on that phase's own falling edges, so each
+phase starts with a whole pulse. The ready pin rises once all sixteen gates
+are open: a flop clocked on ph15's falling edge takes the AND of their
+opened outputs, so the pin rises at most half a period before ph15's next
+rising edge, and every phase's pulses after it are whole. valid follows two
+clk edges after the synchroniser's first flop sees ready. Enable to ready is
+counted from en's rise to the later of the ready pin and ph15's first rising
+edge in the first period of the ordered run at the TDC inputs; the top bench
+prints the pin's lead on that edge (ready_lead, at most half a period).
 
 .. image:: plots/wakeup.png
    :alt: wake-up at tt in range A
 
-Each phase's first whole pulse follows ready by one to three periods, since
-its gate opens through two flops clocked on the phase's own falling edges
-(see the open items).
+In the sign-off run the ready pin came after ph15's first ordered edge at
+every corner (ready_lead negative, see the table): the pin then means that
+every phase is already running whole.
 
 ============================================ ============================================
 event                                        clk edge
@@ -182,7 +188,7 @@ Layout
 ------
 
 Only the tap (the pair, its header segment, the kick switch and its dummy,
-the bank switch) is drawn, 42 x 51.6 um. The ring line, the banks' MIM units
+the bank switch, the range-B half of the pair with its own header and footer) is drawn, 42 x 91.96 um. The ring line, the banks' MIM units
 and the other blocks are placed by the integrator as the architecture
 describes.
 

@@ -1607,3 +1607,109 @@ Wake-up bench under the planted divider reference
    amp and open are measured only where they cross. On a patched copy at
    ss_hot in range B, 2 of 8 seeds then failed the row; the clean-clone run
    of e629106 counted the fault as caught.
+
+Release flops' clock at ss_hot
+   The model bench's phase-buffer deck at ss_hot in range A (sixteen buffers
+   with mismatch on ideal phases, 0.544 V a conductor on 0.780 V, ready at
+   1.47 ns; clean-clone run of e629106) had ph1's gate still closed after
+   eight periods and ph0's open only 3.0 ns after ready. A copy of that deck
+   saving ph1's buffer showed the release flops' clock ck high for only
+   110 ps of the 524 ps period, against n2's 215 ps: ckb = NAND3(n2, any,
+   diff) fell slowly through three NMOS in series (1.0, 1.5, 1.5 um) and ck
+   rose slowly through a 2 um PMOS, and the second flop's master did not
+   flip within that half. No other bench opens the gates with mismatch at
+   ss_hot: the top bench runs without mismatch and the phase bench starts
+   with the gates open. Fix: MNC2 and MNC3, whose gates are static while the
+   clock runs, 4.0 um; MNC1 (on n2) 1.5 um; MPCK 4.0 um. The same deck then
+   gave ck high for 222 to 234 ps and all sixteen gates open on their
+   second clock edge, 1.4 to 1.9 ns after ready (with MNC1 at 1.0 um, 184 ps
+   and ph0 one period late). A signoff sim of the model bench at ss_hot then
+   gave release 1.92 ns and model_freq_b 1.301 GHz.
+
+Model bench at ss_cold
+   Its loads deck (five driven tap nodes, each common mode on 1 pF) found
+   no operating point: dynamic and true gmin stepping and source stepping
+   failed under the runner's .spiceinit, and the transient operating point
+   ran past the runner's 15 minutes. The same deck without that .spiceinit
+   solved by source stepping in about a minute. Fix: .nodeset of each common
+   mode at 0.43 vdd and each header rail at vdd; the operating point then
+   converges directly (a copy of the ss_cold deck, run by hand). Its wake-up
+   deck then stopped with "no kick train" in range B: the first kick pulse
+   came 7.2 ns after the sampling edge and the last one after the deck's
+   8 ns stop, which its control block wrote as a number and not from its
+   t_stop; it now runs to t_stop, 12 ns.
+
+Phase bench's first step at ff_hot in range B
+   The stops at about 2 fs (samples 2, 3, 6 and 7 of the run of e629106)
+   name a buffer's en2b or a2 node, or the internal body node of an hvt
+   PMOS (XMPOD of a buffer, a PMOS of a tap). The kit's models have body
+   resistors, so every MOSFET has internal body nodes; the transient starts
+   from initial values (uic), where they start at 0 V, and the body of every
+   PMOS jumps to its rail in the first femtoseconds. A toy deck shows it
+   (an hvt PMOS's body node at 0.26 V after the first step), and .ic cannot
+   name those nodes. On copies of sample 2's and 7's decks, gmin 1e-10,
+   rshunt 1e9, itl4 100, abstol 1e-10 with vntol 1e-5, maxord 1, the
+   trapezoidal rule, a 0.01 ps step and leaving the opened nodes without a
+   value all stopped the same way; a 1 ps step (the first step a tenth of
+   it) ran through, with spacing 0.26 and 0.38 deg mean. A signoff sim of
+   the phase bench over the four corners with 8 samples and a 1 ps step
+   (with the release clock change above) then ran through at ff_hot, tt and ss_hot
+   (48 runs) but hung at its first step at ss_cold in 4 of 16 runs (range A
+   sample 3, range B samples 1, 3 and 6: no time point after the start in
+   6 minutes); those four ran through with a 0.1 ps step (copies run by
+   hand). The bench now takes 1 ps at the fast corner (1.98 V) and 0.1 ps at
+   the others. The start stays fragile: a change of the circuit or of a
+   draw can stop it again, and each stop is an error of the run, never a
+   skipped sample.
+
+Sense latch balance: one attempt
+   wake_mm_a misses in seed 2 at ss_cold because the sense line is high for
+   more than half the period (its reset path, rst_n through the NAND with
+   en to MNRST, is one gate longer than its set path, set_n to MPSET). A
+   scratch copy of the cell with MPR1 2.5 um, MNRST 2.5 um and MPSET
+   1.5 um (signoff sim of a copy of benches/wake_mm.sp saving the sense
+   lines, seeds 1 and 2 at ss_cold in range A) left the sense lines still in
+   both seeds and open low: where the set and reset windows overlap, the
+   stronger reset holds q low. The cell is unchanged.
+
+Direction check's clock at ss_cold
+   The check's second flop lost its sample in seed 2 of wake_mm_a because
+   its clock's low half, in which the masters are open, was 0.12 to 0.15 ns.
+   A block deck (rtwo_dir alone at ss_cold, ph0 a 1.93 GHz pulse through
+   160 ohm onto 240 fF, ph2 and ph4 low so that good is high, nominal
+   devices; run by hand) traced the clock chain: from a line low half of
+   185 ps, o0's high half came out 173 ps, ph0d's low half 197 ps, ck_n's
+   high half 160 ps and ck's low half 175 ps; ph0's rise reached ck's rise
+   in 314 ps and its fall reached ck's fall in 341 ps. With the line high
+   for a growing share of the period, q2 set up to a high share of 0.62
+   (0.66 one period late, 0.70 never). Tried in that deck:
+
+   - the masters' NAND at 2 um, or their feedback inverters at 2.0/1.0 um:
+     no change;
+   - the line receivers' lvt PMOS at 3 um and MPK1 (ck_n's pull-up, which
+     drives the 4 um PMOS of the ck inverter) at 4 um: ck's low half 280 ps,
+     q2 set up to 0.76, but the rise path took 371 ps and the fall path
+     297 ps, so ck's high half shrank by as much. In wake_mm_a (8 seeds at
+     ss_cold, signoff sim) seed 2 then opened at 12.38 ns, but seed 5 took
+     16.48 ns: a copy of the deck saving the check showed ck high for
+     130 ps of a 246 ps line high half and q1 creeping up over six periods
+     with good high at every edge;
+   - MPK1 at 4 um alone: 354 and 322 ps, ck low 238 ps; MNICK (ck's
+     pull-down) at 4 um alone: 325 and 339 ps, ck low 189 ps;
+   - MPK1 and MNICK at 3 um: 344 and 321 ps, ck low 227 ps, the sampling
+     edge 30 ps later. wake_mm_a then opened in all 8 seeds at ss_cold in
+     range A (11.30 to 13.71 ns) and wake_mm_b in all 8 at ss_hot in range
+     B (10.32 to 11.99 ns), but the direction bench at ss_cold left one of
+     its gated sets (2.0 GHz, enable at 0.625 of the period) without ready
+     by 8.9 ns (dir_forward_gated, a row met before); tt, ss_hot and ff_hot
+     passed;
+   - MNICK at 4 um alone: wake_mm_a still missed in seed 2 (19.3 ns, the
+     record's bound).
+
+   In this chain the low half gains only what the rise path loses against
+   the fall path, so a wider low half moves the sampling edge later or
+   narrows the high half in which the slaves pass; the two delay inverters
+   that hold the sampling edge after the data leave no room. The cell is
+   unchanged and wake_mm_a stays pending. Left to try: a latch whose set and
+   reset reach the line through the same number of gates, or a check clocked
+   from fewer stages with the data path retimed to match.

@@ -45,6 +45,12 @@ x3 lp3 ln3 cm3 vdda pwr_b bank_on eq kick pwr_on ready node a={a3}
 x4 lp4 ln4 cm4 vdda pwr_b bank_on eq kick pwr_on ready node a={a4}
 x5 lp5 ln5 cm5 vdda pwr_b bank_on eq kick pwr_on ready node a={a5}
 
+* At ss_cold the operating point failed from no hint (gmin and source
+* stepping both failed, and the transient op ran past the runner's 15 minutes):
+* each node's common mode and header rail start near their solution
+.nodeset v(cm1)={0.43*vdd} v(cm2)={0.43*vdd} v(cm3)={0.43*vdd} v(cm4)={0.43*vdd} v(cm5)={0.43*vdd}
+.nodeset v(x1.vsw)={vdd} v(x2.vsw)={vdd} v(x3.vsw)={vdd} v(x4.vsw)={vdd} v(x5.vsw)={vdd}
+
 .csparam t_stop={t_stop}
 .control
 set num_threads=1

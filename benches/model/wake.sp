@@ -4,7 +4,9 @@
 * alone, and no wave runs. c_node is the line's capacitance per tap and conductor
 * with the phase buffer's input.
 .include $ROOT/spice/luzrot_seq_pads.spice
-.param t_edge=0.5n t_stop=8n
+* at ss_cold in range B the first kick pulse came 7.2 ns after the edge and
+* the last had not come by 7.5 ns (the earlier 8 ns stop)
+.param t_edge=0.5n t_stop=12n
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
@@ -127,10 +129,11 @@ cnn6 ln6 0 {c_node}
 cnp7 lp7 0 {c_node}
 cnn7 ln7 0 {c_node}
 
+.csparam t_stop={t_stop}
 .option method=gear
 .control
 save pwr_on_q k0 k7 vsw lp0 ln0 vdda
-tran 2p 8n
+tran 2p $&t_stop
 let vh = 0.5 * v(vdda)[0]
 let t_q = -1
 let t_k0 = -1

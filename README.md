@@ -107,8 +107,8 @@ below.
 |---|---|---|
 | rtwo_tap | CCIP (low-threshold, L = 0.35 um) in two halves: an always-on half (16.4/11 um) and a range-B half (19/12.8 um) on its own hvt header and footer, switched from bank_on; equaliser (low-threshold transmission gate across lp and ln, held on until the kick), header segment, kick switch on lp and its dummy on ln, bank switch and bias, vsw decap; drawn in Magic | lp ln bp bn kick eq pwr_b bank_on vsw vdda vssa |
 | rtwo_bank | two equal 16.9 um cap_mim_m3_1 units, lp-bp and ln-bn | lp ln bp bn |
-| rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; sense_b, a NAND of n2 and sense_en for a sense driver (sense_en tied low where none sits, so n2 carries the same load in all sixteen); opened, high once its gate is open | in out sense_b sense_en open opened pwr_on vsw vdda vssa |
-| rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: its buffer's sense_b tapered into a 3.2 mm line, which rests low while that buffer's sense_en is low | sense_b sense vsw vssa |
+| rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; set_n, a NAND3 of n2, the opposite buffer's n1 (pair) and sense_en, for a sense latch (sense_en tied low where none sits, so n2 carries the same load in all sixteen); n1 out for the opposite buffer; opened, high once its gate is open | in out set_n sense_en n1 pair open opened pwr_on vsw vdda vssa |
+| rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: a set-reset latch set by its buffer's set_n and reset by the opposite buffer's set_n, tapered in four stages (last 80/30 um) into a 3.2 mm line, held low while en is low | set_n rst_n en sense vsw vssa |
 | rtwo_rdy | ready logic: the AND of the sixteen opened outputs into a flop clocked on ph15's falling edge, which drives the ready pin; enables ph15's sense driver from open until ready | o0..o15 ck15 ready vdda vssa en15 open |
 | rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw | inp inn det ref vsw vssa |
 | rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
@@ -188,9 +188,9 @@ Python 3 with numpy, scipy and matplotlib, on the SKY130 kit under
 
 The phase extractor reads every phase at one level, the trip point of the
 TDC input (the CLK pin of sky130_fd_sc_hd__dfxtp_1). Each bench that reads
-phases measures it in its own deck, at its own corner, from a kit flop whose
-clock pin is held at its own clock inverter's output (0.807 V at tt), and the
-post script reads it from the run folder. A phase must also swing at least
+phases measures it in its own deck, at its own corner, on a replica of that
+flop's clock inverter with its input tied to its output (0.807 V at tt;
+`benches/tdc_load.spice`), and the post script reads it from the run folder. A phase must also swing at least
 80% of the supply.
 
 ## Ports
