@@ -28,8 +28,10 @@ x4 d4 ph4 vsw vssa phw
 * buffer and the buffer of the opposite phase (rtwo_buf, their gates closed)
 * and the sense driver's latch (rtwo_sense) with its line, so the first pulse
 * of each line may be cut short when en comes in its high half; ofs shifts
-* the phases against the enable, in periods
-.subckt gset en ph0 ph2 ph4 vsw vssa f=2e9 ofs=0
+* the phases against the enable, in periods. The buffers' release flops are
+* cleared while pwr_on is low, as in the macro (tied high, they kept whatever
+* state the operating point gave them)
+.subckt gset en ph0 ph2 ph4 pwr_on vsw vssa f=2e9 ofs=0
 .param per={1/f} vh={vdd} t0={(0.5 + ofs)*per}
 * square waves into the buffers, high while the set's phase is high, and
 * their opposites
@@ -39,12 +41,12 @@ vq4 q4 0 pulse(0 {vh} {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
 vr0 r0 0 pulse({vh} 0 {t0} 20p 20p {0.5*per-20p} {per})
 vr2 r2 0 pulse({vh} 0 {t0 + 0.125*per} 20p 20p {0.5*per-20p} {per})
 vr4 r4 0 pulse({vh} 0 {t0 + 0.25*per} 20p 20p {0.5*per-20p} {per})
-xb0 q0 o0 s0 en n0 m0 vssa od0 vsw vsw vsw vssa rtwo_buf
-xb8 r0 o8 s8 en m0 n0 vssa od8 vsw vsw vsw vssa rtwo_buf
-xb2 q2 o2 s2 en n2 m2 vssa od2 vsw vsw vsw vssa rtwo_buf
-xb10 r2 o10 s10 en m2 n2 vssa od10 vsw vsw vsw vssa rtwo_buf
-xb4 q4 o4 s4 en n4 m4 vssa od4 vsw vsw vsw vssa rtwo_buf
-xb12 r4 o12 s12 en m4 n4 vssa od12 vsw vsw vsw vssa rtwo_buf
+xb0 q0 o0 s0 en n0 m0 vssa od0 pwr_on vsw vsw vssa rtwo_buf
+xb8 r0 o8 s8 en m0 n0 vssa od8 pwr_on vsw vsw vssa rtwo_buf
+xb2 q2 o2 s2 en n2 m2 vssa od2 pwr_on vsw vsw vssa rtwo_buf
+xb10 r2 o10 s10 en m2 n2 vssa od10 pwr_on vsw vsw vssa rtwo_buf
+xb4 q4 o4 s4 en n4 m4 vssa od4 pwr_on vsw vsw vssa rtwo_buf
+xb12 r4 o12 s12 en m4 n4 vssa od12 pwr_on vsw vsw vssa rtwo_buf
 xs0 s0 s8 en y0 vsw vssa rtwo_sense
 xs2 s2 s10 en y2 vsw vssa rtwo_sense
 xs4 s4 s12 en y4 vsw vssa rtwo_sense

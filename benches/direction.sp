@@ -30,17 +30,17 @@ clha rha 0 1.5p
 
 * forward sets started by the check's own sense_en, the enable landing at
 * four (range A) and two (range B) points of the period
-xsga1 sega1 ga10 ga12 ga14 vsw vssa gset f=2.0e+09 ofs=0.125
+xsga1 sega1 ga10 ga12 ga14 pwr_on vsw vssa gset f=2.0e+09 ofs=0.125
 xdga1 ga10 ga12 ga14 amp arm pwr_on rga1 sega1 vsw vdda vssa rtwo_dir
-xsga3 sega3 ga30 ga32 ga34 vsw vssa gset f=2.0e+09 ofs=0.375
+xsga3 sega3 ga30 ga32 ga34 pwr_on vsw vssa gset f=2.0e+09 ofs=0.375
 xdga3 ga30 ga32 ga34 amp arm pwr_on rga3 sega3 vsw vdda vssa rtwo_dir
-xsga5 sega5 ga50 ga52 ga54 vsw vssa gset f=2.0e+09 ofs=0.625
+xsga5 sega5 ga50 ga52 ga54 pwr_on vsw vssa gset f=2.0e+09 ofs=0.625
 xdga5 ga50 ga52 ga54 amp arm pwr_on rga5 sega5 vsw vdda vssa rtwo_dir
-xsga7 sega7 ga70 ga72 ga74 vsw vssa gset f=2.0e+09 ofs=0.875
+xsga7 sega7 ga70 ga72 ga74 pwr_on vsw vssa gset f=2.0e+09 ofs=0.875
 xdga7 ga70 ga72 ga74 amp arm pwr_on rga7 sega7 vsw vdda vssa rtwo_dir
-xsgb9 segb9 gb90 gb92 gb94 vsw vssa gset f=1.4e+09 ofs=0.25
+xsgb9 segb9 gb90 gb92 gb94 pwr_on vsw vssa gset f=1.4e+09 ofs=0.25
 xdgb9 gb90 gb92 gb94 amp arm pwr_on rgb9 segb9 vsw vdda vssa rtwo_dir
-xsgb11 segb11 gb110 gb112 gb114 vsw vssa gset f=1.4e+09 ofs=0.75
+xsgb11 segb11 gb110 gb112 gb114 pwr_on vsw vssa gset f=1.4e+09 ofs=0.75
 xdgb11 gb110 gb112 gb114 amp arm pwr_on rgb11 segb11 vsw vdda vssa rtwo_dir
 clga1 rga1 0 1.5p
 clga3 rga3 0 1.5p

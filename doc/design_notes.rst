@@ -1708,8 +1708,25 @@ Direction check's clock at ss_cold
 
    In this chain the low half gains only what the rise path loses against
    the fall path, so a wider low half moves the sampling edge later or
-   narrows the high half in which the slaves pass; the two delay inverters
-   that hold the sampling edge after the data leave no room. The cell is
-   unchanged and wake_mm_a stays pending. Left to try: a latch whose set and
-   reset reach the line through the same number of gates, or a check clocked
-   from fewer stages with the data path retimed to match.
+   narrows the high half in which the slaves pass. Kept: MPK1 and MNICK at
+   3 um. The gated set's failure at ss_cold came from the bench, not from
+   the check (next note): with the buffers' flops cleared, the direction
+   bench at ss_cold passed with this check (signoff sim); wake_mm_a met in
+   all 8 seeds (11.30 to 13.70 ns) and wake_mm_b in all 8 (10.32 to
+   11.99 ns) with the final buffer (signoff sim runs).
+
+Direction bench's gated sets and the buffers' release flops
+   The sign-off run of commit 82939a2 (schematic cells, extracted tap; stopped
+   in its planted faults) failed dir_forward_gated at ss_cold: the gated set
+   at 2.0 GHz with the enable at 0.625 of the period had no ready by 8.9 ns,
+   where the run of e629106 had it; the only cell changed between them was
+   rtwo_buf's release clock gate, whose flops the bench never cleared: in
+   benches/dir_sets.spice the buffers' pwr_on was tied to vsw, so the flops
+   kept the state of the operating point, and a flop left set runs the
+   buffer's clock from n2. In the macro pwr_on clears them before vsw comes
+   up. The gated sets now take the bench's pwr_on, which rises at 0.5 ns.
+   The same failure had shown with MNC1 at 1.5 um and with MNC1 at 1.0 um
+   and the check's clock chain changed; with the flops cleared, the bench
+   at ss_cold passed with the changed chain. MNC1 is back at 1.0 um (its
+   note), which leaves n2's load as it was; the model's phase-buffer deck at
+   ss_hot still opens every gate (release 1.99 ns, signoff sim).
