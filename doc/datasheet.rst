@@ -178,11 +178,12 @@ periodic noise analysis.
 Open items
 ----------
 
-The phase spacing misses 4 degrees at the slow corners with mismatch (see the
-table). Without mismatch it is at most about 1.1 degrees there; the rest is
-the phase buffers' delay mismatch at ss. Each phase's first whole pulse comes
-1.7 to 2.7 ns after ready in the top bench (the last phase of the sixteen),
-where the plan budgeted 0.8 ns.
+The phase spacing misses 4 degrees with mismatch at ss_hot in both ranges
+and at ss_cold in range A (see the table); the rest of the error is the
+phase buffers' delay mismatch at ss. The supply power from pwr_on's rise to
+ready at tt in range A is 28.77 mW against 20 mW. The detector's margin at
+the smallest swing (ss_hot, range B) is 1.75 sigma of its untrimmed offset,
+against 3 sigma.
 
 Layout
 ------

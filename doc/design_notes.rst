@@ -1730,3 +1730,26 @@ Direction bench's gated sets and the buffers' release flops
    at ss_cold passed with the changed chain. MNC1 is back at 1.0 um (its
    note), which leaves n2's load as it was; the model's phase-buffer deck at
    ss_hot still opens every gate (release 1.99 ns, signoff sim).
+
+Clean-clone run of commit dc1505d
+   ``bash .ci/run`` on a clean clone with an empty HOME (signoff 1.6c, six
+   runs at a time): exit 0 after 70 minutes. The macro's run ends SIGNOFF
+   OPEN with spacing and wake_power its only failing rows, both pending;
+   the five planted faults are caught; rtwo_tap ends SIGNOFF PASS
+   (g_margin 1.68 at ss_hot in range B at least). The README's results,
+   the datasheet's table and its plots come from this run.
+
+   Spacing, worst of 8 samples: tt 2.34 / 1.71 deg (range A / B), ff_hot
+   1.79 / 1.35, ss_cold 4.79 / 3.49, ss_hot 5.93 / 4.73; drift at most
+   0.087 deg. Enable to ready: range A 12.8 to 20.9 ns, range B 13.1 to
+   22.8 ns; power at tt in range A 19.14 mW, wake power 28.77 mW;
+   wake_mm_a 11.30 to 13.70 ns and wake_mm_b 10.31 to 11.99 ns over 8
+   seeds.
+
+   Run times from its run folders (core-minutes): phase 90 (64 runs, 1.8
+   at most), top 62 (8, 8.9 at most), direction 32 (4), reshot 30 (2),
+   wake_mm 23 (16), model 21 (4), pdown 15, start-up 11, off 6, flow 2,
+   comparator 1; planted faults 135 (fault_bank_half_model 46,
+   fault_ref_divider 40, fault_kick_reversed 32, fault_bank_half 16); 428 in
+   all against 180 (pending ci_time). The spec check took 50 minutes of the
+   run's 70, the planted faults 17.

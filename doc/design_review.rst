@@ -257,7 +257,8 @@ run that covers it now:
        3 (open, signoff/pending: det_margin); the old divider is kept as a
        planted fault
      - wake_mm bench, 8 seeds at ss_hot in range B and ss_cold in range A
-       (rows wake_mm_b, wake_mm_a; wake_mm_a open); fault_ref_divider
+       (rows wake_mm_b, wake_mm_a; wake_mm_a met once the direction check's
+       clock kept the line's low half); fault_ref_divider
    * - U2
      - the power figures left out the sequencer and the wake-up surge
      - high

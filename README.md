@@ -24,47 +24,17 @@ rotation, and a detector, a comparator and a direction check raise ready.
  ring: tap0 -seg0- tap1 - ... - tap7 -seg7 (crossing)- tap0, each segment a four-section RLC line model
 ```
 
-## State of the fourth release
+## Results of the fourth release
 
 The fourth release changes the tap (a range-B half of the CCIP, off in range
-A), the phase buffer, the sense drivers (a leaf of their own, a latch between
-opposite phases that runs only from amp until forward), the ready logic (the
-pin rises once all sixteen gates are open), the detector's reference, the
-bank hold at power-down and the benches. It has no complete sign-off run
-yet. The clean-clone run of commit 481f7dc was stopped in its planted
-faults: eight runs at once ran the machine out of memory (a top-bench run
-holds 2.8 GB), and its trip replica did not settle in some mismatch draws of
-the phase bench; both are changed since (`make signoff` runs at most one run
-a 3.5 GB of memory; the replica is the kit flop's clock inverter on its own).
-The clean-clone run of commit e629106 then ended its spec check in errors:
-the phase bench at ff_hot in range B stopped at its first step in 4 of 8
-samples, and the model bench found no operating point at ss_cold and too few
-released edges at ss_hot (design notes, fourth release). Figures of this release
-(schematic cells with the extracted tap):
-
-- top bench in the run of e629106: enable to ready in range A 14.1 ns at
-  tt, 20.4 at ss_cold, 19.7 at ss_hot, 12.8 at ff_hot (1.852 to 1.928 GHz);
-  in range B 15.6, 22.8, 20.3 and 13.1 ns (1.312 to 1.393 GHz); power at
-  tt in range A 19.13 mW (target 18 mW not reached), wake-up power from
-  pwr_on 28.66 mW (row wake_power, 20 mW: open); second shot 12.0 ns at tt
-  and 18.7 ns at ss_cold (row reshot_b);
-- phase spacing in the run of e629106, worst of 8 samples: 2.33 deg at tt
-  and 1.79 at ff_hot in range A, 1.71 and 1.35 (4 samples) in range B;
-  4.79 and 3.49 at ss_cold; 5.92 and 4.72 at ss_hot (open);
-- in the same run: off current at ff_hot 43.9 uA; power-down plates
-  -0.066 to -0.127 V (row plate_min); equaliser lead 309 to 692 ps (row
-  eq_lead);
-- wake-up with mismatch: open 10.3 to 12.0 ns after pwr_on in all 8 seeds
-  at ss_hot in range B; 10.8 to 13.6 ns in 7 of 8 seeds at ss_cold in range
-  A (open: the direction check's second flop misses a short clock half in
-  seed 2).
-
-The tables below are those of the third release.
-
-## Results of the third release
+A), the phase buffer (one cell for all sixteen phases), the sense drivers (a
+leaf of their own, a latch between opposite phases that runs only from amp
+until forward), the ready logic (the pin rises once all sixteen gates are
+open), the detector's reference (the line's common mode plus a set offset),
+the bank hold at power-down, the direction check's clock and the benches.
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
-test` on a clean clone (signoff 1.6c, 8 cores, commit ddfe263), on the
+test` on a clean clone with an empty HOME (commit dc1505d, signoff 1.6c, 8 cores, exit 0 in 70 minutes), on the
 schematic netlists with the extracted tap (the Magic layout of rtwo_tap with
 its wiring capacitance, simulated eight times in the line model), except
 where the row says model. The datasheet (`doc/datasheet.rst`) has the table
@@ -72,34 +42,47 @@ of characteristics over the corners and its plots from the same run.
 
 | figure | limit | range A | range B | row |
 |---|---|---|---|---|
-| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.876 (ff_hot) to 1.933 (ss_cold), 1.892 at tt | 1.323 (ss_hot) to 1.412 (ff_hot), 1.377 at tt | freq_a, freq_b: met |
-| enable to ready in rotation order, ns | at most 25 | 11.4 (tt), worst 15.1 (ss_cold) | 12.5 (tt), worst 20.2 (ss_hot) | ready_a, ready_b: met |
-| second shot after the minimum off time, ns | at most 25 | | 10.4 (tt), 12.3 (ss_cold) | reshot_b: met |
+| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.853 (ff_hot) to 1.922 (ss_cold), 1.874 at tt | 1.312 (ss_hot) to 1.393 (ff_hot), 1.362 at tt | freq_a, freq_b: met, met |
+| enable to ready in rotation order, ns | at most 25 | 12.8 (ff_hot) to 20.9 (ss_cold), 14.1 at tt | 13.1 (ff_hot) to 22.8 (ss_cold), 15.6 at tt | ready_a, ready_b: met, met |
+| second shot after the minimum off time, ns | at most 25 | | 12.0 (tt) to 18.7 (ss_cold), 12.0 at tt | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
-| supply power enabled, mW | at most 20 | 19.88 (tt) | | power: met |
-| supply power from en to ready, mW | at most 20 | 19.46 (tt) | | wake_power: met |
-| phase edges before ready | 0 | 0 | 0 | edges_before_ready: met |
-| swing before the kick, % of the final swing | at most 10 | at most 0.46 | at most 0.52 | top_prekick, startup_prekick: met |
+| supply power enabled, sequencer's gate netlist counted, mW | at most 20 (target 18) | 19.14 (tt) | | power: met |
+| supply power from pwr_on's rise to ready, mW | at most 20 | 28.77 (tt) | | wake_power: open |
+| ready pin to ph15's first edge of the ordered run, periods (negative: the pin comes after it) | at most 0.5 | -3.39 (ss_cold) to -1.56 (ff_hot), -1.78 at tt | -2.84 (ss_cold) to -1.30 (ff_hot), -1.43 at tt | ready_lead: met |
+| phase edges between en and open | 0 | 0 | 0 | edges_before_open: met |
+| swing before the kick, % of the final swing | at most 10 | at most 0.72 | at most 0.61 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
-| off-state current at ff_hot (flow netlist of the sequencer), uA | at most 60 | 39.8 | | off_current: met |
-| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 1.96 (tt), 1.14 (ff_hot); 7.39 (ss_cold), 5.34 (ss_hot) | 1.42 (tt), 0.92 (ff_hot), 3.31 (ss_cold); 4.23 (ss_hot) | spacing: open |
-| model frequency against the transistor ring, % | at most 3 | 1.06 to 2.26 | 0.58 to 1.21 | model_freq: met (model) |
-| model frequency, GHz | B 1.25 to 1.55 | 1.901 to 1.948 | 1.314 to 1.404 | model_freq_b: met (model) |
-| phase noise at 1 MHz, dBc/Hz (estimate) | stretch: at most -105 | -121.2 (tt), -120.0 to -124.5 | | phase_noise: met (model) |
-| start-up, enable to ready, ns | | 10.2 to 15.0 | 11.4 to 21.8 | printed by the model |
+| start-up bench frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.856 (ff_hot) to 1.949 (ss_cold), 1.879 at tt | 1.311 (ss_hot) to 1.395 (ff_hot), 1.364 at tt | startup_freq_a, startup_freq_b: met |
+| open within 19 ns of pwr_on, 8 mismatch seeds, ns | at most 19 | 11.30 (ss_cold) to 13.70 (ss_cold) | 10.31 (ss_hot) to 11.99 (ss_hot) | wake_mm_a, wake_mm_b: met, met |
+| off-state current at ff_hot (flow netlist of the sequencer), uA | at most 60 | 47.5 (ff_hot) | | off_current: met |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 2.34 (tt), 1.79 (ff_hot), 4.79 (ss_cold), 5.93 (ss_hot) | 1.71 (tt), 1.35 (ff_hot), 3.49 (ss_cold), 4.73 (ss_hot) | spacing: open |
+| largest change of a step across the phase window, deg | at most 0.1 | at most 0.087 | at most 0.086 | phase_drift: met |
+| lowest bank plate over a power-down, V | at least -0.2 | | -0.127 (ff_hot) to -0.066 (ss_hot), -0.118 at tt | plate_min: met |
+| equaliser off to the tap's first kick, least over the taps, ps | at least 0 | 309 (ff_hot) to 690 (ss_cold), 443 at tt | 313 (ff_hot) to 692 (ss_cold), 455 at tt | eq_lead: met |
+| direction check alone: forward sets, gated forward sets, backward third harmonics | ready, ready, no ready | at every corner | | dir_forward, dir_forward_gated, dir_third_harmonic: met, met, met |
+| model frequency against the transistor ring, % | at most 3 | 0.50 (ff_hot) to 1.25 (ss_cold), 0.64 at tt (both ranges) | | model_freq: met (model) |
+| model frequency, GHz | B 1.25 to 1.55 | | 1.301 (ss_hot) to 1.386 (ff_hot), 1.353 at tt | model_freq_b: met (model) |
+| phase noise at 1 MHz, dBc/Hz (estimate) | stretch: at most -105 | -124.5 (ss_cold) to -121.3 (ff_hot), -122.7 at tt | | phase_noise: met (model) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | seq_bench, seq_reset: met |
 | sequencer flow: violations, setup and hold slack (slow, fast, 5% derate) | 0, at least 0 | 0, 0.337 ns, 0.174 ns | | flow_violations, flow_setup, flow_hold: met |
-| ready to the last phase's first pulse, ns (plan: 0.8) | | 1.77 (tt), 1.66 to 2.22 | 2.29 (tt), 2.09 to 2.70 | printed by the top bench |
-| tap margin over the line loss | at least 1.5 | 3.66 (ss_hot) to 8.21 | 1.55 (ss_hot) to 3.83 | g_margin (rtwo_tap.toml): met |
-| comparator hysteresis, delay, current | 30 to 60 mV, 700 ps, 100 uA | 35.4 to 54.7 mV, at most 600 ps, at most 89.9 uA over the corners | | cmp rows: met |
+| tap margin over the line loss | at least 1.5 | 1.87 (ss_hot) to 4.20 (tt) | 1.68 (ss_hot) to 4.10 (tt) | g_margin (rtwo_tap.toml): met |
+| comparator hysteresis, delay, current | 30 to 60 mV, 700 ps, 100 uA | 35.4 (ss_cold) to 54.7 (ff_hot), 41.2 at tt mV; delay at most 600 ps; at most 89.9 uA | | cmp rows: met |
 
-The four planted faults are caught: a bank unit at half size on the start-up
-bench's range-B frequency (1.55 to 1.61 GHz) and on the model's (1.54 to
-1.62 GHz), the kick stagger reversed (backward in both ranges), and valid
-taken before the synchroniser (960 failed checks). The run took 23.7 minutes
-on 8 cores and 137 core-minutes (the run folders under `build/signoff`,
-eight runs sharing the cores). The spacing at ss_cold and ss_hot is open: see
-below.
+The five planted faults are caught: a bank unit at half size on the start-up
+bench's range-B frequency (1.534 to 1.579 GHz) and on the model's (1.523 to
+1.592 GHz), the kick stagger reversed (backward in both ranges), the old
+divider reference (open 19.28 ns after pwr_on in 4 of 8 seeds at ss_hot in
+range B) and valid taken before the synchroniser (960 failed checks). The
+macro's run ends SIGNOFF OPEN, with spacing and wake_power its only failing
+rows, both in `signoff/pending`; the tap's run (`signoff/rtwo_tap.toml`)
+ends SIGNOFF PASS. The run took 70 minutes on 8 cores, six runs at a time
+for memory, and 428 core-minutes in its run folders (spec 293, planted
+faults 135), against the budget of 180 core-minutes and 30 minutes (pending
+ci_time).
+
+The rows still open, each with its reason, stand in `signoff/pending`: the
+spacing at the slow corners, the wake-up power, and the project's own
+detector margin, buffer sigma budget and CI time.
 
 ## Blocks
 
@@ -240,9 +223,8 @@ datasheet (`doc/datasheet.rst`) gives the timing.
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which
-`signoff run` prints and CI shows. In short: the phase spacing at ss_hot, the
-wake-up power from pwr_on, the wake-up with mismatch at ss_cold in range A
-(one seed of eight), the detector's margin against its offset, the buffer's
-sigma budget and the time CI takes.
+`signoff run` prints and CI shows. In short: the phase spacing at the slow
+corners, the wake-up power from pwr_on, the detector's margin against its
+offset, the buffer's sigma budget and the time CI takes.
 
 `make crossings` writes `doc/crossings.rst`.
