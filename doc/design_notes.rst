@@ -1624,7 +1624,11 @@ Release flops' clock at ss_hot
    gave ck high for 222 to 234 ps and all sixteen gates open on their
    second clock edge, 1.4 to 1.9 ns after ready (with MNC1 at 1.0 um, 184 ps
    and ph0 one period late). A signoff sim of the model bench at ss_hot then
-   gave release 1.92 ns and model_freq_b 1.301 GHz.
+   gave release 1.92 ns and model_freq_b 1.301 GHz. MNC1 went back to 1.0 um
+   afterwards (see the note on the direction bench's gated sets): ck's high
+   half is then 184 to 192 ps in that deck, every gate opens, ph0's one
+   period later than with 1.5 um, and the model bench at ss_hot gives
+   release 1.99 ns.
 
 Model bench at ss_cold
    Its loads deck (five driven tap nodes, each common mode on 1 pF) found
@@ -1751,5 +1755,5 @@ Clean-clone run of commit dc1505d
    wake_mm 23 (16), model 21 (4), pdown 15, start-up 11, off 6, flow 2,
    comparator 1; planted faults 135 (fault_bank_half_model 46,
    fault_ref_divider 40, fault_kick_reversed 32, fault_bank_half 16); 428 in
-   all against 180 (pending ci_time). The spec check took 50 minutes of the
+   all against 150 (pending ci_time). The spec check took 50 minutes of the
    run's 70, the planted faults 17.

@@ -77,7 +77,7 @@ macro's run ends SIGNOFF OPEN, with spacing and wake_power its only failing
 rows, both in `signoff/pending`; the tap's run (`signoff/rtwo_tap.toml`)
 ends SIGNOFF PASS. The run took 70 minutes on 8 cores, six runs at a time
 for memory, and 428 core-minutes in its run folders (spec 293, planted
-faults 135), against the budget of 180 core-minutes and 30 minutes (pending
+faults 135), against the budget of 150 core-minutes and 30 minutes (pending
 ci_time).
 
 The rows still open, each with its reason, stand in `signoff/pending`: the
