@@ -81,8 +81,12 @@ bdrop hdrop 0 v=v(vdda)-v(xmac.vsw)
 * The record runs to t_stop only where the shot needs it: it ends at ph7's
 * fourteenth rising edge (of the second shot, with shots=2), seven periods
 * or more after release, once the last 2 ns give the enabled power. A shot
-* that never releases runs to t_stop.
+* that never releases runs to t_stop. With ready_stop=1, where only enable
+* to ready is read, it ends 2 ns after the ready pin rises.
 .meas tran t_done when v(ph7)={0.5*vdd} rise=14 td={shots > 1 ? t_en2 : 0}
+.param ready_stop=0
+.csparam ready_stop={ready_stop}
+.csparam v_half={0.5*vdd}
 
 .control
 set num_threads=1
@@ -90,7 +94,16 @@ set autostop
 save v(trip_clk) v(pwr_on) v(en) v(ready) v(xmac.open) v(xmac.lp0) v(xmac.ln0) v(xmac.xcore.k0) v(hdrop) v(vdda) v(vccd) i(vdda) i(vccd)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(ph8) v(ph9) v(ph10) v(ph11) v(ph12) v(ph13) v(ph14) v(ph15)
+if ready_stop > 0
+  stop when v(ready) > $&v_half
+end
 run
+if ready_stop > 0 & vecmax(v(ready)) > v_half
+  let t_hold = time[length(time)-1] + 2n
+  delete all
+  stop when time > $&t_hold
+  resume
+end
 let t_stop = time[length(time)-1]
 let vdd_a = v(vdda)[0]
 let vdd_c = v(vccd)[0]
@@ -140,7 +153,8 @@ if bad = 0
   meas tran drop_max max v(hdrop) from=$&t_b to=$&t_rdy
   let header_drop_mv = drop_avg * 1e3
   let header_drop_max_mv = drop_max * 1e3
-  print power_mw wake_mw wake_pj header_drop_mv header_drop_max_mv
+  let t_pwr_ns = (t_pwr - t_en) * 1e9
+  print power_mw wake_mw wake_pj header_drop_mv header_drop_max_mv t_pwr_ns
 end
 
 * the flags live in the transient's plot

@@ -6,8 +6,8 @@ Luzrot wake-up with mismatch: start-up circuit with the detector, comparator and
 .include $ROOT/spice/luzrot_analog.spice
 .include $ROOT/spice/luzrot_seq_pads.spice
 
-* open must rise within 19 ns of pwr_on; the run stops once it has, or a
-* little after that
+* open must rise within the row's bound after pwr_on (15.6 ns in range B,
+* 15.9 ns in range A); the run stops once it has, or 19.5 ns after pwr_on
 .param t_on=1n t_arm={t_on+4n} t_stop={t_on+19.5n}
 
 vdda vdda 0 {vdd}
