@@ -1757,3 +1757,44 @@ Clean-clone run of commit dc1505d
    fault_ref_divider 40, fault_kick_reversed 32, fault_bank_half 16); 428 in
    all against 150 (pending ci_time). The spec check took 50 minutes of the
    run's 70, the planted faults 17.
+
+Line check at ss_cold with mismatch
+   With mismatch, enable to ready reached 25.76 ns at ss_cold in range B
+   (row ready_mm_b: the top bench's deck stopped 2 ns after the ready pin, 8
+   samples, signoff sim on the schematic cells with the extracted tap; 19.83
+   to 25.76 ns). The whole spread was in the kick's release. The one-shot in
+   rtwo_ctl fires once lp_ok and ln_ok see tap 0's equalised line, and their
+   inverters (weak PMOS 0.42/1.0 um, NMOS 0.84/0.15 um) tripped at 0.61 V at
+   ss_cold, while the line settles at 0.72 to 0.75 V within 1 ns of pwr_on.
+   The line does not creep: with so little overdrive on the NMOS, lp_n took
+   2.5 ns to fall even without mismatch, and a sample whose threshold sat a
+   sigma or two high took several ns more. A scratch deck of rtwo_ctl alone,
+   driven with vsw, lp0 and ln0 from a nominal wake_mm run at ss_cold in
+   range B, released the equaliser 6.48 ns after pwr_on without mismatch,
+   and 7.22 ns mean with 1.74 ns sigma over 16 seeds, one seed not within
+   12 ns. Fix: the check's NMOS is low-threshold and 1.68 um wide. It trips
+   at 0.48 to 0.56 V over tt, ss_cold, ss_hot, ff_hot and ff at -40 C (DC
+   sweep without mismatch; 0.61 to 0.69 V before), so lp_n falls in a few
+   hundred ps, and the same deck releases at 3.29 ns without mismatch and
+   3.33 ns mean, 0.06 ns sigma, 3.45 ns at most over 16 seeds. The
+   low-threshold NMOS at 0.84 um gave 3.72 ns, 0.37 ns sigma and 4.93 ns at
+   most, at 1.26 um 3.41 ns, 0.10 ns and 3.73 ns. In scratch copies of the
+   start-up bench at tt and ff_hot in range A and ss_hot in range B, lp_ok
+   rose with lp0 at 0.80, 0.77 and 0.75 V, 92, 78 and 96% of its level just
+   before the kick, and vsw_good rose after it, so the kick still waits for
+   the rail and the line. ready_mm_b then read 19.83 to 20.96 ns over the
+   same 8 samples; the start-up bench ran forward at every corner in both
+   ranges (swing before the kick at most 0.67%, eq_lead 309 to 692 ps), and
+   wake_mm gave 9.77 to 10.31 ns at ss_cold in range A and 10.87 to
+   11.68 ns at ss_hot in range B (signoff sim).
+
+Wake-up bounds with mismatch
+   wake_mm bounded pwr_on to open at 19 ns, on the assumption that the
+   sequencer and the ready pin take 6 ns of the 25. The top bench without
+   mismatch gives en to pwr_on 4.81 ns and open to the ready pin and the
+   ordered run 4.56 ns at ss_hot in range B, 4.84 and 4.24 ns at ss_cold in
+   range A (signoff sim of the fourth release's circuit), so wake_mm_b now
+   bounds open at 15.6 ns and wake_mm_a at 15.9 ns. At ss_cold in range B
+   the same two take 4.84 and 5.03 ns, so sample 5 of ready_mm_b, which
+   opened 16.0 ns after pwr_on before the line check was mended, was ready
+   25.76 ns after en.

@@ -317,3 +317,23 @@ run that covers it now:
        and its taper into the line) a leaf of its own at ph0, ph2, ph4 and
        ph15
      - the cell list of signoff/luzrot.toml; the phase bench
+
+Faults found in the fourth release
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - with mismatch, enable to ready reached 25.76 ns at ss_cold in range B:
+       the kick waited on line-check inverters tripping 0.13 V under the
+       equalised line
+     - medium
+     - low-threshold check NMOS at 1.68 um
+     - row ready_mm_b, 8 samples at ss_cold in range B

@@ -17,6 +17,7 @@ ENTRIES = [
     ("Enable to ready in rotation order, range A", "ready_a", 0, "at most 25"),
     ("Enable to ready in rotation order, range B", "ready_b", 1, "at most 25"),
     ("Enable to ready, second shot after the minimum off time, range B", "reshot_b", 1, "at most 25"),
+    ("Enable to ready with mismatch, worst of 8 samples, range B", "ready_mm_b", 1, "at most 25"),
     ("Adjacent phase spacing error, worst of 8 mismatch samples, range A", "spacing", 0, "at most 4"),
     ("Adjacent phase spacing error, worst of 8 mismatch samples, range B", "spacing", 1, "at most 4"),
     ("Supply power enabled, range A", "power", 0, "at most 20"),
