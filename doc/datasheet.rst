@@ -117,7 +117,8 @@ the edge after, and en is then ignored for four cycles. en must therefore
 stay low for at least six clk cycles (24 ns) between shots; an en that comes
 back earlier is seen only after the hold-off, and the wake-up time grows by
 the difference. The second-shot figure in the table is measured after
-exactly this minimum off time.
+exactly this minimum off time, with en falling and rising 2.3 ns after a clk
+edge; an en launched by a flop on clk waits about 2 ns longer for its edge.
 
 Reset
 -----

@@ -44,7 +44,7 @@ of characteristics over the corners and its plots from the same run.
 |---|---|---|---|---|
 | frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.853 (ff_hot) to 1.922 (ss_cold), 1.874 at tt | 1.312 (ss_hot) to 1.393 (ff_hot), 1.362 at tt | freq_a, freq_b: met, met |
 | enable to ready in rotation order, ns | at most 25 | 12.8 (ff_hot) to 20.9 (ss_cold), 14.1 at tt | 13.1 (ff_hot) to 22.8 (ss_cold), 15.6 at tt | ready_a, ready_b: met, met |
-| second shot after the minimum off time, ns | at most 25 | | 12.0 (tt) to 18.7 (ss_cold), 12.0 at tt | reshot_b: met |
+| second shot after the minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | | 12.0 (tt) to 18.7 (ss_cold), 12.0 at tt | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
 | supply power enabled, sequencer's gate netlist counted, mW | at most 20 (target 18) | 19.14 (tt) | | power: met |
 | supply power from pwr_on's rise to ready, mW | at most 20 | 28.77 (tt) | | wake_power: open |
