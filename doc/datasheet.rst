@@ -179,10 +179,10 @@ periodic noise analysis.
 Open items
 ----------
 
-The phase spacing misses 4 degrees with mismatch at ss_hot in both ranges
-and at ss_cold in range A (see the table); the rest of the error is the
-phase buffers' delay mismatch at ss. The supply power from pwr_on's rise to
-ready at tt in range A is 28.77 mW against 20 mW. The detector's margin at
+The phase spacing misses 4 degrees with mismatch at ss_hot in range A (see
+the table); the rest of the error is the phase buffers' delay mismatch at
+ss. The supply power from pwr_on's rise to ready at tt in range A is
+28.87 mW against 20 mW. The detector's margin at
 the smallest swing (ss_hot, range B) is 1.75 sigma of its untrimmed offset,
 against 3 sigma.
 

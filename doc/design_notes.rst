@@ -1782,8 +1782,9 @@ Line check at ss_cold with mismatch
    start-up bench at tt and ff_hot in range A and ss_hot in range B, lp_ok
    rose with lp0 at 0.80, 0.77 and 0.75 V, 92, 78 and 96% of its level just
    before the kick, and vsw_good rose after it, so the kick still waits for
-   the rail and the line. ready_mm_b then read 19.83 to 20.96 ns over the
-   same 8 samples; the start-up bench ran forward at every corner in both
+   the rail and the line. ready_mm_b then read 19.83 to 20.96 ns over
+   samples 1 to 8 (not the same draws as before: see the clean-clone run
+   below); the start-up bench ran forward at every corner in both
    ranges (swing before the kick at most 0.67%, eq_lead 309 to 692 ps), and
    wake_mm gave 9.77 to 10.31 ns at ss_cold in range A and 10.87 to
    11.68 ns at ss_hot in range B (signoff sim).
@@ -1798,3 +1799,38 @@ Wake-up bounds with mismatch
    the same two take 4.84 and 5.03 ns, so sample 5 of ready_mm_b, which
    opened 16.0 ns after pwr_on before the line check was mended, was ready
    25.76 ns after en.
+
+Clean-clone run of commit 9017392
+   ``bash .ci/run`` on a clean clone with an empty HOME (signoff 1.6c, six
+   runs at a time): exit 0 after 63 minutes. The macro's run ends SIGNOFF
+   OPEN with spacing and wake_power its only failing rows, both pending;
+   the five planted faults are caught (the divider reference leaves open low
+   through the 19.3 ns record in 5 of 8 seeds of wake_mm_b); rtwo_tap ends
+   SIGNOFF PASS (g_margin 1.68 at ss_hot in range B at least). The README's
+   results, the datasheet's table and its plots come from this run.
+
+   Enable to ready: range A 12.8 to 19.3 ns, range B 13.1 to 20.8 ns (20.9
+   and 22.8 ns at ss_cold before the line check changed), with mismatch at
+   ss_cold in range B 19.83 to 20.96 ns, second shot 12.0 to 16.6 ns;
+   power at tt in range A 19.14 mW, wake power 28.87 mW; wake_mm_a 9.77 to
+   10.31 ns and wake_mm_b 10.87 to 11.68 ns over 8 seeds.
+
+   Spacing, worst of 8 samples: tt 2.04 / 1.33 deg (range A / B), ff_hot
+   1.55 / 1.15, ss_cold 3.64 / 2.56, ss_hot 5.45 / 3.77; drift at most
+   0.086 deg. The phase path is that of commit dc1505d (ss_hot 5.93 / 4.73,
+   ss_cold 4.79 / 3.49 there). The check's low-threshold NMOS take their
+   mismatch draws from the kit's random stream differently from the
+   standard ones, so every device netlisted after rtwo_ctl drew anew: in
+   copies of this run's phase deck at ss_hot in range A, sample 3, the
+   spacing read 5.45 deg with the new check, 4.79 deg with standard NMOS of
+   1.68 um and 4.70 deg with the old check; without mismatch the first two
+   read 1.884 and 1.883 deg. The samples are new draws, not a better phase
+   path, and the row stays open at ss_hot in range A.
+
+   Run times from its run folders, each run from its deck to its last file
+   (core-minutes): phase 60 (64 runs), ready_mm 48 (8, 6.3 at most), top 47
+   (8, 6.7 at most), direction 26 (4), reshot 25 (2), wake_mm 18 (16), model
+   15, pdown 12, start-up 10, off 5; planted faults 68 (fault_ref_divider
+   25, fault_kick_reversed 18, fault_bank_half_model 15, fault_bank_half 9);
+   333 in all against 150 (pending ci_time). The spec check took 46 minutes
+   of the run's 63, the planted faults 15.

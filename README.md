@@ -31,10 +31,11 @@ A), the phase buffer (one cell for all sixteen phases), the sense drivers (a
 leaf of their own, a latch between opposite phases that runs only from amp
 until forward), the ready logic (the pin rises once all sixteen gates are
 open), the detector's reference (the line's common mode plus a set offset),
-the bank hold at power-down, the direction check's clock and the benches.
+the bank hold at power-down, the direction check's clock, the line check
+that releases the kick, and the benches.
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
-test` on a clean clone with an empty HOME (commit dc1505d, signoff 1.6c, 8 cores, exit 0 in 70 minutes), on the
+test` on a clean clone with an empty HOME (commit 9017392, signoff 1.6c, 8 cores, exit 0 in 63 minutes), on the
 schematic netlists with the extracted tap (the Magic layout of rtwo_tap with
 its wiring capacitance, simulated eight times in the line model), except
 where the row says model. The datasheet (`doc/datasheet.rst`) has the table
@@ -42,25 +43,26 @@ of characteristics over the corners and its plots from the same run.
 
 | figure | limit | range A | range B | row |
 |---|---|---|---|---|
-| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.853 (ff_hot) to 1.922 (ss_cold), 1.874 at tt | 1.312 (ss_hot) to 1.393 (ff_hot), 1.362 at tt | freq_a, freq_b: met, met |
-| enable to ready in rotation order, ns | at most 25 | 12.8 (ff_hot) to 20.9 (ss_cold), 14.1 at tt | 13.1 (ff_hot) to 22.8 (ss_cold), 15.6 at tt | ready_a, ready_b: met, met |
-| second shot after the minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | | 12.0 (tt) to 18.7 (ss_cold), 12.0 at tt | reshot_b: met |
+| frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.852 (ff_hot) to 1.922 (ss_cold), 1.874 at tt | 1.312 (ss_hot) to 1.393 (ff_hot), 1.362 at tt | freq_a, freq_b: met, met |
+| enable to ready in rotation order, ns | at most 25 | 12.8 (ff_hot) to 19.3 (ss_cold), 14.0 at tt | 13.1 (ff_hot) to 20.8 (ss_cold), 15.5 at tt | ready_a, ready_b: met, met |
+| enable to ready with mismatch, 8 samples, ns | at most 25 | | 19.8 to 21.0 (ss_cold) | ready_mm_b: met |
+| second shot after the minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | | 12.0 (tt) to 16.6 (ss_cold), 12.0 at tt | reshot_b: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
 | supply power enabled, sequencer's gate netlist counted, mW | at most 20 (target 18) | 19.14 (tt) | | power: met |
-| supply power from pwr_on's rise to ready, mW | at most 20 | 28.77 (tt) | | wake_power: open |
+| supply power from pwr_on's rise to ready, mW | at most 20 | 28.87 (tt) | | wake_power: open |
 | ready pin to ph15's first edge of the ordered run, periods (negative: the pin comes after it) | at most 0.5 | -3.39 (ss_cold) to -1.56 (ff_hot), -1.78 at tt | -2.84 (ss_cold) to -1.30 (ff_hot), -1.43 at tt | ready_lead: met |
 | phase edges between en and open | 0 | 0 | 0 | edges_before_open: met |
-| swing before the kick, % of the final swing | at most 10 | at most 0.72 | at most 0.61 | top_prekick, startup_prekick: met |
+| swing before the kick, % of the final swing | at most 10 | at most 0.86 | at most 0.49 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
-| start-up bench frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.856 (ff_hot) to 1.949 (ss_cold), 1.879 at tt | 1.311 (ss_hot) to 1.395 (ff_hot), 1.364 at tt | startup_freq_a, startup_freq_b: met |
-| open within 19 ns of pwr_on, 8 mismatch seeds, ns | at most 19 | 11.30 (ss_cold) to 13.70 (ss_cold) | 10.31 (ss_hot) to 11.99 (ss_hot) | wake_mm_a, wake_mm_b: met, met |
+| start-up bench frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.856 (ff_hot) to 1.921 (ss_cold), 1.879 at tt | 1.311 (ss_hot) to 1.395 (ff_hot), 1.364 at tt | startup_freq_a, startup_freq_b: met |
+| pwr_on to open, 8 mismatch seeds, ns | A at most 15.9, B at most 15.6 | 9.77 (ss_cold) to 10.31 (ss_cold) | 10.87 (ss_hot) to 11.68 (ss_hot) | wake_mm_a, wake_mm_b: met, met |
 | off-state current at ff_hot (flow netlist of the sequencer), uA | at most 60 | 47.5 (ff_hot) | | off_current: met |
-| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 2.34 (tt), 1.79 (ff_hot), 4.79 (ss_cold), 5.93 (ss_hot) | 1.71 (tt), 1.35 (ff_hot), 3.49 (ss_cold), 4.73 (ss_hot) | spacing: open |
-| largest change of a step across the phase window, deg | at most 0.1 | at most 0.087 | at most 0.086 | phase_drift: met |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 2.04 (tt), 1.55 (ff_hot), 3.64 (ss_cold), 5.45 (ss_hot) | 1.33 (tt), 1.15 (ff_hot), 2.56 (ss_cold), 3.77 (ss_hot) | spacing: open |
+| largest change of a step across the phase window, deg | at most 0.1 | at most 0.082 | at most 0.086 | phase_drift: met |
 | lowest bank plate over a power-down, V | at least -0.2 | | -0.127 (ff_hot) to -0.066 (ss_hot), -0.118 at tt | plate_min: met |
-| equaliser off to the tap's first kick, least over the taps, ps | at least 0 | 309 (ff_hot) to 690 (ss_cold), 443 at tt | 313 (ff_hot) to 692 (ss_cold), 455 at tt | eq_lead: met |
+| equaliser off to the tap's first kick, least over the taps, ps | at least 0 | 309 (ff_hot) to 690 (ss_cold), 444 at tt | 313 (ff_hot) to 692 (ss_cold), 457 at tt | eq_lead: met |
 | direction check alone: forward sets, gated forward sets, backward third harmonics | ready, ready, no ready | at every corner | | dir_forward, dir_forward_gated, dir_third_harmonic: met, met, met |
-| model frequency against the transistor ring, % | at most 3 | 0.50 (ff_hot) to 1.25 (ss_cold), 0.64 at tt (both ranges) | | model_freq: met (model) |
+| model frequency against the transistor ring, % | at most 3 | 0.49 (ff_hot) to 1.25 (ss_cold), 0.63 at tt (both ranges) | | model_freq: met (model) |
 | model frequency, GHz | B 1.25 to 1.55 | | 1.301 (ss_hot) to 1.386 (ff_hot), 1.353 at tt | model_freq_b: met (model) |
 | phase noise at 1 MHz, dBc/Hz (estimate) | stretch: at most -105 | -124.5 (ss_cold) to -121.3 (ff_hot), -122.7 at tt | | phase_noise: met (model) |
 | sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | seq_bench, seq_reset: met |
@@ -71,17 +73,17 @@ of characteristics over the corners and its plots from the same run.
 The five planted faults are caught: a bank unit at half size on the start-up
 bench's range-B frequency (1.534 to 1.579 GHz) and on the model's (1.523 to
 1.592 GHz), the kick stagger reversed (backward in both ranges), the old
-divider reference (open 19.28 ns after pwr_on in 4 of 8 seeds at ss_hot in
-range B) and valid taken before the synchroniser (960 failed checks). The
-macro's run ends SIGNOFF OPEN, with spacing and wake_power its only failing
-rows, both in `signoff/pending`; the tap's run (`signoff/rtwo_tap.toml`)
-ends SIGNOFF PASS. The run took 70 minutes on 8 cores, six runs at a time
-for memory, and 428 core-minutes in its run folders (spec 293, planted
-faults 135), against the budget of 150 core-minutes and 30 minutes (pending
-ci_time).
+divider reference (open never rose within the 19.3 ns record after pwr_on
+in 5 of 8 seeds at ss_hot in range B, against 15.6 ns) and valid taken
+before the synchroniser (960 failed checks). The macro's run ends SIGNOFF
+OPEN, with spacing and wake_power its only failing rows, both in
+`signoff/pending`; the tap's run (`signoff/rtwo_tap.toml`) ends SIGNOFF
+PASS. The run took 63 minutes on 8 cores, six runs at a time for memory,
+and 333 core-minutes in its run folders (spec 265, planted faults 68),
+against the budget of 150 core-minutes and 30 minutes (pending ci_time).
 
 The rows still open, each with its reason, stand in `signoff/pending`: the
-spacing at the slow corners, the wake-up power, and the project's own
+spacing at ss_hot in range A, the wake-up power, and the project's own
 detector margin, buffer sigma budget and CI time.
 
 ## Blocks
@@ -96,7 +98,7 @@ detector margin, buffer sigma budget and CI time.
 | rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw | inp inn det ref vsw vssa |
 | rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
 | rtwo_dir | samples ph2 and ph4 on ph0's rising edge, cleared while arm is low; open = amp, forward and arm; sense_en = amp and not yet forward | ph0 ph2 ph4 amp arm pwr_on ready sense_en vsw vdda vssa |
-| rtwo_ctl | header driver, vsw_good, bank driver holding bank_on until vsw has fallen, vsw pull-down while pwr_on is low, equaliser driver, kick one-shot with an RC stagger started from the equaliser's release | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
+| rtwo_ctl | header driver, vsw_good, bank driver holding bank_on until vsw has fallen, vsw pull-down while pwr_on is low, a check that tap 0's line is up (inverters on low-threshold NMOS), equaliser driver, kick one-shot fired once vsw_good and the line check are high, with an RC stagger started from the equaliser's release | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
 
 Two port lists differ from the plan, and one cell is not in it. rtwo_tap
 takes eq, and rtwo_ctl drives it, because the equaliser holds the ring still
@@ -223,8 +225,8 @@ datasheet (`doc/datasheet.rst`) gives the timing.
 ## Open items
 
 Everything that is not met or not built stands in `signoff/pending`, which
-`signoff run` prints and CI shows. In short: the phase spacing at the slow
-corners, the wake-up power from pwr_on, the detector's margin against its
+`signoff run` prints and CI shows. In short: the phase spacing at ss_hot
+in range A, the wake-up power from pwr_on, the detector's margin against its
 offset, the buffer's sigma budget and the time CI takes.
 
 `make crossings` writes `doc/crossings.rst`.
