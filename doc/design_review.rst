@@ -331,9 +331,8 @@ Faults found in the fourth release
      - Fix
      - Covered by
    * - V1
-     - with mismatch, enable to ready reached 25.76 ns at ss_cold in range B:
-       the kick waited on line-check inverters tripping 0.13 V under the
-       equalised line
+     - with mismatch, enable to ready reached 25.76 ns at ss_cold, range B:
+       line-check inverters tripped 0.13 V under the equalised line
      - medium
-     - low-threshold check NMOS at 1.68 um
-     - row ready_mm_b, 8 samples at ss_cold in range B
+     - low-threshold check NMOS, 1.68 um
+     - ready_mm_b, 8 samples
