@@ -1789,6 +1789,15 @@ Line check at ss_cold with mismatch
    wake_mm gave 9.77 to 10.31 ns at ss_cold in range A and 10.87 to
    11.68 ns at ss_hot in range B (signoff sim).
 
+Stopping the top bench at the ready pin
+   The first cut of ready_mm set the top bench's stop edge from a parameter,
+   rise={stop_rise} on the .meas line. ngspice wrote the count as
+   1.4e+01 and the measure failed, so autostop ended every run at the ready
+   pin, the default top bench too (signoff sim at ss_cold, before it was
+   committed). The measure is back to rise=14; with ready_stop=1 the control
+   block sets a stop breakpoint on the ready pin, then one 2 ns later, and
+   resumes.
+
 Wake-up bounds with mismatch
    wake_mm bounded pwr_on to open at 19 ns, on the assumption that the
    sequencer and the ready pin take 6 ns of the 25. The top bench without
