@@ -1791,10 +1791,10 @@ Line check at ss_cold with mismatch
 
 Stopping the top bench at the ready pin
    The first cut of ready_mm set the top bench's stop edge from a parameter,
-   rise={stop_rise} on the .meas line. ngspice wrote the count as
-   1.4e+01 and the measure failed, so autostop ended every run at the ready
-   pin, the default top bench too (signoff sim at ss_cold, before it was
-   committed). The measure is back to rise=14; with ready_stop=1 the control
+   rise={stop_rise} on the .meas line, beside a second measure of the ready
+   pin's rise. ngspice wrote the count as 1.4e+01 and the edge measure
+   failed, so autostop ended every run at the ready pin, the default top
+   bench too (signoff sim at ss_cold, before it was committed). The measure is back to rise=14; with ready_stop=1 the control
    block sets a stop breakpoint on the ready pin, then one 2 ns later, and
    resumes.
 
