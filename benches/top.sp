@@ -14,9 +14,12 @@ Luzrot top: whole macro with its sequencer, from the operating point with pwr_on
 * wrong; rst_n low at the operating point left it unsolved), and the
 * sequencer then holds off for four edges. en leaves 0.3 ns after the edge before the fifth, as from a flop on
 * clk, so the sequencer waits almost a whole cycle for it. With shots=2,
-* en falls 18 ns after it rose and comes back after exactly the minimum off
-* time of six clk cycles.
-.param shots=1 t_en=14.3n t_off={t_en+18n} t_en2={t_off+24n}
+* en falls on_ns after it rose and comes back after exactly the minimum off
+* time of six clk cycles; with swap=1 the second shot runs in the other
+* range, range_b changing 4 ns after en falls, while the macro is off.
+.param shots=1 on_ns=18 swap=0
+.param t_en=14.3n t_off={t_en+on_ns*1n} t_en2={t_off+24n}
+.param range_b2={swap > 0 ? 1-range_b : range_b}
 .param t_stop={shots > 1 ? t_en2+21n : t_en+27n}
 
 * supplies; the TDC flops have their own, which power_mw leaves out
@@ -32,7 +35,7 @@ rrst rst_s rst_n 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+100p} {vccd} {t_off} {vccd} {t_off+100p} {shots > 1 ? 0 : vccd}
 + {t_en2} {shots > 1 ? 0 : vccd} {t_en2+100p} {vccd})
 ren en_s en 50
-vrb rb_s 0 {range_b*vccd}
+vrb rb_s 0 pwl(0 {range_b*vccd} {t_off+4n} {range_b*vccd} {t_off+4.1n} {range_b2*vccd})
 rrb rb_s range_b 50
 
 xseq en clk rst_n range_b ready pwr_on_q kick_q arm_q range_q valid_q fault_q vccd 0 luzrot_seq_gates
