@@ -29,10 +29,10 @@ rse se_s sense_en 50
 
 xcore pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ sense0 sense2 sense4 lp0 ln0 vsw vdda 0 luzrot_core
++ sense0 sense2 sense4 lp0 ln0 pwr_b vsw vdda 0 luzrot_core
 
 * detector on tap 0 and the direction check's lines, as in the macro
-xdet lp0 ln0 det ref vsw 0 rtwo_det
+xdet lp0 ln0 pwr_b det ref vsw 0 rtwo_det
 rs0 sense0 dph0 160
 rs2 sense2 dph2 160
 rs4 sense4 dph4 160
@@ -68,7 +68,7 @@ cph15 ph15 0 22f
 set num_threads=1
 * the plates of tap 0, which sits next to the crossing, and of tap 4
 save v(xcore.xring.bp0) v(xcore.xring.bn0) v(xcore.xring.bp4) v(xcore.xring.bn4)
-+ v(pwr_on) v(vsw) v(xcore.bank_on) v(lp0) v(ln0) v(vdda)
++ v(pwr_on) v(vsw) v(xcore.bank_on) v(lp0) v(ln0) v(vdda) v(det) v(ref)
 run
 let vhalf = 0.5 * v(vdda)[0]
 let t_end = time[length(time)-1]
@@ -113,6 +113,14 @@ let vsw_at_bank = -1
 meas tran vsw_at_bank find v(vsw) at=$&t_bank
 print plate_min_v
 echo "bank_hold_ns_info $&bank_hold_ns vsw_at_bank_info $&vsw_at_bank"
+* the detector's hold and the replica after the minimum off time of 24 ns,
+* where the next shot's comparator starts from them
+let t_next = t_pdn + 24n
+let det_next = -1
+let ref_next = -1
+meas tran det_next find v(det) at=$&t_next
+meas tran ref_next find v(ref) at=$&t_next
+echo "det_next_v_info $&det_next ref_next_v_info $&ref_next"
 quit
 .endc
 .end

@@ -7,10 +7,11 @@ E {}
 T {rtwo_det: peak detector on tap 0, and its replica on the line's common mode plus a set offset} 20 -200 0 0 0.35 0.35 {}
 C {ipin.sym} -200 100 0 0 {name=p1 lab=inp}
 C {ipin.sym} -200 140 0 0 {name=p2 lab=inn}
-C {opin.sym} -80 180 0 0 {name=p3 lab=det}
-C {opin.sym} -80 220 0 0 {name=p4 lab=ref}
-C {iopin.sym} -200 260 0 0 {name=p5 lab=vsw}
-C {iopin.sym} -200 300 0 0 {name=p6 lab=vssa}
+C {ipin.sym} -200 180 0 0 {name=p7 lab=pwr_b}
+C {opin.sym} -80 220 0 0 {name=p3 lab=det}
+C {opin.sym} -80 260 0 0 {name=p4 lab=ref}
+C {iopin.sym} -200 300 0 0 {name=p5 lab=vsw}
+C {iopin.sym} -200 340 0 0 {name=p6 lab=vssa}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=RB L=60.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 70 0 0 {name=l1 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 200 130 0 0 {name=l2 sig_type=std_logic lab=nb}
@@ -81,3 +82,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 320 0 0 {name=CRU model=cap_mim_m3_1 W=5.
 C {lab_pin.sym} 1240 290 0 0 {name=l47 sig_type=std_logic lab=vsw}
 C {lab_pin.sym} 1240 350 0 0 {name=l48 sig_type=std_logic lab=ref}
 T {about 60 fF to vsw: ref wakes about 0.4 V up and settles onto the replica from above in about 2 ns, so the comparator wakes low; with ref from vssa alone 4 of 16 samples at ss_hot woke with amp high and held it} 1200 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=MNCD L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 290 0 0 {name=lMNCD1 sig_type=std_logic lab=det}
+C {lab_pin.sym} 1520 350 0 0 {name=lMNCD2 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1480 320 0 0 {name=lMNCD3 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 1520 320 0 0 {name=lMNCD4 sig_type=std_logic lab=vssa}
+T {clear: holds det at vssa while the macro is off (pwr_b high), so every shot's detector starts empty and amp stays low until the ring's own swing; about 1.5 ns for the hold at ss_cold, well inside the 24 ns off time; off while on, a junction and pA beside the 15 uA sink} 1460 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 320 0 0 {name=MNCR L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 290 0 0 {name=lMNCR1 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1780 350 0 0 {name=lMNCR2 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1740 320 0 0 {name=lMNCR3 sig_type=std_logic lab=pwr_b}
+C {lab_pin.sym} 1780 320 0 0 {name=lMNCR4 sig_type=std_logic lab=vssa}
+T {as MNCD, for ref, which the coupling to vsw pulls below vssa when the macro turns off} 1720 365 0 0 0.2 0.2 {}

@@ -116,9 +116,14 @@ When en falls, arm drops on the next edge (the phases close whole), pwr_on on
 the edge after, and en is then ignored for four cycles. en must therefore
 stay low for at least six clk cycles (24 ns) between shots; an en that comes
 back earlier is seen only after the hold-off, and the wake-up time grows by
-the difference. The second-shot figure in the table is measured after
+the difference. The second-shot figures in the table are measured after
 exactly this minimum off time, with en falling and rising 2.3 ns after a clk
 edge; an en launched by a flop on clk waits about 2 ns longer for its edge.
+One follows a range-B shot cut off 18 ns after en, before ready, in range B
+again; the other follows a range-B shot held 36 ns, past ready, in range A,
+with range_b falling 4 ns after en. The detector's hold and its reference
+are held at vssa while pwr_on is low, so each shot's amplitude check starts
+empty, as the first does, whatever the shot before left.
 
 Reset
 -----
@@ -183,8 +188,9 @@ The phase spacing misses 4 degrees with mismatch at ss_hot in range A (see
 the table); the rest of the error is the phase buffers' delay mismatch at
 ss. The supply power from pwr_on's rise to ready at tt in range A is
 28.87 mW against 20 mW. The detector's margin at
-the smallest swing (ss_hot, range B) is 1.75 sigma of its untrimmed offset,
-against 3 sigma.
+the smallest swing (ss_hot, range B) is 2.24 sigma of its untrimmed offset,
+against 3 sigma, and one of 48 comparators in the detector's block bench
+(16 mismatch samples) rose with no swing at all.
 
 Layout
 ------

@@ -1843,3 +1843,57 @@ Clean-clone run of commit 9017392
    25, fault_kick_reversed 18, fault_bank_half_model 15, fault_bank_half 9);
    333 in all against 150 (pending ci_time). The spec check took 46 minutes
    of the run's 63, the planted faults 15.
+
+Second shot in the other range: the detector kept its charge
+   A range-A shot right after a range-B shot that had reached ready never
+   raised ready at ss_cold. Row reshot_ba runs the top bench with two shots:
+   range B with en held 36 ns (ready 20.8 ns after en), range_b falling 4 ns
+   after en falls, en back after the minimum off time of 24 ns, range A.
+   Before the fix (signoff sim, schematic cells with the extracted tap) the
+   second shot ran forward at 1.92 GHz but neither open nor ready rose in
+   its record at ss_cold; at tt it was ready 13.45 ns after en. Cause: the
+   detector's sink is biased from vsw, so with the macro off nothing drains
+   the hold capacitor, and the coupling to vsw pulls ref below vssa. In a
+   copy of the ss_cold deck saving the detector, det still held 0.32 V and
+   ref sat at -0.10 V at the second en; amp rose 1.5 ns after pwr_on, 2.7 ns
+   before the kick, with no swing on the line, and stayed high (det 0.28 V,
+   ref 0.22 V at the kick). The direction check then judged the kick's
+   transient; its sticky wrong-direction flag set and open never followed.
+   The range-B second shot of row reshot_b met its row at ss_cold before the
+   fix (16.6 ns in the clean-clone run of commit 9017392), although its
+   detector started charged as well; its record does not hold amp.
+
+   Fix: two minimum NMOS in rtwo_det hold det and ref at vssa while pwr_b
+   (the header gate, high while pwr_on is low) is high, so every shot starts
+   as the first. After the fix, same row: 13.98 ns at tt and 19.16 ns at
+   ss_cold. In a copy of the fixed ss_cold deck saving the detector, det was
+   0.11 V and ref 0.31 V at the second shot's first kick, and amp rose
+   1.43 ns after it; the power-down bench at tt reads det within 0.1 mV and
+   ref within 1.2 mV of vssa 24 ns after pwr_on falls. That copy also shows
+   amp high for 0.11 ns (first shot) and 0.35 ns (second) about 1.6 ns after
+   pwr_on, while the comparator wakes; arm rises only at the next clk edge,
+   4 ns after pwr_on, and holds the direction check's flops and flag clear
+   until then.
+
+   The range-B second shot (row reshot_b, en cut off 18 ns after it rose)
+   now waits for the ring's swing as the first shot does: 13.45 ns at tt and
+   18.13 ns at ss_cold, where it read 12.0 and 16.6 ns with the detector
+   starting charged. The two new devices come after the detector's own in
+   the netlist, so every later device (comparator, direction check) takes
+   new mismatch draws: wake_mm gave 9.74 to 10.24 ns at ss_cold in range A
+   and 10.10 to 10.96 ns at ss_hot in range B (8 samples each), ready_mm_b
+   19.83 to 20.96 ns at ss_cold in range B; the start-up bench at ss_cold
+   ran forward in both ranges with eq_lead 690 ps; off current at ff_hot
+   47.52 uA (signoff sim). In the detector's block bench at ss_hot, 16
+   samples, the third comparator of sample 4 woke low and then rose at zero
+   swing as ref settled 117 mV above det; with pwr_b held low from the start
+   (the clear never on) the same draw does the same, so it is the
+   comparator's offset (pending det_margin), not the clear.
+
+Operating point of the model's load deck
+   With the clear devices in, the model's load deck (five detectors on
+   driven lines) found no operating point in range B at tt by dynamic or
+   true gmin stepping or by source stepping, and the transient's own
+   operating point had not finished when the model bench's 15-minute limit
+   stopped it. The deck now sets itl1=500 and gminsteps=50, and the spice3
+   gmin stepping solves it.

@@ -336,3 +336,9 @@ Faults found in the fourth release
      - medium
      - low-threshold check NMOS, 1.68 um
      - ready_mm_b, 8 samples
+   * - V2
+     - range-A shot after a range-B shot at ss_cold: detector kept its charge
+       while off, amp high before the kick, wrong-direction flag set, no ready
+     - high
+     - detector and replica cleared while pwr_b is high
+     - reshot_ba, tt and ss_cold

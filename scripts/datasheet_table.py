@@ -17,6 +17,7 @@ ENTRIES = [
     ("Enable to ready in rotation order, range A", "ready_a", 0, "at most 25"),
     ("Enable to ready in rotation order, range B", "ready_b", 1, "at most 25"),
     ("Enable to ready, second shot after the minimum off time, en 2.3 ns after a clk edge, range B", "reshot_b", 1, "at most 25"),
+    ("Enable to ready, range-A shot after a range-B shot held past ready, minimum off time, en 2.3 ns after a clk edge", "reshot_ba", None, "at most 25"),
     ("Enable to ready with mismatch, worst of 8 samples, range B", "ready_mm_b", 1, "at most 25"),
     ("Adjacent phase spacing error, worst of 8 mismatch samples, range A", "spacing", 0, "at most 4"),
     ("Adjacent phase spacing error, worst of 8 mismatch samples, range B", "spacing", 1, "at most 4"),

@@ -2,7 +2,7 @@
 
 .subckt luzrot_core pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ sense0 sense2 sense4 lp0 ln0 vsw vdda vssa
++ sense0 sense2 sense4 lp0 ln0 pwr_b vsw vdda vssa
 
 * control and kick drive
 xctl pwr_on kick range vsw lp0 ln0 pwr_b bank_on eq

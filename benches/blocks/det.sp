@@ -12,6 +12,9 @@
 
 vssa vssa 0 0
 
+* the header gate, high while off and falling as vsw starts to rise, as in the macro
+vpb pwr_b 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0)
+
 * threshold: amplitude ramps at range B's frequency about the common mode
 * every supply rises from 0 V as vsw does in the macro, so the comparator
 * wakes from its off state; the reference settles before t1
@@ -20,7 +23,7 @@ bp1 p1s 0 v = {cm} + ({a0} + ({a1}-{a0}) * min(max(time-{t1}, 0)/{tr_a}, 1)) * s
 bn1 n1s 0 v = {cm} - ({a0} + ({a1}-{a0}) * min(max(time-{t1}, 0)/{tr_a}, 1)) * sin(2*pi*fb*time)
 rp1 p1s inp1 40
 rn1 n1s inn1 40
-xd1 inp1 inn1 det1 ref1 vsw1 vssa rtwo_det
+xd1 inp1 inn1 pwr_b det1 ref1 vsw1 vssa rtwo_det
 xc1 det1 ref1 amp1 vsw1 vssa rtwo_cmp
 
 * settling: swing steps from 0 to af at t1, range A and range B
@@ -29,7 +32,7 @@ vp2s p2a 0 sin({cm} {af} {fa} {t1})
 vn2s n2a 0 sin({cm} {-af} {fa} {t1})
 rp2 p2a inp2 40
 rn2 n2a inn2 40
-xd2 inp2 inn2 det2 ref2 vsw2 vssa rtwo_det
+xd2 inp2 inn2 pwr_b det2 ref2 vsw2 vssa rtwo_det
 vsw2c vsw2c 0 pwl(0 0 0.5n 0 1.5n {vdd})
 xc2 det2 ref2 amp2 vsw2c vssa rtwo_cmp
 
@@ -38,7 +41,7 @@ vp3s p3a 0 sin({cm} {af} {fb} {t1})
 vn3s n3a 0 sin({cm} {-af} {fb} {t1})
 rp3 p3a inp3 40
 rn3 n3a inn3 40
-xd3 inp3 inn3 det3 ref3 vsw3 vssa rtwo_det
+xd3 inp3 inn3 pwr_b det3 ref3 vsw3 vssa rtwo_det
 vsw3c vsw3c 0 pwl(0 0 0.5n 0 1.5n {vdd})
 xc3 det3 ref3 amp3 vsw3c vssa rtwo_cmp
 

@@ -8,7 +8,7 @@ bp1 p1s 0 v = {cm} + min(time/40n, 1) * sin(2*pi*f_drive*time)
 bn1 n1s 0 v = {cm} - min(time/40n, 1) * sin(2*pi*f_drive*time)
 rp1 p1s inp1 40
 rn1 n1s inn1 40
-xd1 inp1 inn1 det1 ref1 vsw vssa rtwo_det
+xd1 inp1 inn1 vssa det1 ref1 vsw vssa rtwo_det
 xc1 det1 ref1 amp1 vsw vssa rtwo_cmp
 
 * delay: the swing steps from 0 to a_step at 3 ns
@@ -16,7 +16,7 @@ vp2 p2s 0 sin({cm} {a_step} {f_drive} 3n)
 vn2 n2s 0 sin({cm} {-a_step} {f_drive} 3n)
 rp2 p2s inp2 40
 rn2 n2s inn2 40
-xd2 inp2 inn2 det2 ref2 vsw vssa rtwo_det
+xd2 inp2 inn2 vssa det2 ref2 vsw vssa rtwo_det
 xc2 det2 ref2 amp2 vsw vssa rtwo_cmp
 
 .control

@@ -7,6 +7,13 @@
 * not reach the buffer's input.
 
 .param ccm=1p per={1/f_drive} t_stop={7*per}
+
+* The operating point with five detectors on driven lines fails dynamic and
+* true gmin stepping and source stepping in range B at tt since the
+* detector's clear devices came in (the transient's own operating point then
+* did not finish in 15 minutes); the spice3 gmin stepping with more steps
+* solves it
+.option itl1=500 gminsteps=50 srcsteps=50
 .param a1=0.05 a2=0.3 a3=0.6 a4=0.9 a5=1.2
 
 vdda vdda 0 {vdd}
@@ -36,7 +43,7 @@ xbufn binn boutn xbufn_sn 0 xbufn_n1 xbufn_n1 ready xbufn_opened pwr_on vsw vdda
 cwbn boutn 0 22f
 vdetp lp dinp 0
 vdetn ln dinn 0
-xdet dinp dinn det ref vsw 0 rtwo_det
+xdet dinp dinn pwr_b det ref vsw 0 rtwo_det
 .ends
 
 x1 lp1 ln1 cm1 vdda pwr_b bank_on eq kick pwr_on ready node a={a1}

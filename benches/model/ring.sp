@@ -32,10 +32,10 @@ rse se_s sense_en 50
 
 xcore pwr_on kick range open sense_en ready
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ sense0 sense2 sense4 lp0 ln0 vsw vdda 0 luzrot_core
++ sense0 sense2 sense4 lp0 ln0 pwr_b vsw vdda 0 luzrot_core
 
 * detector on tap 0, and the direction check's lines
-xdet lp0 ln0 det ref vsw 0 rtwo_det
+xdet lp0 ln0 pwr_b det ref vsw 0 rtwo_det
 rs0 sense0 dph0 160
 rs2 sense2 dph2 160
 rs4 sense4 dph4 160

@@ -95,7 +95,7 @@ detector margin, buffer sigma budget and CI time.
 | rtwo_buf | the same cell for all sixteen phases: first inverter (L = 0.5 um), inverter on vsw with a low-threshold PMOS on its timed edge, release gate on vdda behind two flops clocked on its own phase's falling edge and cleared while pwr_on is low; set_n, a NAND3 of n2, the opposite buffer's n1 (pair) and sense_en, for a sense latch (sense_en tied low where none sits, so n2 carries the same load in all sixteen); n1 out for the opposite buffer; opened, high once its gate is open | in out set_n sense_en n1 pair open opened pwr_on vsw vdda vssa |
 | rtwo_sense | sense driver beside the buffers of ph0, ph2 and ph4 toward the direction check, and of ph15 toward the ready logic: a set-reset latch set by its buffer's set_n and reset by the opposite buffer's set_n, tapered in four stages (last 80/30 um) into a 3.2 mm line, held low while en is low | set_n rst_n en sense vsw vssa |
 | rtwo_rdy | ready logic: the AND of the sixteen opened outputs into a flop clocked on ph15's falling edge, which drives the ready pin; enables ph15's sense driver from open until ready | o0..o15 ck15 ready vdda vssa en15 open |
-| rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw | inp inn det ref vsw vssa |
+| rtwo_det | peak detector on tap 0; its reference is the average of lp0 and ln0 plus a set offset toward vsw; both are held at vssa while pwr_b is high (macro off) | inp inn pwr_b det ref vsw vssa |
 | rtwo_cmp | hysteretic PMOS-input comparator, biased by a gate-source voltage over a resistor | det ref amp vsw vssa |
 | rtwo_dir | samples ph2 and ph4 on ph0's rising edge, cleared while arm is low; open = amp, forward and arm; sense_en = amp and not yet forward | ph0 ph2 ph4 amp arm pwr_on ready sense_en vsw vdda vssa |
 | rtwo_ctl | header driver, vsw_good, bank driver holding bank_on until vsw has fallen, vsw pull-down while pwr_on is low, a check that tap 0's line is up (inverters on low-threshold NMOS), equaliser driver, kick one-shot fired once vsw_good and the line check are high, with an RC stagger started from the equaliser's release | pwr_on kick range_b vsw lp0 ln0 pwr_b bank_on eq k0..k7 vdda vssa |
