@@ -77,7 +77,7 @@ xt15 ph15 vtdc 0 tdc_load
 .ic v(xmac.xcore.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xmac.xcore.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
 
 * the header on and the bank switched as the range asks
-.ic v(xmac.xcore.xctl.pon_b)=0 v(xmac.xcore.xctl.pon)={vdd} v(xmac.xcore.pwr_b)=0
+.ic v(xmac.xcore.xctl.pon_b)=0 v(xmac.xcore.xctl.pon)={vdd} v(xmac.pwr_b)=0
 .ic v(xmac.xcore.xctl.bank_n)={range_b ? 0 : vdd} v(xmac.xcore.bank_on)={range_b ? vdd : 0}
 
 * kick one-shot fired: the equaliser released, every kick line low, the

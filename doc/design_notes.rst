@@ -1897,3 +1897,12 @@ Operating point of the model's load deck
    operating point had not finished when the model bench's 15-minute limit
    stopped it. The deck now sets itl1=500 and gminsteps=50, and the spice3
    gmin stepping solves it.
+
+Initial conditions on the header gate after it became a port
+   With pwr_b a port of luzrot_core, the net inside the macro is xmac.pwr_b,
+   not xmac.xcore.pwr_b. The phase bench set its initial condition on the
+   old name, ngspice ignored it with a warning, and the sign-off run of
+   commit 475291c (bash .ci/run on a clean clone, stopped after its spec
+   check) failed all 64 phase runs on that warning, so spacing and
+   phase_drift had no value; the model's ring deck had ignored the same
+   initial condition at every corner. Both now name the port's net.

@@ -87,7 +87,7 @@ bd4 d4 0 v=v(xcore.lp4)-v(xcore.ln4)
 .ic v(xcore.xring.bp6)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-6*0.392699082)} v(xcore.xring.bn6)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-6*0.392699082)}
 .ic v(xcore.lp7)={line_ic_vcm+line_ic_amp*cos(-7*0.392699082)} v(xcore.ln7)={line_ic_vcm-line_ic_amp*cos(-7*0.392699082)}
 .ic v(xcore.xring.bp7)={range_b ? 0 : line_ic_vcm+0.95*line_ic_amp*cos(-7*0.392699082)} v(xcore.xring.bn7)={range_b ? 0 : line_ic_vcm-0.95*line_ic_amp*cos(-7*0.392699082)}
-.ic v(xcore.xctl.pon_b)=0 v(xcore.xctl.pon)={vdd} v(xcore.pwr_b)=0
+.ic v(xcore.xctl.pon_b)=0 v(xcore.xctl.pon)={vdd} v(pwr_b)=0
 .ic v(xcore.xctl.bank_n)={range_b ? 0 : vdd} v(xcore.bank_on)={range_b ? vdd : 0}
 .ic v(xcore.xctl.c0)={vdd} v(xcore.xctl.fire_n)=0 v(xcore.xctl.c0_n)=0 v(xcore.xctl.cs)={vdd}
 .ic v(xcore.xctl.eqd1)={vdd} v(xcore.eq)=0

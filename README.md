@@ -31,8 +31,9 @@ A), the phase buffer (one cell for all sixteen phases), the sense drivers (a
 leaf of their own, a latch between opposite phases that runs only from amp
 until forward), the ready logic (the pin rises once all sixteen gates are
 open), the detector's reference (the line's common mode plus a set offset),
-the bank hold at power-down, the direction check's clock, the line check
-that releases the kick, and the benches.
+the detector's clear while the macro is off, the bank hold at power-down,
+the direction check's clock, the line check that releases the kick, and the
+benches.
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
 test` on a clean clone with an empty HOME (commit 9017392, signoff 1.6c, 8 cores, exit 0 in 63 minutes), on the
