@@ -1906,3 +1906,18 @@ Initial conditions on the header gate after it became a port
    check) failed all 64 phase runs on that warning, so spacing and
    phase_drift had no value; the model's ring deck had ignored the same
    initial condition at every corner. Both now name the port's net.
+
+Clean-clone run of commit 8c66753
+   ``bash .ci/run`` on a clean clone with an empty HOME (six runs at a time):
+   the spec check took 80 minutes and passed 38 of 40 items, spacing and
+   wake_power failing, both pending. Enable to ready: range A
+   12.8 to 19.3 ns, range B 13.1 to 20.8 ns; second shot in range B 13.4
+   to 18.1 ns, range A after range B 14.0 to 19.2 ns; with mismatch at
+   ss_cold in range B 19.83 to 20.96 ns; wake_mm_a 9.74 to 10.24 ns and
+   wake_mm_b 10.10 to 10.96 ns; power 19.14 mW and wake power 28.87 mW at tt
+   in range A. Spacing, worst of 8 samples: tt 2.00 / 1.32 deg (range A /
+   B), ff_hot 1.55 / 1.13, ss_cold 3.59 / 2.57, ss_hot 5.40 / 3.77; drift at
+   most 0.085 deg. The README's results, the datasheet's table and its
+   plots come from this run. Each of the two range-A-after-range-B runs of
+   the reshot bench took about 24.5 minutes with five other runs beside it,
+   against the bench's 25-minute limit (pending ci_time).

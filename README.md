@@ -36,7 +36,7 @@ the direction check's clock, the line check that releases the kick, and the
 benches.
 
 Every figure below comes from `signoff run signoff/luzrot.toml` in `make
-test` on a clean clone with an empty HOME (commit 9017392, signoff 1.6c, 8 cores, exit 0 in 63 minutes), on the
+test` on a clean clone with an empty HOME (commit 8c66753, signoff 1.6c, 8 cores; its spec check took 80 minutes), on the
 schematic netlists with the extracted tap (the Magic layout of rtwo_tap with
 its wiring capacitance, simulated eight times in the line model), except
 where the row says model. The datasheet (`doc/datasheet.rst`) has the table
@@ -47,7 +47,8 @@ of characteristics over the corners and its plots from the same run.
 | frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.852 (ff_hot) to 1.922 (ss_cold), 1.874 at tt | 1.312 (ss_hot) to 1.393 (ff_hot), 1.362 at tt | freq_a, freq_b: met, met |
 | enable to ready in rotation order, ns | at most 25 | 12.8 (ff_hot) to 19.3 (ss_cold), 14.0 at tt | 13.1 (ff_hot) to 20.8 (ss_cold), 15.5 at tt | ready_a, ready_b: met, met |
 | enable to ready with mismatch, 8 samples, ns | at most 25 | | 19.8 to 21.0 (ss_cold) | ready_mm_b: met |
-| second shot after the minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | | 12.0 (tt) to 16.6 (ss_cold), 12.0 at tt | reshot_b: met |
+| second shot in range B after a range-B shot cut off before ready, minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | | 13.4 (tt) to 18.1 (ss_cold), 13.4 at tt | reshot_b: met |
+| range-A shot after a range-B shot held past ready, minimum off time, en 2.3 ns after a clk edge, ns | at most 25 | 14.0 (tt) to 19.2 (ss_cold), 14.0 at tt | | reshot_ba: met |
 | phases in rotation order | 16 | 16 at every corner | 16 at every corner | function_tt, function_corners: met |
 | supply power enabled, sequencer's gate netlist counted, mW | at most 20 (target 18) | 19.14 (tt) | | power: met |
 | supply power from pwr_on's rise to ready, mW | at most 20 | 28.87 (tt) | | wake_power: open |
@@ -56,10 +57,10 @@ of characteristics over the corners and its plots from the same run.
 | swing before the kick, % of the final swing | at most 10 | at most 0.86 | at most 0.49 | top_prekick, startup_prekick: met |
 | direction after the kick | forward | forward at every corner | forward at every corner | startup_forward: met |
 | start-up bench frequency, GHz | A 1.8 to 2.2, B 1.25 to 1.55 | 1.856 (ff_hot) to 1.921 (ss_cold), 1.879 at tt | 1.311 (ss_hot) to 1.395 (ff_hot), 1.364 at tt | startup_freq_a, startup_freq_b: met |
-| pwr_on to open, 8 mismatch seeds, ns | A at most 15.9, B at most 15.6 | 9.77 (ss_cold) to 10.31 (ss_cold) | 10.87 (ss_hot) to 11.68 (ss_hot) | wake_mm_a, wake_mm_b: met, met |
+| pwr_on to open, 8 mismatch seeds, ns | A at most 15.9, B at most 15.6 | 9.74 (ss_cold) to 10.24 (ss_cold) | 10.10 (ss_hot) to 10.96 (ss_hot) | wake_mm_a, wake_mm_b: met, met |
 | off-state current at ff_hot (flow netlist of the sequencer), uA | at most 60 | 47.5 (ff_hot) | | off_current: met |
-| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 2.04 (tt), 1.55 (ff_hot), 3.64 (ss_cold), 5.45 (ss_hot) | 1.33 (tt), 1.15 (ff_hot), 2.56 (ss_cold), 3.77 (ss_hot) | spacing: open |
-| largest change of a step across the phase window, deg | at most 0.1 | at most 0.082 | at most 0.086 | phase_drift: met |
+| adjacent spacing error, worst of 8 mismatch samples, deg | at most 4 | 2.00 (tt), 1.55 (ff_hot), 3.59 (ss_cold), 5.40 (ss_hot) | 1.32 (tt), 1.13 (ff_hot), 2.57 (ss_cold), 3.77 (ss_hot) | spacing: open |
+| largest change of a step across the phase window, deg | at most 0.1 | at most 0.083 | at most 0.085 | phase_drift: met |
 | lowest bank plate over a power-down, V | at least -0.2 | | -0.127 (ff_hot) to -0.066 (ss_hot), -0.118 at tt | plate_min: met |
 | equaliser off to the tap's first kick, least over the taps, ps | at least 0 | 309 (ff_hot) to 690 (ss_cold), 444 at tt | 313 (ff_hot) to 692 (ss_cold), 457 at tt | eq_lead: met |
 | direction check alone: forward sets, gated forward sets, backward third harmonics | ready, ready, no ready | at every corner | | dir_forward, dir_forward_gated, dir_third_harmonic: met, met, met |
