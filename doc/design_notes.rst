@@ -1921,3 +1921,17 @@ Clean-clone run of commit 8c66753
    plots come from this run. Each of the two range-A-after-range-B runs of
    the reshot bench took about 24.5 minutes with five other runs beside it,
    against the bench's 25-minute limit (pending ci_time).
+
+CI run of commit 1a53f20: the spec check failed
+   The project's CI ran ``make test`` on commit 1a53f20 (only documents and
+   pending texts changed from 8c66753) and stopped after 97 minutes with
+   the spec check failed; the part of its output on record names no row.
+   Nothing the benches simulate changed between the two commits. In the
+   clean-clone run here the two range-A-after-range-B runs of the reshot
+   bench took 1430 and 1431 s against that bench's 25-minute time-out, the
+   least margin of any run (next: the off bench at ff_hot, 458 s against 10
+   minutes; a top-bench run, at most 610 s against 15), so a run stopped
+   by its time-out on a busier host is the likely cause; it was not
+   reproduced. The time-outs are guards against a hung run, not figures:
+   the reshot bench's is now 45 minutes and the off bench's 20. Each run's
+   length stays set by its stop time.

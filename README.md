@@ -80,9 +80,10 @@ in 5 of 8 seeds at ss_hot in range B, against 15.6 ns) and valid taken
 before the synchroniser (960 failed checks). The macro's run ends SIGNOFF
 OPEN, with spacing and wake_power its only failing rows, both in
 `signoff/pending`; the tap's run (`signoff/rtwo_tap.toml`) ends SIGNOFF
-PASS. The run took 63 minutes on 8 cores, six runs at a time for memory,
-and 333 core-minutes in its run folders (spec 265, planted faults 68),
-against the budget of 150 core-minutes and 30 minutes (pending ci_time).
+PASS. The run took 106 minutes on 8 cores, six runs at a time for memory
+(spec check 80 minutes, planted faults 24), and about 490 core-minutes in
+the spec check's run folders alone, against the budget of 180
+core-minutes and 30 minutes (pending ci_time).
 
 The rows still open, each with its reason, stand in `signoff/pending`: the
 spacing at ss_hot in range A, the wake-up power, and the project's own
