@@ -1934,4 +1934,8 @@ CI run of commit 1a53f20: the spec check failed
    by its time-out on a busier host is the likely cause; it was not
    reproduced. The time-outs are guards against a hung run, not figures:
    the reshot bench's is now 45 minutes and the off bench's 20. Each run's
-   length stays set by its stop time.
+   length stays set by its stop time. ``bash .ci/run`` of commit 0aba98c on
+   a clean clone with an empty HOME: exit 0 in 93 minutes (spec check 71,
+   38 of 40 items, spacing and wake_power failing as before, both pending;
+   planted faults 5 of 5); the two range-A-after-range-B runs took 1311 and
+   1327 s and gave the same 13.98 and 19.16 ns.
